@@ -1,0 +1,76 @@
+* Whole-circuit harness: supplies, reference, bias, clock and controls through real source
+* impedances, static trim ties, the macro, its sensor and its sequencer. The deck that includes
+* it sets cs, otrim, gtrim and tpd (power-down release), and drives the node start itself.
+
+.include $ROOT/netlist/ditcap.spice
+.include $ROOT/benches/sensor.spice
+.include $ROOT/benches/seqio.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.param tclk={1/fclk} tramp=100n
+.csparam vhalf={vddd/2}
+.func bit(code, n) {floor(code / 2^n) - 2 * floor(code / 2^(n + 1))}
+.options method=gear reltol=1e-4 xtrtol=7
+
+* supplies behind the chip's supply network, powering up from zero so that every node
+* starts defined (a floating sense node makes ngspice's operating point fail)
+vvdda vdda_s 0 pwl(0 0 {tramp} {vdd})
+rvdda vdda_s vdda 1
+vvddd vddd_s 0 pwl(0 0 {tramp} {vddd})
+rvddd vddd_s vddd 1
+vvssa vssa 0 0
+vvssd vssd 0 0
+
+* reference voltage and bias current, both asleep while PD is high
+vvref vref_s vssa pwl(0 0 {tramp} {vref})
+rvref vref_s vref 1k
+iiref vdda iref pwl(0 0 {tpd} 0 {tpd + 1u} 1u)
+rirefp vdda iref 100meg
+
+* clock and controls through their source impedance, with real edges
+vclk clk_s vssd pulse(0 {vddd} 0 1n 1n {tclk / 2 - 1n} {tclk})
+rclk clk_s clk 50
+vrst rst_s vssd pwl(0 0 200n 0 202n {vddd})
+rrst rst_s rst_n 1k
+vpd pd_s vssd pwl(0 0 {tramp} {vddd} {tpd} {vddd} {tpd + 2n} 0)
+rpd pd_s pd 1k
+
+* static trim pins, tied to VDDA or VSSA through 10 kOhm as the trim store would hold them
+rotrim9h vdda otrim9 {1e4 + 1e15 * (1 - bit(otrim, 9))}
+rotrim9l otrim9 vssa {1e4 + 1e15 * bit(otrim, 9)}
+rotrim8h vdda otrim8 {1e4 + 1e15 * (1 - bit(otrim, 8))}
+rotrim8l otrim8 vssa {1e4 + 1e15 * bit(otrim, 8)}
+rotrim7h vdda otrim7 {1e4 + 1e15 * (1 - bit(otrim, 7))}
+rotrim7l otrim7 vssa {1e4 + 1e15 * bit(otrim, 7)}
+rotrim6h vdda otrim6 {1e4 + 1e15 * (1 - bit(otrim, 6))}
+rotrim6l otrim6 vssa {1e4 + 1e15 * bit(otrim, 6)}
+rotrim5h vdda otrim5 {1e4 + 1e15 * (1 - bit(otrim, 5))}
+rotrim5l otrim5 vssa {1e4 + 1e15 * bit(otrim, 5)}
+rotrim4h vdda otrim4 {1e4 + 1e15 * (1 - bit(otrim, 4))}
+rotrim4l otrim4 vssa {1e4 + 1e15 * bit(otrim, 4)}
+rotrim3h vdda otrim3 {1e4 + 1e15 * (1 - bit(otrim, 3))}
+rotrim3l otrim3 vssa {1e4 + 1e15 * bit(otrim, 3)}
+rotrim2h vdda otrim2 {1e4 + 1e15 * (1 - bit(otrim, 2))}
+rotrim2l otrim2 vssa {1e4 + 1e15 * bit(otrim, 2)}
+rotrim1h vdda otrim1 {1e4 + 1e15 * (1 - bit(otrim, 1))}
+rotrim1l otrim1 vssa {1e4 + 1e15 * bit(otrim, 1)}
+rotrim0h vdda otrim0 {1e4 + 1e15 * (1 - bit(otrim, 0))}
+rotrim0l otrim0 vssa {1e4 + 1e15 * bit(otrim, 0)}
+rgtrim4h vdda gtrim4 {1e4 + 1e15 * (1 - bit(gtrim, 4))}
+rgtrim4l gtrim4 vssa {1e4 + 1e15 * bit(gtrim, 4)}
+rgtrim3h vdda gtrim3 {1e4 + 1e15 * (1 - bit(gtrim, 3))}
+rgtrim3l gtrim3 vssa {1e4 + 1e15 * bit(gtrim, 3)}
+rgtrim2h vdda gtrim2 {1e4 + 1e15 * (1 - bit(gtrim, 2))}
+rgtrim2l gtrim2 vssa {1e4 + 1e15 * bit(gtrim, 2)}
+rgtrim1h vdda gtrim1 {1e4 + 1e15 * (1 - bit(gtrim, 1))}
+rgtrim1l gtrim1 vssa {1e4 + 1e15 * bit(gtrim, 1)}
+rgtrim0h vdda gtrim0 {1e4 + 1e15 * (1 - bit(gtrim, 0))}
+rgtrim0l gtrim0 vssa {1e4 + 1e15 * bit(gtrim, 0)}
+
+* the macro, its sensor and its sequencer
+xdut vdda vssa vddd vssd vref iref cx_drv cx_sns pda ref drv bot sink
++ otrim9 otrim8 otrim7 otrim6 otrim5 otrim4 otrim3 otrim2 otrim1 otrim0
++ gtrim4 gtrim3 gtrim2 gtrim1 gtrim0 cmp ditcap
+xsensor cx_drv cx_sns vdda vssa sensor cs={cs}
+xseq vddd vssd clk rst_n pd start cmp pda ref drv bot sink ready busy done ovf
++ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 seqio

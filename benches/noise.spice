@@ -1,0 +1,124 @@
+Ditcap: input-referred noise at 6.0 pF, an estimate from .noise of buf, cmp and sink plus kT/C
+
+* ngspice has no periodic noise analysis and its devices are silent in transient, so this is an
+* estimate: each block's noise from .noise in its own fixture, referred to the sensor as
+* capacitance, added in power with the kT/C of the sense node when S_ref opens.
+*   voltage on the sense node:  dC = v * Ctot / vref
+*   charge removed by the sink: dC = sqrt(S_I * T / 2) / vref, T the discharge at 6.0 pF
+* The buffer counts twice: sampled on the sense node through the reset switch (heavy load, to
+* 100 MHz, which includes that switch's own kT/C on its 17 pF) and again at the comparator's
+* reference input at the trip (light load, to the comparator's 1 MHz). Nothing is credited for
+* the correlation between the two, so the sum is on the high side.
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.param cs=6p cpar=1.9p tdischarge={500 / fclk}
+* cpar: sense pad 240 fF, sensor electrode to case 1 pF, ESD diodes about 0.2 pF, comparator
+* input about 0.3 pF and wiring 0.15 pF; the array is measured below
+.csparam cs_v={cs}
+.csparam cpar_v={cpar}
+.csparam vref_v={vref}
+.csparam tdis_v={tdischarge}
+
+vvdda vdda 0 {vdd}
+vvddd vddd 0 {vddd}
+vpdin pdin 0 {vdd}
+xpd pd pdin vdda 0 sg13g2_inv_1
+xpdb pdb pd vdda 0 sg13g2_inv_1
+
+* array capacitance on the sense node, every bottom plate held at VREFB
+vtop top 0 dc 0.8 ac 1
+vrefb_a refb_a 0 0.8
+vlow low 0 0
+xarr 0 top refb_a low low low low low low low low low low low low refarr
+
+* buf, heavy: the sense node behind the 2 kOhm reset path
+vbr bsrc 0 dc {vref} ac 1
+xbr bsrc bref 0 rppd w=1u l=7.47u m=1 b=0
+ibh ibh 0 1u
+xbh vdda 0 bref xh xh ibh pd pdb buf
+xch1 xh 0 cap_cmim w=36.5u l=36.5u m=1
+xrh xh sh 0 rppd w=1u l=7.47u m=1 b=0
+xch2 sh 0 cap_cmim w=70.7u l=70.7u m=1
+xch3 sh 0 cap_cmim w=70.7u l=70.7u m=1
+
+* buf, light: the comparator's reference input
+vbl blsrc 0 dc {vref}
+xbl blsrc blref 0 rppd w=1u l=7.47u m=1 b=0
+ibl ibl 0 1u
+xbl2 vdda 0 blref xl xl ibl pd pdb buf
+xcl xl 0 cap_cmim w=18.2u l=18.2u m=1
+
+* cmp: both inputs at 0.8 V behind 1 kOhm, noise read across the first stage and divided by its gain
+vinp inp1 0 dc 0.8 ac 1
+rinp inp1 inp 1k
+vinn inn1 0 dc 0.8
+rinn inn1 inn 1k
+ibc ibc 0 1u
+xcmp vdda 0 inp inn cout ibc pd pdb cmp
+xcload cq cout vddd 0 sg13g2_buf_1
+
+* sink at mid-code, output held at 0.8 V and sensed as 1 V/A
+iref vdda iref dc 1u
+rref vdda iref 100meg
+xsink vdda 0 iref sout sib1 sib2 vdda low low low low pd pdb sink
+xlb1 sib1 sib1 vdda vdda sg13_lv_pmos w=2u l=2u ng=1 m=1
+xlb2 sib2 sib2 vdda vdda sg13_lv_pmos w=2u l=2u ng=1 m=1
+vsout soutn 0 0.8
+vsense sout soutn 0
+hsense isense 0 vsense 1
+
+* a 1 kOhm resistor gives kT at the corner's temperature
+ikt 0 nkt dc 0 ac 1
+rkt nkt 0 1k
+
+.control
+* analyses make plots in this order: op1, ac1, ac2, noise1 to noise10 (spectrum, then total)
+op
+ac lin 1 10k 10k
+let c_array = mag(i(vtop)) / (2 * pi * 10e3)
+set c_array = "$&c_array"
+
+ac dec 20 1 100meg
+let vx = v(xcmp.x2) - v(xcmp.x1)
+meas ac cmp_gain find vm(vx) at=1
+set cmp_gain = "$&cmp_gain"
+
+* each noise run leaves its integrated totals as the current plot; a 1 kHz band gives a density
+noise v(sh) vbr dec 20 1k 100meg 1
+let total = onoise_total
+set buf_sample = "$&total"
+noise v(xl) vbr dec 20 1k 1meg 1
+let total = onoise_total
+set buf_compare = "$&total"
+noise v(xcmp.x2,xcmp.x1) vinp dec 20 1 1g 1
+let total = onoise_total
+set cmp_total = "$&total"
+noise v(isense) vinp lin 2 100k 101k
+let total = onoise_total
+set sink_band = "$&total"
+noise v(nkt) vinp lin 2 1k 2k
+let total = onoise_total
+set kt_band = "$&total"
+
+let ctot = cs_v + cpar_v + $c_array
+let per_uv = 1e-6 * ctot / vref_v * 1e15
+let buf_sample_ff = $buf_sample * 1e6 * per_uv
+let buf_compare_ff = $buf_compare * 1e6 * per_uv
+let cmp_ff = $cmp_total / $cmp_gain * 1e6 * per_uv
+let sink_density = $sink_band / sqrt(1e3)
+let sink_ff = sqrt(sink_density^2 * tdis_v / 2) / vref_v * 1e15
+let kt = $kt_band^2 / 1e3 / (4 * 1e3)
+let ktc_ff = sqrt(kt * ctot) / vref_v * 1e15
+let in_ff = sqrt(buf_sample_ff^2 + buf_compare_ff^2 + cmp_ff^2 + sink_ff^2 + ktc_ff^2)
+let ctot_pf = ctot * 1e12
+let kt_zj = kt * 1e21
+print kt_zj
+print ctot_pf
+print buf_sample_ff
+print buf_compare_ff
+print cmp_ff
+print sink_ff
+print ktc_ff
+print in_ff
+.endc
+.end

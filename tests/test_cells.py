@@ -1,0 +1,53 @@
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# the order in which netlist/ditcap.spice and the benches connect each leaf cell
+PORTS = {
+    "buf": "VDDA VSSA VREF VREFB FB IBIAS PD PDB",
+    "cmp": "VDDA VSSA INP INN OUT IBIAS PD PDB",
+    "sink": "VDDA VSSA IREF OUT IB_BUF IB_CMP GTRIM4 GTRIM3 GTRIM2 GTRIM1 GTRIM0 PD PDB",
+    "sw": "VDDA VSSA VDDD VSSD VREFB SNS DRVO SINKO PD REF DRV BOT SINK PDA PDAB DN DPB",
+    "refarr": "VSSA TOP VREFB DN DPB " + " ".join(f"OTRIM{bit}" for bit in range(9, -1, -1)),
+}
+
+
+@pytest.fixture(scope="module")
+def netlists(tmp_path_factory):
+    out = tmp_path_factory.mktemp("cells")
+    subprocess.run([str(ROOT / "tools" / "netlist"), str(out)], check=True, cwd=ROOT)
+    return out
+
+
+@pytest.mark.parametrize("cell", sorted(PORTS))
+def test_port_order(netlists, cell):
+    text = (netlists / f"{cell}.spice").read_text()
+    head = re.search(rf"(?m)^\.subckt {cell} (.*)$", text)
+    assert head and head[1].split() == PORTS[cell].split()
+
+
+@pytest.mark.parametrize("cell", sorted(PORTS))
+def test_top_level_uses_the_same_count(cell):
+    text = (ROOT / "netlist" / "ditcap.spice").read_text().replace("\n+", " ")
+    uses = [line.split()[1:-1] for line in text.split("\n") if line.startswith("x") and line.split()[-1] == cell]
+    assert len(uses) == 1 and len(uses[0]) == len(PORTS[cell].split())
+
+
+def test_every_mim_unit_is_its_own_instance(netlists):
+    text = (netlists / "refarr.spice").read_text()
+    units = re.findall(r"(?m)^(X\S+) TOP (BOT\w+) cap_cmim w=1\.2e-6 l=1\.2e-6 m=1$", text)
+    counts = {}
+    for _, bottom in units:
+        counts[bottom] = counts.get(bottom, 0) + 1
+    assert {f"BOT{bit}": counts.get(f"BOT{bit}") for bit in range(10)} == {f"BOT{bit}": 2 ** bit for bit in range(10)}
+    assert len({name for name, _ in units}) == len(units)
+
+
+def test_rtl_lints_clean():
+    done = subprocess.run(["verilator", "--lint-only", "-Wall", "rtl/seq.sv", "tb/seq_cosim.v"],
+                          capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode == 0, done.stderr

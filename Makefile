@@ -44,3 +44,8 @@ seq-reset:
 	mkdir -p build/logic
 	iverilog -g2012 -o build/logic/seq_reset rtl/seq.sv tb/seq_reset.sv
 	vvp -n build/logic/seq_reset | grep -v finish
+
+# the datasheet's conversion plot (schematic, tt); the PNG is committed with this generator
+doc/convert_tt.png: all benches/plot_convert.spice benches/harness.spice tools/plot_convert.py
+	tools/sim -c tt -o build/sim/plot_convert benches/plot_convert.spice
+	python3 tools/plot_convert.py build/sim/plot_convert/convert_waves.txt $@

@@ -10,7 +10,7 @@
 .param tclk={1/fclk} tramp=100n
 .csparam vhalf={vddd/2}
 .func bit(code, n) {floor(code / 2^n) - 2 * floor(code / 2^(n + 1))}
-.options method=gear reltol=1e-4 xtrtol=7
+.options method=gear reltol=1e-4
 
 * supplies behind the chip's supply network, powering up from zero so that every node
 * starts defined (a floating sense node makes ngspice's operating point fail)

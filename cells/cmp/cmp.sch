@@ -48,18 +48,18 @@ C {devices/lab_pin.sym} 1520 30 2 0 {name=l22 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l23 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 1520 0 2 0 {name=l24 sig_type=std_logic lab=VSSA}
 T {tail 11 units, 3.5 ua} 1440 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=M1 l=3u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=M1 l=0.7u w=60u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 220 2 0 {name=l25 sig_type=std_logic lab=X1}
 C {devices/lab_pin.sym} 20 280 2 0 {name=l26 sig_type=std_logic lab=T1}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l27 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 20 250 2 0 {name=l28 sig_type=std_logic lab=VSSA}
-T {pelgrom 0.5 mv, weak inv} -60 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 250 0 0 {name=M2 l=3u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {42 um2: 0.8 mv sigma; short l, gate current goes as l^2} -60 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 250 0 0 {name=M2 l=0.7u w=60u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 220 2 0 {name=l29 sig_type=std_logic lab=X2}
 C {devices/lab_pin.sym} 320 280 2 0 {name=l30 sig_type=std_logic lab=T1}
 C {devices/lab_pin.sym} 280 250 0 0 {name=l31 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 320 250 2 0 {name=l32 sig_type=std_logic lab=VSSA}
-T {pelgrom 0.5 mv, weak inv} 240 300 0 0 0.2 0.2 {}
+T {42 um2: 0.8 mv sigma; short l, gate current goes as l^2} 240 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 250 0 0 {name=R1 w=0.5u l=39u model=rppd body=VSSA spiceprefix=X b=9 m=1}
 C {devices/lab_pin.sym} 600 220 2 0 {name=l33 sig_type=std_logic lab=VS}
 C {devices/lab_pin.sym} 600 280 2 0 {name=l34 sig_type=std_logic lab=X1}
@@ -204,3 +204,23 @@ C {sg13g2_pr/cap_cpara.sym} 900 1250 0 0 {name=CW4 model=cparasitic C=3f spicepr
 C {devices/lab_pin.sym} 900 1220 2 0 {name=l123 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 900 1280 2 0 {name=l124 sig_type=std_logic lab=VSSA}
 T {est. 25 um metal2} 840 1300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1250 0 0 {name=MQ1 l=0.3u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1220 2 0 {name=l125 sig_type=std_logic lab=X2}
+C {devices/lab_pin.sym} 1220 1280 2 0 {name=l126 sig_type=std_logic lab=X1}
+C {devices/lab_pin.sym} 1180 1250 0 0 {name=l127 sig_type=std_logic lab=INP}
+C {devices/lab_pin.sym} 1220 1250 2 0 {name=l128 sig_type=std_logic lab=VSSA}
+T {x2 feeds x1 past 0.1 v overdrive, m1 kept out of triode} 1140 1300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1250 0 0 {name=MQ2 l=0.3u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1520 1220 2 0 {name=l129 sig_type=std_logic lab=X1}
+C {devices/lab_pin.sym} 1520 1280 2 0 {name=l130 sig_type=std_logic lab=X2}
+C {devices/lab_pin.sym} 1480 1250 0 0 {name=l131 sig_type=std_logic lab=INN}
+C {devices/lab_pin.sym} 1520 1250 2 0 {name=l132 sig_type=std_logic lab=VSSA}
+T {mirror of mq1, keeps the pair symmetric} 1440 1300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1500 0 0 {name=CW5 model=cparasitic C=1f spiceprefix=X}
+C {devices/lab_pin.sym} 0 1470 2 0 {name=l133 sig_type=std_logic lab=X1}
+C {devices/lab_pin.sym} 0 1530 2 0 {name=l134 sig_type=std_logic lab=VSSA}
+T {est. 10 um metal1, clamp cross} -60 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 300 1500 0 0 {name=CW6 model=cparasitic C=1f spiceprefix=X}
+C {devices/lab_pin.sym} 300 1470 2 0 {name=l135 sig_type=std_logic lab=X2}
+C {devices/lab_pin.sym} 300 1530 2 0 {name=l136 sig_type=std_logic lab=VSSA}
+T {est. 10 um metal1, clamp cross} 240 1550 0 0 0.2 0.2 {}

@@ -17,9 +17,25 @@ with `tools/sim` unless an entry says otherwise.
 - Bias-chain noise, mirrored 16 times into the output sink, gave 50 of 71 uV at the sense node.
   Fix: an RC filter on the sink gate. A 5 pF filter slowed wake-up to 13.6 us at ss, so it is
   2.5 pF (10.5 us, same noise).
-- Noise is still over its budget line (0.83 fF at tt against 0.3 fF). Tried: 11 to 13 pF of
-  Miller capacitance (ss settling then took 2.5 us, over the 2.36 us of DISTRIBUTION), 20u/2u
-  loads (phase margin fell to 62 deg), more tail current (over the 20 uA line). Open.
+- Noise over its share: the buffer gave 0.93 fF sampled on the sense node and 0.71 fF at the
+  comparator's reference, and the converter's estimate was 1.30 fF against 1.0 fF. Tried first:
+  11 to 13 pF of Miller capacitance (ss settling then took 2.5 us, over the 2.36 us of
+  DISTRIBUTION), 20u/2u loads (phase margin fell to 62 deg), more tail current on the old bias
+  (over the 20 uA line). Fix: input pair 40u/4u on a 9 uA tail, 40u/1u loads with 15 kOhm source
+  resistors, the output sink on its own degenerated bias branch, 14 pF of Miller capacitance with
+  15 kOhm in series. The estimate is now 0.89 fF at tt and 0.97 fF at ff; the buffer draws
+  22.9 uA at tt (24.4 uA at ff).
+- With the source-degenerated loads and the old 36u output PMOS the systematic offset was 2.7 mV
+  at tt and 3.3 mV at ss, because the output device's gate voltage no longer matched the load's
+  plus the resistor drop. Fix: output PMOS 16u.
+- Output PMOS 12u with 9 kOhm in series with the Miller capacitor gave 57.5 deg at the heavy
+  load at tt. Fix: about 15 kOhm.
+- The doubled tail on the old one-unit bias diode slowed wake-up at ss to 11.2 to 11.5 us; a
+  5 pF bias filter gave 11.0 us. Fix: a two-unit 1 uA diode and a separate sink bias; 8.3 us at
+  ss.
+- A 12 uA tail with 18 pF ran the pair out of headroom at ss (offset 3.75 mV, 0.79 MHz). Dropped.
+- The systematic offset now spreads from -0.35 to +1.87 mV over the corners (about 0.1 V of
+  drain-source voltage on the pair at ss). It enters as a gain term, which the trim removes.
 
 ## cmp
 
@@ -33,9 +49,20 @@ with `tools/sim` unless an entry says otherwise.
   of drift over the corners.
 - The tail current was 12 % high (8.9 uA at ff) because the bias mirrors ran at other drain
   voltages than their diodes. Fix: the tail was cut to 11 units.
-- Gate tunnelling into INP over 120 um2 of 2.2 nm oxide: 3.3 pA at balance at tt and 10.4 pA at
-  ff, 60 C, 1.32 V, and up to 0.69 nA at 1.05 V, where the input device falls into triode under
-  the large first-stage swing. Open: it breaks the 5 pA sense-node leakage line.
+- Gate tunnelling into INP over 120 um2 of 2.2 nm oxide (40u/3u input pair): 10.4 pA at
+  balance at ff, 60 C, 1.32 V, and 685 pA at 1.05 V, where the input device fell into triode
+  under the large first-stage swing. Fix: a short, wide pair (60u/0.7u, 42 um2; the gate current
+  of this device grows about as L squared at a given current) and a clamp pair that feeds X1 from
+  X2 past about 0.1 V of overdrive, so the input device stays out of deep triode. Now -1.3 pA at
+  0.8 V and 13 pA at 1.05 V at ff; offset sigma rose from 0.53 to 0.82 mV (40 seeds).
+- A shorter input pair alone (40u/1u) gave 1.5 pA at balance but still 204 pA at 1.05 V, since
+  the device still went into triode. Fixed by the clamp above.
+- A clamp with its drain on the tail node leaked from its drain overlap into INP, about -3.5 pA
+  per 10 um of width at ff. Fix: the drain is taken from X2.
+- PMOS bleeds of 0.25 to 0.5 uA into the first-stage outputs brought 1.05 V down to 9 to 11 pA
+  but pushed the balance current to -2.8 to -5 pA and the noise to 27.9 uV at ff. Rejected.
+  Open: 13 pA at 1.05 V against the 5 pA sense-node line; the tail node rises to about 0.82 V at
+  ff and leaves the input device 24 mV of drain-source voltage.
 
 ## sink
 
@@ -52,3 +79,20 @@ with `tools/sim` unless an entry says otherwise.
   Fix: 0.25/150 um, 0.70 % over 30 seeds.
 - The output moved 0.49 % over 1.08 to 1.32 V because the step-down PMOS mirror's drain voltage
   followed VDDA. Fix: a PMOS cascode; 0.32 % left.
+
+## Whole circuit
+
+- The first conversion after power-down release read 290 at 5.6 pF against 299 for the next one
+  (tt, mid-scale trims, benches/wake.spice with the earlier comparator), 9 counts against the
+  specification's 2; READY came 14.9 us after release. The next conversion starts right after
+  the first, so the error is a slow settle in the first 40 us after release: the candidates are
+  the sink's output mirror (0.5 % at 15 to 17 us, 0.1 % at 18 to 21 us in its own bench) and
+  the comparator's bias, which comes through the sink's IB_CMP mirror. Open.
+- The whole circuit's operating point failed (every node NaN) whenever the sequencer's d_cosim
+  outputs, which are low at time zero, left S_ref open: SNS then floats on femtoampere leakage.
+  Fix: every whole-circuit bench powers up from zero (supplies, reference and trim ties ramp in
+  100 ns), which is also how the chip starts.
+- A conversion took about 30 minutes of simulation at tt. ngspice lowers trtol to 1 when
+  XSPICE devices are present; trtol 7 halved the time but moved the code from 495 to 507, so the
+  benches keep ngspice's default for mixed runs and the whole-circuit benches are given up to 110
+  minutes.

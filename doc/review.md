@@ -13,6 +13,6 @@ means the run does not exist yet, and the item stands in signoff/pending.
 | R5 trimmed-error budget once trim errors count | base and bits built from one unit cell (cells/refarr); trimmed rows at every V and T; residual printed by `make trim` | array built; trim and trimmed runs pending |
 | R6 node capacitance understated | offset bench referring through the measured Ctot; noise bench | both pending |
 | R7 wake count | WAKE_CYCLES = 200 with a two-flop PD synchroniser (rtl/seq.sv); wake row at ss | logic built; wake bench pending |
-| R8 comparator gate current on SNS | benches/cmp_leak.spice (`make leakage`), ff 1.32 V 60 C against tt 27 C | open: 10.4 pA at balance at ff against the 5 pA line (schematic) |
+| R8 comparator gate current on SNS | benches/cmp_leak.spice (`make leakage`), ff 1.32 V 60 C against tt 27 C | met at balance, open at large overdrive: -1.3 pA at 0.8 V and 13 pA at 1.05 V at ff (0.5 and 6.2 pA at tt), against the 5 pA line (schematic, `make leakage`) |
 | R9 driver and switch leakage in power-down | every branch cut on its PMOS side in buf, cmp and sink; powerdown row | block runs: buf 6.0 nA, cmp 5.6 nA, sink 1.15 nA at ff, 1.32 V, 60 C (schematic, block benches); whole-circuit powerdown bench pending |
 | R10 sink shot-noise floor | output device in strong inversion, gm/Id 7.0 at tt (benches/sink_dc.spice); noise bench | sink noise 0.27 fF at tt (benches/sink_noise.spice); the noise bench is pending |

@@ -146,6 +146,7 @@ C {devices/lab_pin.sym} 580 -830 0 1 {name=l86 sig_type=std_logic lab=VREFB}
 C {devices/lab_pin.sym} 540 -800 0 0 {name=l87 sig_type=std_logic lab=DPB}
 C {devices/lab_pin.sym} 580 -770 0 1 {name=l88 sig_type=std_logic lab=BOT1}
 C {devices/lab_pin.sym} 580 -800 0 1 {name=l89 sig_type=std_logic lab=VREFB}
+T {as bit 0: settling is set by the buffer} 640 -810 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 -700 0 0 {name=MPO1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 580 -730 0 1 {name=l90 sig_type=std_logic lab=VREFB}
 C {devices/lab_pin.sym} 540 -700 0 0 {name=l91 sig_type=std_logic lab=OTRIM1}
@@ -166,6 +167,7 @@ C {devices/lab_pin.sym} 840 -830 0 1 {name=l102 sig_type=std_logic lab=VREFB}
 C {devices/lab_pin.sym} 800 -800 0 0 {name=l103 sig_type=std_logic lab=DPB}
 C {devices/lab_pin.sym} 840 -770 0 1 {name=l104 sig_type=std_logic lab=BOT2}
 C {devices/lab_pin.sym} 840 -800 0 1 {name=l105 sig_type=std_logic lab=VREFB}
+T {as bit 0: settling is set by the buffer} 900 -810 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 820 -700 0 0 {name=MPO2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 840 -730 0 1 {name=l106 sig_type=std_logic lab=VREFB}
 C {devices/lab_pin.sym} 800 -700 0 0 {name=l107 sig_type=std_logic lab=OTRIM2}
@@ -186,6 +188,7 @@ C {devices/lab_pin.sym} 1100 -830 0 1 {name=l118 sig_type=std_logic lab=VREFB}
 C {devices/lab_pin.sym} 1060 -800 0 0 {name=l119 sig_type=std_logic lab=DPB}
 C {devices/lab_pin.sym} 1100 -770 0 1 {name=l120 sig_type=std_logic lab=BOT3}
 C {devices/lab_pin.sym} 1100 -800 0 1 {name=l121 sig_type=std_logic lab=VREFB}
+T {as bit 0: settling is set by the buffer} 1160 -810 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -700 0 0 {name=MPO3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -730 0 1 {name=l122 sig_type=std_logic lab=VREFB}
 C {devices/lab_pin.sym} 1060 -700 0 0 {name=l123 sig_type=std_logic lab=OTRIM3}
@@ -206,6 +209,7 @@ C {devices/lab_pin.sym} 1360 -830 0 1 {name=l134 sig_type=std_logic lab=VREFB}
 C {devices/lab_pin.sym} 1320 -800 0 0 {name=l135 sig_type=std_logic lab=DPB}
 C {devices/lab_pin.sym} 1360 -770 0 1 {name=l136 sig_type=std_logic lab=BOT4}
 C {devices/lab_pin.sym} 1360 -800 0 1 {name=l137 sig_type=std_logic lab=VREFB}
+T {as bit 0: settling is set by the buffer} 1420 -810 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -700 0 0 {name=MPO4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1360 -730 0 1 {name=l138 sig_type=std_logic lab=VREFB}
 C {devices/lab_pin.sym} 1320 -700 0 0 {name=l139 sig_type=std_logic lab=OTRIM4}
@@ -226,6 +230,7 @@ C {devices/lab_pin.sym} 1620 -830 0 1 {name=l150 sig_type=std_logic lab=VREFB}
 C {devices/lab_pin.sym} 1580 -800 0 0 {name=l151 sig_type=std_logic lab=DPB}
 C {devices/lab_pin.sym} 1620 -770 0 1 {name=l152 sig_type=std_logic lab=BOT5}
 C {devices/lab_pin.sym} 1620 -800 0 1 {name=l153 sig_type=std_logic lab=VREFB}
+T {as bit 0: settling is set by the buffer} 1680 -810 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -700 0 0 {name=MPO5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -730 0 1 {name=l154 sig_type=std_logic lab=VREFB}
 C {devices/lab_pin.sym} 1580 -700 0 0 {name=l155 sig_type=std_logic lab=OTRIM5}
@@ -246,6 +251,7 @@ C {devices/lab_pin.sym} 1880 -830 0 1 {name=l166 sig_type=std_logic lab=VREFB}
 C {devices/lab_pin.sym} 1840 -800 0 0 {name=l167 sig_type=std_logic lab=DPB}
 C {devices/lab_pin.sym} 1880 -770 0 1 {name=l168 sig_type=std_logic lab=BOT6}
 C {devices/lab_pin.sym} 1880 -800 0 1 {name=l169 sig_type=std_logic lab=VREFB}
+T {as bit 0: settling is set by the buffer} 1940 -810 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1860 -700 0 0 {name=MPO6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1880 -730 0 1 {name=l170 sig_type=std_logic lab=VREFB}
 C {devices/lab_pin.sym} 1840 -700 0 0 {name=l171 sig_type=std_logic lab=OTRIM6}
@@ -266,6 +272,7 @@ C {devices/lab_pin.sym} 2140 -830 0 1 {name=l182 sig_type=std_logic lab=VREFB}
 C {devices/lab_pin.sym} 2100 -800 0 0 {name=l183 sig_type=std_logic lab=DPB}
 C {devices/lab_pin.sym} 2140 -770 0 1 {name=l184 sig_type=std_logic lab=BOT7}
 C {devices/lab_pin.sym} 2140 -800 0 1 {name=l185 sig_type=std_logic lab=VREFB}
+T {as bit 0: settling is set by the buffer} 2200 -810 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2120 -700 0 0 {name=MPO7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2140 -730 0 1 {name=l186 sig_type=std_logic lab=VREFB}
 C {devices/lab_pin.sym} 2100 -700 0 0 {name=l187 sig_type=std_logic lab=OTRIM7}
@@ -286,6 +293,7 @@ C {devices/lab_pin.sym} 2400 -830 0 1 {name=l198 sig_type=std_logic lab=VREFB}
 C {devices/lab_pin.sym} 2360 -800 0 0 {name=l199 sig_type=std_logic lab=DPB}
 C {devices/lab_pin.sym} 2400 -770 0 1 {name=l200 sig_type=std_logic lab=BOT8}
 C {devices/lab_pin.sym} 2400 -800 0 1 {name=l201 sig_type=std_logic lab=VREFB}
+T {as bit 0: settling is set by the buffer} 2460 -810 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2380 -700 0 0 {name=MPO8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2400 -730 0 1 {name=l202 sig_type=std_logic lab=VREFB}
 C {devices/lab_pin.sym} 2360 -700 0 0 {name=l203 sig_type=std_logic lab=OTRIM8}
@@ -306,6 +314,7 @@ C {devices/lab_pin.sym} 2660 -830 0 1 {name=l214 sig_type=std_logic lab=VREFB}
 C {devices/lab_pin.sym} 2620 -800 0 0 {name=l215 sig_type=std_logic lab=DPB}
 C {devices/lab_pin.sym} 2660 -770 0 1 {name=l216 sig_type=std_logic lab=BOT9}
 C {devices/lab_pin.sym} 2660 -800 0 1 {name=l217 sig_type=std_logic lab=VREFB}
+T {as bit 0: settling is set by the buffer} 2720 -810 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2640 -700 0 0 {name=MPO9 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2660 -730 0 1 {name=l218 sig_type=std_logic lab=VREFB}
 C {devices/lab_pin.sym} 2620 -700 0 0 {name=l219 sig_type=std_logic lab=OTRIM9}

@@ -124,6 +124,7 @@ C {devices/lab_pin.sym} 720 -80 0 1 {name=l94 sig_type=std_logic lab=SINKO}
 C {devices/lab_pin.sym} 680 -50 0 0 {name=l95 sig_type=std_logic lab=SNKON}
 C {devices/lab_pin.sym} 720 -20 0 1 {name=l96 sig_type=std_logic lab=SNS}
 C {devices/lab_pin.sym} 720 -50 0 1 {name=l97 sig_type=std_logic lab=VSSA}
+T {half the pmos} 780 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -200 0 0 {name=MPSNKD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -230 0 1 {name=l98 sig_type=std_logic lab=SNS}
 C {devices/lab_pin.sym} 980 -200 0 0 {name=l99 sig_type=std_logic lab=SNKON}
@@ -147,6 +148,7 @@ C {devices/lab_pin.sym} 1320 -80 0 1 {name=l110 sig_type=std_logic lab=SINKO}
 C {devices/lab_pin.sym} 1280 -50 0 0 {name=l111 sig_type=std_logic lab=DMPON}
 C {devices/lab_pin.sym} 1320 -20 0 1 {name=l112 sig_type=std_logic lab=VREFB}
 C {devices/lab_pin.sym} 1320 -50 0 1 {name=l113 sig_type=std_logic lab=VSSA}
+T {half the pmos} 1380 -60 0 0 0.2 0.2 {}
 T {sensor drive plate: VREFB or VSSA} 1700 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -200 0 0 {name=MPDRV l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -230 0 1 {name=l114 sig_type=std_logic lab=VREFB}
@@ -159,6 +161,7 @@ C {devices/lab_pin.sym} 1720 -80 0 1 {name=l118 sig_type=std_logic lab=DRVO}
 C {devices/lab_pin.sym} 1680 -50 0 0 {name=l119 sig_type=std_logic lab=DRVON}
 C {devices/lab_pin.sym} 1720 -20 0 1 {name=l120 sig_type=std_logic lab=VREFB}
 C {devices/lab_pin.sym} 1720 -50 0 1 {name=l121 sig_type=std_logic lab=VSSA}
+T {helps the pmos near 0 V} 1780 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -50 0 0 {name=MNDRVL l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -80 0 1 {name=l122 sig_type=std_logic lab=DRVO}
 C {devices/lab_pin.sym} 1980 -50 0 0 {name=l123 sig_type=std_logic lab=DRVOFF}

@@ -22,36 +22,78 @@ latency of the comparator and the synchroniser never costs a code.
  seq (SystemVerilog, VDDD): PD REF DRV BOT SINK --> level shifters in sw --> VDDA domain
 ```
 
+## Interface
+
+The macro (netlist/ditcap.spice) and its sequencer (rtl/seq.sv):
+
+| pin | direction | description |
+|---|---|---|
+| VDDA, VSSA | supply | analog supply, 1.08 to 1.32 V |
+| VDDD, VSSD | supply | the sequencer's supply; the level shifters in sw take its lines to VDDA |
+| VREF | in | 0.8 V reference from the chip, buffered to VREFB inside |
+| IREF | in | 1 uA bias from the chip's bias generator, drawn from VDDA; it sleeps with the macro |
+| CX_DRV, CX_SNS | analog | the sensor's drive and sense pads |
+| PD, REF, DRV, BOT, SINK | in (VDDD) | power-down and phase lines from the sequencer |
+| OTRIM9 to OTRIM0 | in (VDDA) | offset trim, static, from a trim store on VDDA |
+| GTRIM4 to GTRIM0 | in (VDDA) | gain trim, static, from a trim store on VDDA |
+| CMP | out (VDDA) | high while SNS is above VREFB; drives one standard-cell input |
+
+| sequencer signal | description |
+|---|---|
+| CLK, RST_N | 13.56 MHz clock; asynchronous reset, active low |
+| PD | power-down request; the analog sleeps at once and READY rises WAKE_CYCLES (200) clocks after release |
+| START | rising-edge request, taken only while READY is high and BUSY low; raise it after READY |
+| READY, BUSY, DONE | awake; converting; CODE and OVF valid (DONE rises one clock after CODE and stays until the next START or PD) |
+| CODE[9:0], OVF | the result, clamped at 0 and at 1,023 with OVF |
+
+A conversion is RESET (8 clocks), CHARGE (32), a one-clock gap, DISTRIBUTION (32) and
+DISCHARGE, where the counter starts at -32 and stops at the synchronised comparator trip. PD
+during a conversion aborts it and keeps the last CODE.
+
 ## Results
 
-Figures at the typical corner (tt, 1.2 V, 27 C) unless the row says otherwise. Every figure is
-from the schematic (no layout is drawn yet), simulated in ngspice with the kit's models.
+Every figure is from the schematic (no layout is drawn yet), simulated in ngspice with the kit's
+models. "CI" is `signoff run signoff/ditcap.toml` in .ci/run; "tools/sim" is a single run of the
+deck at that corner outside sign-off.
 
-| row | figure | limit | run |
-|---|---|---|---|
-| function_typical: code at 6.0 pF, mid-scale trims | CODE_MID | 450 to 550 | benches/convert.spice, tools/sim, tt |
-| active_current: VDDA current over a conversion | IVDDA_CONV uA | <= 50 uA | benches/convert.spice, tt |
-| pd_current: VDDA current in power-down, ff 1.32 V 60 C | 89.5 nA | <= 200 nA | benches/powerdown.spice, ff |
-| the same with VDDD at 1.08 V (a project row) | 89.5 nA | <= 200 nA | benches/powerdown.spice, ff, vddd 1.08 |
-| VDDD current in power-down, ff (reported) | 395 nA | none | benches/powerdown.spice, ff |
-| buffer phase margin, light and heavy load | 96.4 and 69.9 deg (ss 99.9 and 72.9, ff 92.8 and 66.8) | >= 45 deg | benches/buffer_ac.spice |
-| offset_sigma: offset at 6.0 pF before trim, 30 seeds | 5.78 counts | <= 12 counts | benches/offset.spice, tt, seeds 1 to 30 |
-| major-carry step (OTRIM 511 to 512), 30 seeds | 0.42 to 1.85 counts | trim_step: <= 2 counts | benches/offset.spice |
-| noise at 6.0 pF (an estimate from .noise) | 1.30 fF, unmet | <= 1.0 fF | benches/noise.spice, tt |
-| wake_ready and wake_first_code | WAKE | <= 20 us, <= 2 counts | benches/wake.spice, tt |
-| logic_reset: unknown outputs after reset (Icarus) | 0 | 0 | `make seq-reset` |
-| comparator delay against initial overdrive, 4 to 250 mV | spread 0.14 ns (ss 0.11, ff 0.07); delay 444 ns | within 22 ns | `make cmp-delay` |
-| comparator gate current into SNS at 0.8 V | 10.4 pA at ff 1.32 V 60 C, 3.3 pA at tt; unmet | 5 pA for the whole node | `make leakage` |
+| row | tt 1.2 V 27 C | ss 1.08 V 0 C | ff 1.32 V 60 C | limit | run |
+|---|---|---|---|---|---|
+| function_typical: code at 6.0 pF, mid-scale trims | 495 | 282 | 773 | 450 to 550 at tt | benches/convert.spice, CI |
+| active_current: VDDA current over a conversion | 30.8 uA | 29.1 uA | 32.8 uA | <= 50 uA at tt | benches/convert.spice, CI |
+| pd_current: VDDA current in power-down | | | 91.7 nA | <= 200 nA at ff | benches/powerdown.spice, CI |
+| pd_current_vddd_low (project row): the same, VDDD 1.08 V | | | 91.7 nA | <= 200 nA | benches/powerdown.spice, CI |
+| buffer_pm_light and buffer_pm_heavy | 115.7 and 75.5 deg | 121.3 and 82.0 deg | 104.6 and 68.5 deg | >= 45 deg | benches/buffer_ac.spice, CI |
+| noise at 6.0 pF, an estimate from .noise | 0.89 fF | 0.90 fF | 0.97 fF | <= 1.0 fF (stretch 0.8) | benches/noise.spice, CI |
+| offset_sigma at 6.0 pF before trim, 30 seeds | 8.6 counts | | | <= 12 counts | benches/offset.spice, tools/sim seeds 1 to 30 |
+| major-carry step over the same 30 seeds | 0.60 to 1.96 counts | | | trim_step: <= 2 counts | benches/offset.spice, tools/sim |
+| wake_ready: PD release to READY | WAKE_TT_READY | 14.9 us | WAKE_FF_READY | <= 20 us | benches/wake.spice, CI |
+| wake_first_code: first code against the next at 5.6 pF | WAKE_TT_ERR | 0 (78 and 78) | WAKE_FF_ERR | <= 2 counts | benches/wake.spice, CI |
+| logic_reset: unknown outputs after reset (Icarus) | 0 | | | 0 | `make seq-reset`, CI |
+
+Block figures behind the rows, from the blocks' own benches (schematic, tools/sim):
+
+| figure | tt | ss | ff | run |
+|---|---|---|---|---|
+| comparator delay spread over initial overdrive 4 to 250 mV (limit 22 ns) | 0.11 ns | 0.08 ns | 0.10 ns | `make cmp-delay` |
+| comparator gate current into SNS at 0.8 V and 1.05 V (line 5 pA) | 0.5 and 6.2 pA | | -1.3 and 13 pA | `make leakage` |
+| sink current at GTRIM 0, 16 and 31 | 20.48, 21.80, 23.05 nA | 20.44, 21.78, 23.03 nA | 20.20, 21.50, 22.71 nA | benches/sink_dc.spice |
+| buffer settling of the drive-plate step to 24 uV (limit 2.36 us) | 1.31 us | 1.78 us | 1.04 us | benches/buf_dc.spice |
+
+![One conversion at 6.0 pF, tt, schematic](doc/convert_tt.png)
+
+The plot is made by `make doc/convert_tt.png` (benches/plot_convert.spice and
+tools/plot_convert.py).
 
 What is not built or not met stands in signoff/pending with its reason: the production trim and
 every row that rests on it (function_corners, trimmed, trim), the real-number model and its rows
 (inl, dnl, model_agreement), the sequencer's self-checking bench and its flow, the layouts and
-the planted faults they carry, the noise row and the comparator's gate current.
+the planted faults they carry, the second trim pass and the comparator's gate current at large
+overdrive.
 
 ## Commands
 
 The main job, one whole-circuit conversion at 6.0 pF at typical (transistors, with the sequencer
-in ngspice through d_cosim and Verilator; about 15 minutes):
+in ngspice through d_cosim and Verilator; about 25 minutes):
 
     make convert
 

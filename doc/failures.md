@@ -83,11 +83,12 @@ with `tools/sim` unless an entry says otherwise.
 ## Whole circuit
 
 - The first conversion after power-down release read 290 at 5.6 pF against 299 for the next one
-  (tt, mid-scale trims, benches/wake.spice with the earlier comparator), 9 counts against the
-  specification's 2; READY came 14.9 us after release. The next conversion starts right after
-  the first, so the error is a slow settle in the first 40 us after release: the candidates are
-  the sink's output mirror (0.5 % at 15 to 17 us, 0.1 % at 18 to 21 us in its own bench) and
-  the comparator's bias, which comes through the sink's IB_CMP mirror. Open.
+  (tt, mid-scale trims, benches/wake.spice with the earlier buffer and comparator), 9 counts
+  against the specification's 2; READY came 14.9 us after release. A block run of the sink,
+  buffer and comparator from release showed the sink within 0.1 % by 15 us, so the slow part was
+  the buffer's wake-up (8.4 us to 24 uV at tt, 10.5 us at ss, on its bias filter). With the
+  lower-noise buffer, whose bias settles faster (6.6 us at tt, 8.3 us at ss), the first code is
+  293 against 295 at tt and 78 against 78 at ss (CI): 2 counts at tt, exactly on the limit.
 - The whole circuit's operating point failed (every node NaN) whenever the sequencer's d_cosim
   outputs, which are low at time zero, left S_ref open: SNS then floats on femtoampere leakage.
   Fix: every whole-circuit bench powers up from zero (supplies, reference and trim ties ramp in

@@ -26,8 +26,8 @@ the cases below held for the plan, and each is answered as shown.
      - Every sequencer line entering the VDDA domain (PD, REF, DRV, BOT, SINK) passes a
        cross-coupled level shifter with no static current in sw. The trim pins are defined as
        VDDA-level static pins from a trim store on VDDA.
-     - row pd_current_vddd_low (powerdown at ff, VDDA 1.32 V, VDDD 1.08 V, 60 C): 89.5 nA,
-       against 89.5 nA with both at 1.32 V (schematic, tools/sim)
+     - row pd_current_vddd_low (powerdown at ff, VDDA 1.32 V, VDDD 1.08 V, 60 C): 91.7 nA,
+       against 91.7 nA with both at 1.32 V (schematic, CI)
    * - START read as a level restarts the converter as soon as DONE rises while the controller
        still holds START; read as an edge before READY it is lost.
      - moderate

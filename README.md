@@ -66,8 +66,8 @@ deck at that corner outside sign-off.
 | noise at 6.0 pF, an estimate from .noise | 0.89 fF | 0.90 fF | 0.97 fF | <= 1.0 fF (stretch 0.8) | benches/noise.spice, CI |
 | offset_sigma at 6.0 pF before trim, 30 seeds | 8.6 counts | | | <= 12 counts | benches/offset.spice, tools/sim seeds 1 to 30 |
 | major-carry step over the same 30 seeds | 0.60 to 1.96 counts | | | trim_step: <= 2 counts | benches/offset.spice, tools/sim |
-| wake_ready: PD release to READY | WAKE_TT_READY | 14.9 us | WAKE_FF_READY | <= 20 us | benches/wake.spice, CI |
-| wake_first_code: first code against the next at 5.6 pF | WAKE_TT_ERR | 0 (78 and 78) | WAKE_FF_ERR | <= 2 counts | benches/wake.spice, CI |
+| wake_ready: PD release to READY | 14.9 us | 14.9 us | 14.9 us | <= 20 us | benches/wake.spice, CI |
+| wake_first_code: first code against the next at 5.6 pF | 2 (293 and 295) | 0 (78 and 78) | 24 (518 and 542), unmet | <= 2 counts | benches/wake.spice, CI |
 | logic_reset: unknown outputs after reset (Icarus) | 0 | | | 0 | `make seq-reset`, CI |
 
 Block figures behind the rows, from the blocks' own benches (schematic, tools/sim):
@@ -87,8 +87,8 @@ tools/plot_convert.py).
 What is not built or not met stands in signoff/pending with its reason: the production trim and
 every row that rests on it (function_corners, trimmed, trim), the real-number model and its rows
 (inl, dnl, model_agreement), the sequencer's self-checking bench and its flow, the layouts and
-the planted faults they carry, the second trim pass and the comparator's gate current at large
-overdrive.
+the planted faults they carry, the second trim pass, the comparator's gate current at large
+overdrive and the first code after wake-up at ff.
 
 ## Commands
 

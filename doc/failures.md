@@ -89,6 +89,9 @@ with `tools/sim` unless an entry says otherwise.
   the buffer's wake-up (8.4 us to 24 uV at tt, 10.5 us at ss, on its bias filter). With the
   lower-noise buffer, whose bias settles faster (6.6 us at tt, 8.3 us at ss), the first code is
   293 against 295 at tt and 78 against 78 at ss (CI): 2 counts at tt, exactly on the limit.
+  At ff (1.32 V, 60 C) it is still 518 against 542, 24 counts, so a slower settle remains at
+  the hot, fast corner. Open: the next run is a block run of sink, buffer and comparator from
+  release at ff, and one more conversion to tell which of the two codes is the settled one.
 - The whole circuit's operating point failed (every node NaN) whenever the sequencer's d_cosim
   outputs, which are low at time zero, left S_ref open: SNS then floats on femtoampere leakage.
   Fix: every whole-circuit bench powers up from zero (supplies, reference and trim ties ramp in

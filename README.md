@@ -64,8 +64,8 @@ deck at that corner outside sign-off.
 | pd_current_vddd_low (project row): the same, VDDD 1.08 V | | | 91.7 nA | <= 200 nA | benches/powerdown.spice, CI |
 | buffer_pm_light and buffer_pm_heavy | 115.7 and 75.5 deg | 121.3 and 82.0 deg | 104.6 and 68.5 deg | >= 45 deg | benches/buffer_ac.spice, CI |
 | noise at 6.0 pF, an estimate from .noise | 0.89 fF | 0.90 fF | 0.97 fF | <= 1.0 fF (stretch 0.8) | benches/noise.spice, CI |
-| offset_sigma at 6.0 pF before trim, 30 seeds | 8.6 counts | | | <= 12 counts | benches/offset.spice, tools/sim seeds 1 to 30 |
-| major-carry step over the same 30 seeds | 0.60 to 1.96 counts | | | trim_step: <= 2 counts | benches/offset.spice, tools/sim |
+| offset_sigma at 6.0 pF before trim, 30 seeds | 8.6 counts | | | <= 12 counts | benches/offset.spice, CI (30 samples) |
+| major-carry step over the same 30 seeds | 0.60 to 1.96 counts | | | trim_step: <= 2 counts | benches/offset.spice, CI |
 | wake_ready: PD release to READY | 14.9 us | 14.9 us | 14.9 us | <= 20 us | benches/wake.spice, CI |
 | wake_first_code: first code against the next at 5.6 pF | 2 (293 and 295) | 0 (78 and 78) | 24 (518 and 542), unmet | <= 2 counts | benches/wake.spice, CI |
 | logic_reset: unknown outputs after reset (Icarus) | 0 | | | 0 | `make seq-reset`, CI |

@@ -2,8 +2,9 @@
 
 CORNER ?= tt
 ROOT := $(CURDIR)
+SIM := signoff sim signoff/ditcap.toml
 
-.PHONY: all cells cosim convert test signoff leakage cmp-delay seq-reset clean
+.PHONY: all cells cosim convert test trim signoff leakage cmp-delay convergence crossings seq-reset schematic-pngs clean
 
 all: cells cosim
 
@@ -17,24 +18,36 @@ build/cosim/seq_cosim.so: rtl/seq.sv tb/seq_cosim.v
 	cd build/cosim && ngspice vlnggen $(ROOT)/rtl/seq.sv $(ROOT)/tb/seq_cosim.v >vlnggen.log 2>&1 || { tail -20 vlnggen.log; exit 1; }
 	test -f $@ || { tail -20 build/cosim/vlnggen.log; exit 1; }
 
-# the main job: one whole-circuit conversion at 6.0 pF
+# the main job: whole-circuit conversions at 6.0 pF, mid-scale and frozen trims
 convert: all
-	tools/sim -c $(CORNER) -o build/sim/convert_$(CORNER) benches/convert.spice
+	$(SIM) convert --corner $(CORNER) --out build/convert_$(CORNER)
 
 test: all
 	python3 -m pytest -q tests
 
-signoff: all
+# production trim: calibration conversions at each process corner, solved twice; commit the
+# table with `cp build/trim/codes.csv trim/codes.csv` after a change of the circuit
+trim: all
+	python3 tools/trim.py run --out build/trim/codes.csv
+
+signoff: all trim
 	signoff run signoff/ditcap.toml
 
-# sense-node leakage of the comparator input, hot and fast against typical
+# sense-node leakage, hot and fast against typical
 leakage: cells
-	tools/sim -c ff -o build/sim/leak_ff benches/cmp_leak.spice
-	tools/sim -c tt -o build/sim/leak_tt benches/cmp_leak.spice
+	$(SIM) cmp_leak --corner tt,ff --out build/leakage
 
 # comparator delay against the initial overdrive
 cmp-delay: cells
-	for corner in tt ss ff; do tools/sim -c $$corner -o build/sim/cmp_delay_$$corner benches/cmp_delay.spice || exit 1; done
+	$(SIM) cmp_delay --corner tt,ss,ff --out build/cmp_delay
+
+# whole-circuit code across solver settings, for the convergence table in doc/
+convergence: all
+	signoff sim benches/design.toml convergence --corner tt,ff --at cs=5.2p,6p --out build/convergence
+
+# each block's shortest bench at the crossings of the ranges beyond the sign-off corners
+crossings: all
+	signoff sim benches/design.toml buffer_ac buf_dc cmp_delay sink_dc refarr_ac powerdown --corner ss,ff_low,ss_bcs,ff_wcs,ss_hot --out build/crossings
 
 clean:
 	rm -rf build
@@ -45,7 +58,12 @@ seq-reset:
 	iverilog -g2012 -o build/logic/seq_reset rtl/seq.sv tb/seq_reset.sv
 	vvp -n build/logic/seq_reset | grep -v finish
 
-# the datasheet's conversion plot (schematic, tt); the PNG is committed with this generator
-doc/convert_tt.png: all benches/plot_convert.spice benches/harness.spice tools/plot_convert.py
-	tools/sim -c tt -o build/sim/plot_convert benches/plot_convert.spice
-	python3 tools/plot_convert.py build/sim/plot_convert/convert_waves.txt $@
+# the datasheet's conversion plot (schematic, tt) from the convert bench's first run; the PNG
+# is committed with this generator
+doc/convert_tt.png: tools/plot_convert.py
+	$(MAKE) convert CORNER=tt
+	python3 tools/plot_convert.py build/convert_tt/spec/convert/tt/convert_waves.txt $@
+
+# PNGs of the leaf schematics, exported by xschem
+schematic-pngs:
+	tools/schematic_png buf cmp sw ls nol sink refarr

@@ -1,4 +1,4 @@
-* buf loop gain at its lightest and heaviest load, Tian probe with the loop closed
+* buf loop gain at its lightest and heaviest load in any phase, Tian probe with the loop closed
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .options method=gear reltol=1e-4
 
@@ -17,26 +17,32 @@ VPDIN pdin 0 {vdd}
 XI1 pd pdin vdda vssa sg13g2_inv_1
 XI2 pdb pd vdda vssa sg13g2_inv_1
 
-* light: comparator input and wiring, 0.5 pF
+* light, as in DISCHARGE at 5.0 pF: comparator input and wiring, 0.5 pF, and the drive pad
+* with the sensor in series with the rest of the sense node, 3 pF, behind the DRV gate
 XBL vdda vssa vref xl fbl ibl pd pdb buf
 XCL xl vssa cap_cmim w=18.2u l=18.2u m=1
+XTLN xl pdb lp vssa sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XTLP xl pd lp vdda sg13_lv_pmos w=8u l=0.13u ng=2 m=1
+XCL2 lp vssa cap_cmim w=44.5u l=44.5u m=1
 VIL fbl xl DC 0 AC 1
 IIL 0 xl DC 0 AC 0
 
-* heavy: 2 pF on the node, 15 pF behind 2 kOhm (sense node, array, drive plate)
+* heavy, as in CHARGE: 2 pF on the node, and 15 pF (sensor, pads and array) behind S_ref,
+* whose on-resistance is lowest at ff
 XBH vdda vssa vref xh fbh ibh pd pdb buf
 XCH1 xh vssa cap_cmim w=36.5u l=36.5u m=1
-XRH xh sh vssa rppd w=1u l=7.47u m=1 b=0
+XTHN xh pdb sh vssa sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XTHP xh pd sh vdda sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 XCH2 sh vssa cap_cmim w=70.7u l=70.7u m=1
 XCH3 sh vssa cap_cmim w=70.7u l=70.7u m=1
 VIH fbh xh DC 0 AC 1
 IIH 0 xh DC 0 AC 0
 
-* distribution: 6 pF drive plate behind a closed transmission gate, plus 0.5 pF
+* distribution: the 6 pF drive plate alone behind the DRV gate, plus 0.5 pF
 XBD vdda vssa vref xd fbd ibd pd pdb buf
 XCD1 xd vssa cap_cmim w=18.2u l=18.2u m=1
-XTN xd pdb dp vssa sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-XTP xd pd dp vdda sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+XTN xd pdb dp vssa sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XTP xd pd dp vdda sg13_lv_pmos w=8u l=0.13u ng=2 m=1
 XCD2 dp vssa cap_cmim w=63.2u l=63.2u m=1
 VID fbd xd DC 0 AC 1
 IID 0 xd DC 0 AC 0

@@ -1,4 +1,4 @@
-cmp gate current of the sns input, and supply current in power-down
+Sense-node leakage: comparator gate current and the sense pad's ESD diodes, and cmp supply current in power-down
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * converting: inp held by an ideal source so that its current is the comparator's own
@@ -14,6 +14,11 @@ vinn inn1 0 dc 0.8
 rinn inn1 inn 1k
 xcmp vdda 0 inp inn out ibias pd pdb cmp
 xload q out vddd 0 sg13g2_buf_1
+
+* the sense pad's ESD diodes, as in benches/sensor.spice, held at the same voltage as inp
+epad pad 0 inp 0 1
+xesu vdda pad 0 diodevdd_2kv
+xesd vdda pad 0 diodevss_2kv
 
 * power-down from a transient: pd rises at 2 us through kit inverters, and the bias sink
 * stops with it
@@ -35,13 +40,23 @@ xload2 q2 out2 vddd 0 sg13g2_buf_1
 .control
 dc vinp 0.8 1.05 0.01
 let iin = -i(vinp)*1e12
+let iesd = -i(epad)*1e12
+let isns = iin + iesd
 meas dc i0v8 find iin at=0.8
 meas dc i1v05 find iin at=1.05
-let iabs = abs(iin)
+meas dc e0v8 find iesd at=0.8
+meas dc e1v05 find iesd at=1.05
+meas dc s0v8 find isns at=0.8
+meas dc s1v05 find isns at=1.05
+let iabs = abs(isns)
 let imax = vecmax(iabs)
 echo iinp_0v8_pa = $&i0v8
 echo iinp_1v05_pa = $&i1v05
-echo iinp_pa = $&imax
+echo iesd_0v8_pa = $&e0v8
+echo iesd_1v05_pa = $&e1v05
+echo isns_0v8_pa = $&s0v8
+echo isns_1v05_pa = $&s1v05
+echo isns_max_pa = $&imax
 tran 10n 40u
 meas tran iact avg i(vcmp2) from=1u to=2u
 meas tran ipd avg i(vcmp2) from=30u to=40u

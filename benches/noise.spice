@@ -11,13 +11,13 @@ Ditcap: input-referred noise at 6.0 pF, an estimate from .noise of buf, cmp and 
 * the correlation between the two, so the sum is on the high side.
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param cs=6p cpar=1.9p tdischarge={500 / fclk}
+.param cs=6p cpar=1.9p
 * cpar: sense pad 240 fF, sensor electrode to case 1 pF, ESD diodes about 0.2 pF, comparator
 * input about 0.3 pF and wiring 0.15 pF; the array is measured below
 .csparam cs_v={cs}
 .csparam cpar_v={cpar}
 .csparam vref_v={vref}
-.csparam tdis_v={tdischarge}
+.csparam fclk_v={fclk}
 
 vvdda vdda 0 {vdd}
 vvddd vddd 0 {vddd}
@@ -29,12 +29,29 @@ xpdb pdb pd vdda 0 sg13g2_inv_1
 vtop top 0 dc 0.8 ac 1
 vrefb_a refb_a 0 0.8
 vlow low 0 0
-xarr 0 top refb_a low low low low low low low low low low low low refarr
+xarr vdda 0 top refb_a low low low low low low low low low low low low refarr
+
+* Cr at OTRIM 512: the charge that the selected bottoms move, driven from the driver's VSSA
+vtopr topr 0 0.8
+vrefb_r refb_r 0 0.8
+vdriver drvss 0 dc 0 ac 1
+vhigh high 0 {vdd}
+xarrr vdda drvss topr refb_r high high high low low low low low low low low low refarr
+
+* bias as in the macro: buf and cmp from the legs of a sink at mid-code, so that the bias
+* chain's noise is counted; the light buffer from a second sink
+iref vdda iref dc 1u
+rref vdda iref 100meg
+xsink vdda 0 iref sout ibh ibc vdda low low low low pd pdb sink
+iref2 vdda iref2 dc 1u
+rref2 vdda iref2 100meg
+xsink2 vdda 0 iref2 sout2 ibl sib2 vdda low low low low pd pdb sink
+xlb2 sib2 sib2 vdda vdda sg13_lv_pmos w=2u l=2u ng=1 m=1
+vsout2 sout2 0 0.8
 
 * buf, heavy: the sense node behind the 2 kOhm reset path
 vbr bsrc 0 dc {vref} ac 1
 xbr bsrc bref 0 rppd w=1u l=7.47u m=1 b=0
-ibh ibh 0 1u
 xbh vdda 0 bref xh xh ibh pd pdb buf
 xch1 xh 0 cap_cmim w=36.5u l=36.5u m=1
 xrh xh sh 0 rppd w=1u l=7.47u m=1 b=0
@@ -44,7 +61,6 @@ xch3 sh 0 cap_cmim w=70.7u l=70.7u m=1
 * buf, light: the comparator's reference input
 vbl blsrc 0 dc {vref}
 xbl blsrc blref 0 rppd w=1u l=7.47u m=1 b=0
-ibl ibl 0 1u
 xbl2 vdda 0 blref xl xl ibl pd pdb buf
 xcl xl 0 cap_cmim w=18.2u l=18.2u m=1
 
@@ -53,16 +69,10 @@ vinp inp1 0 dc 0.8 ac 1
 rinp inp1 inp 1k
 vinn inn1 0 dc 0.8
 rinn inn1 inn 1k
-ibc ibc 0 1u
 xcmp vdda 0 inp inn cout ibc pd pdb cmp
 xcload cq cout vddd 0 sg13g2_buf_1
 
-* sink at mid-code, output held at 0.8 V and sensed as 1 V/A
-iref vdda iref dc 1u
-rref vdda iref 100meg
-xsink vdda 0 iref sout sib1 sib2 vdda low low low low pd pdb sink
-xlb1 sib1 sib1 vdda vdda sg13_lv_pmos w=2u l=2u ng=1 m=1
-xlb2 sib2 sib2 vdda vdda sg13_lv_pmos w=2u l=2u ng=1 m=1
+* the first sink's output held at 0.8 V and sensed as 1 V/A
 vsout soutn 0 0.8
 vsense sout soutn 0
 hsense isense 0 vsense 1
@@ -74,9 +84,13 @@ rkt nkt 0 1k
 .control
 * analyses make plots in this order: op1, ac1, ac2, noise1 to noise10 (spectrum, then total)
 op
+let i_sink = -i(vsout)
+set i_sink = "$&i_sink"
 ac lin 1 10k 10k
 let c_array = mag(i(vtop)) / (2 * pi * 10e3)
 set c_array = "$&c_array"
+let c_ref = mag(i(vtopr)) / (2 * pi * 10e3)
+set c_ref = "$&c_ref"
 
 ac dec 20 1 100meg
 let vx = v(xcmp.x2) - v(xcmp.x1)
@@ -100,7 +114,10 @@ noise v(nkt) vinp lin 2 1k 2k
 let total = onoise_total
 set kt_band = "$&total"
 
+* the discharge at 6.0 pF from the transfer, N = f vref (Cs - Cr) / I
 let ctot = cs_v + cpar_v + $c_array
+let tdis_v = vref_v * (cs_v - $c_ref) / $i_sink
+let discharge_counts = tdis_v * fclk_v
 let per_uv = 1e-6 * ctot / vref_v * 1e15
 let buf_sample_ff = $buf_sample * 1e6 * per_uv
 let buf_compare_ff = $buf_compare * 1e6 * per_uv
@@ -114,6 +131,7 @@ let ctot_pf = ctot * 1e12
 let kt_zj = kt * 1e21
 print kt_zj
 print ctot_pf
+print discharge_counts
 print buf_sample_ff
 print buf_compare_ff
 print cmp_ff

@@ -1,0 +1,83 @@
+* Whole-circuit conversions, each from power-up after a reset of the run. The deck that
+* includes this sets cs, otrim and gtrim and lists them: for run i of $runs, $names[i] is the figure, $caps[i] the sensor,
+* $otrims[i] and $gtrims[i] the trim codes, and where it sets them $reltols[i] and $methods[i]
+* the solver's. With $audit set, a run also gives the charge audit
+* from the deck's block fixtures on its first run, and with $waves the first run's waveforms for the datasheet. Each code is kept in the variable of its figure's name.
+
+.include $ROOT/benches/harness.spice
+
+.param tpd=300n tstart=15.7u
+.csparam fclk_v={fclk}
+.csparam tclk_v={1/fclk}
+
+* START rises after READY and is held: one conversion, DONE stays high
+vstart start_s vssd pwl(0 0 {tstart} 0 {tstart + 2n} {vddd})
+rstart start_s start 1k
+
+.tran 20n 120u
+.save v(start) v(done) v(sink) v(cmp) v(cx_sns) v(xdut.vrefb) i(vvdda)
++ v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+
+
+.control
+foreach i $runs
+  set name = $names[$i]
+  alterparam cs = $caps[$i]
+  alterparam otrim = $otrims[$i]
+  alterparam gtrim = $gtrims[$i]
+  reset
+  if $?reltols
+    option reltol=$reltols[$i] method=$methods[$i]
+  end
+  stop when v(done) > $&vhalf
+  run
+
+  * the code, read one clock before DONE
+  meas tran t_start when v(start)=$&vhalf rise=1
+  meas tran t_done when v(done)=$&vhalf rise=1
+  let t_read = t_done - 20n
+  let code = 0
+  foreach bit 9 8 7 6 5 4 3 2 1 0
+    meas tran level find v(code$bit) at=$&t_read
+    let code = code + 2^$bit * (level gt vhalf)
+  end
+  let {$name} = code
+  print {$name}
+  set $name = "$&code"
+
+  * cost and supply current of the first run
+  if $i = 1
+    let timepoints = length(time)
+    meas tran i_mean avg i(vvdda) from=$&t_start to=$&t_done
+    let ivdda_uA = -i_mean * 1e6
+    let t_conv_us = (t_done - t_start) * 1e6
+    print timepoints
+    print ivdda_uA
+    print t_conv_us
+  end
+
+  if $?waves
+    if $i = 1
+      wrdata convert_waves.txt v(cx_sns) v(xdut.vrefb) v(cmp) v(done)
+    end
+  end
+
+  * charge audit: ramp length from the SINK edge to SNS back at VREFB, against the transfer
+  if $?audit and $i = 1
+    meas tran t_sink when v(sink)=$&vhalf rise=1
+    meas tran t_cross when v(cx_sns)=v(xdut.vrefb) fall=1 td=$&t_sink
+    meas tran vrefb_ramp avg v(xdut.vrefb) from=$&t_sink to=$&t_cross
+    meas tran i_fixture avg i(vsoutf) from=$&t_sink to=$&t_cross
+    meas tran q_fixture integ i(vtopf) from=4.9u to=6.5u
+    let c_array = abs(q_fixture) / vref_fixture
+    let ramp_counts = (t_cross - t_sink) * fclk_v
+    let transfer_counts = fclk_v * vrefb_ramp * ($caps[$i] - c_array) / abs(i_fixture)
+    let audit_err_counts = ramp_counts - transfer_counts
+    let code_less_ramp = code - ramp_counts
+    print ramp_counts
+    print transfer_counts
+    print audit_err_counts
+    print code_less_ramp
+  end
+end
+.endc

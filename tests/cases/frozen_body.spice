@@ -1,0 +1,2 @@
+* from $ROOT
+r1 a 0 {otrim_frozen}

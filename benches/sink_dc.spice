@@ -36,6 +36,7 @@ xlcmp ib_cmp_m ib_cmp_m vload vload sg13_lv_pmos w=2u l=2u ng=1 m=1
 
 .options reltol=1e-5 abstol=1e-16 gmin=1e-15
 .control
+set num_threads=1
 op
 set opname = $curplot
 setplot new
@@ -83,6 +84,7 @@ end
 let i_g0_na = icode[0] * 1e9
 let i_g16_na = icode[16] * 1e9
 let i_g31_na = icode[31] * 1e9
+* step_NN_pct is the change from code NN-1 to NN, in % of the current at code 16
 let step = vector(31)
 let k = 0
 while k < 31
@@ -126,8 +128,18 @@ let gm_id = (ihigh - ilow) / ((ihigh + ilow) / 2) / (ghigh - glow)
 echo "i_g0_na = $&i_g0_na"
 echo "i_g16_na = $&i_g16_na"
 echo "i_g31_na = $&i_g31_na"
+let k = 1
+while k < 32
+  let stepk = step[k - 1]
+  set kk = "$&k"
+  if k < 10
+    echo "step_0{$kk}_pct = $&stepk"
+  else
+    echo "step_{$kk}_pct = $&stepk"
+  end
+  let k = k + 1
+end
 echo "lsb_max_pct = $&lsb_max_pct"
-print step
 echo "lsb_min_pct = $&lsb_min_pct"
 echo "range_low_pct = $&range_low_pct"
 echo "range_high_pct = $&range_high_pct"

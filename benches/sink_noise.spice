@@ -26,6 +26,7 @@ xlbuf ib_buf ib_buf vload vload sg13_lv_pmos w=2u l=2u ng=1 m=1
 xlcmp ib_cmp ib_cmp vload vload sg13_lv_pmos w=2u l=2u ng=1 m=1
 
 .control
+set num_threads=1
 * discharge of 500 clock cycles at 6.0 pF, referred through the 0.8 V reference
 let tdis = 500 / 13.56e6
 let vref = 0.8

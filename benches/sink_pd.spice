@@ -39,6 +39,7 @@ xlcmp ib_cmp_m ib_cmp_m vload vload sg13_lv_pmos w=2u l=2u ng=1 m=1
 .tran 50n 180u
 
 .control
+set num_threads=1
 run
 meas tran ipd_avg avg i(vdda) from=80u to=100u
 meas tran iload_avg avg i(vload) from=80u to=100u

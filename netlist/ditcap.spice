@@ -17,7 +17,7 @@ xsink VDDA VSSA IREF SINKO IBBUF IBCMP GTRIM4 GTRIM3 GTRIM2 GTRIM1 GTRIM0 PDA PD
 xsw VDDA VSSA VDDD VSSD VREFB CX_SNS CX_DRV SINKO PD REF DRV BOT SINK PDA PDAB DN DPB sw
 
 * reference array with the offset trim
-xarr VSSA CX_SNS VREFB DN DPB OTRIM9 OTRIM8 OTRIM7 OTRIM6 OTRIM5 OTRIM4 OTRIM3 OTRIM2 OTRIM1 OTRIM0 refarr
+xarr VDDA VSSA CX_SNS VREFB DN DPB OTRIM9 OTRIM8 OTRIM7 OTRIM6 OTRIM5 OTRIM4 OTRIM3 OTRIM2 OTRIM1 OTRIM0 refarr
 
 * estimated wire loads between the blocks
 xwrefb VREFB VSSA cparasitic c=120f

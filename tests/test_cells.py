@@ -12,7 +12,7 @@ PORTS = {
     "cmp": "VDDA VSSA INP INN OUT IBIAS PD PDB",
     "sink": "VDDA VSSA IREF OUT IB_BUF IB_CMP GTRIM4 GTRIM3 GTRIM2 GTRIM1 GTRIM0 PD PDB",
     "sw": "VDDA VSSA VDDD VSSD VREFB SNS DRVO SINKO PD REF DRV BOT SINK PDA PDAB DN DPB",
-    "refarr": "VSSA TOP VREFB DN DPB " + " ".join(f"OTRIM{bit}" for bit in range(9, -1, -1)),
+    "refarr": "VDDA VSSA TOP VREFB DN DPB " + " ".join(f"OTRIM{bit}" for bit in range(9, -1, -1)),
 }
 
 
@@ -37,14 +37,22 @@ def test_top_level_uses_the_same_count(cell):
     assert len(uses) == 1 and len(uses[0]) == len(PORTS[cell].split())
 
 
-def test_every_mim_unit_is_its_own_instance(netlists):
+def test_each_bit_element_and_base_is_one_mim_of_its_units(netlists):
     text = (netlists / "refarr.spice").read_text()
-    units = re.findall(r"(?m)^(X\S+) TOP (BOT\w+) cap_cmim w=1\.2e-6 l=1\.2e-6 m=1$", text)
-    counts = {}
-    for _, bottom in units:
-        counts[bottom] = counts.get(bottom, 0) + 1
-    assert {f"BOT{bit}": counts.get(f"BOT{bit}") for bit in range(10)} == {f"BOT{bit}": 2 ** bit for bit in range(10)}
-    assert len({name for name, _ in units}) == len(units)
+    caps = re.findall(r"(?m)^X\S+ TOP (\S+) cap_cmim w=(\S+) l=(\S+) m=(\S+)$", text)
+    units = {f"BOT{bit}": 2 ** bit for bit in range(6)}
+    units.update({f"BOTE[{element}]": 64 for element in range(1, 16)})
+    units["BOTB"] = 1592
+    assert sorted(bottom for bottom, *_ in caps) == sorted(units)
+    for bottom, width, length, multiplier in caps:
+        width, length = float(width), float(length)
+        area = units[bottom] * 1.44e-12
+        perimeter = units[bottom] * 4.8e-6
+        assert multiplier == "1"
+        assert abs(width * length / area - 1) < 1e-6, bottom
+        assert abs(2 * (width + length) / perimeter - 1) < 1e-6, bottom
+    assert len(re.findall(r"(?m)^\S+ .*\bcap_cmim\b", text)) == len(caps)
+    assert set(re.findall(r"(?m)\bm=(\S+)", text)) == {"1"}
 
 
 def test_rtl_lints_clean():

@@ -28,7 +28,7 @@ GTRIM_MAX = 31
 CODE_MAX = 1023
 
 # one GTRIM step over the sink current at GTRIM 16 (sink bench, every corner)
-GAIN_STEP = 0.0038
+GAIN_STEP = 0.0036
 
 # counter pedestal less the trip latency (synchroniser, phase-line flop, comparator delay)
 PEDESTAL = 32

@@ -7,24 +7,27 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -10 80 210 {}
-T {@symname} -40 220 0 0 0.25 0.25 {}
+B 4 -80 -10 80 230 {}
+T {@symname} -40 240 0 0 0.25 0.25 {}
 T {@name} -40 -30 0 0 0.25 0.25 {}
 L 4 -100 10 -80 10 {}
-B 5 -102.5 7.5 -97.5 12.5 {name=VSSA dir=inout}
-T {VSSA} -75 4 0 0 0.18 0.18 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=VDDA dir=inout}
+T {VDDA} -75 4 0 0 0.18 0.18 {}
 L 4 -100 30 -80 30 {}
-B 5 -102.5 27.5 -97.5 32.5 {name=TOP dir=inout}
-T {TOP} -75 24 0 0 0.18 0.18 {}
+B 5 -102.5 27.5 -97.5 32.5 {name=VSSA dir=inout}
+T {VSSA} -75 24 0 0 0.18 0.18 {}
 L 4 -100 50 -80 50 {}
-B 5 -102.5 47.5 -97.5 52.5 {name=VREFB dir=inout}
-T {VREFB} -75 44 0 0 0.18 0.18 {}
+B 5 -102.5 47.5 -97.5 52.5 {name=TOP dir=inout}
+T {TOP} -75 44 0 0 0.18 0.18 {}
 L 4 -100 70 -80 70 {}
-B 5 -102.5 67.5 -97.5 72.5 {name=DN dir=in}
-T {DN} -75 64 0 0 0.18 0.18 {}
+B 5 -102.5 67.5 -97.5 72.5 {name=VREFB dir=inout}
+T {VREFB} -75 64 0 0 0.18 0.18 {}
 L 4 -100 90 -80 90 {}
-B 5 -102.5 87.5 -97.5 92.5 {name=DPB dir=in}
-T {DPB} -75 84 0 0 0.18 0.18 {}
+B 5 -102.5 87.5 -97.5 92.5 {name=DN dir=in}
+T {DN} -75 84 0 0 0.18 0.18 {}
+L 4 -100 110 -80 110 {}
+B 5 -102.5 107.5 -97.5 112.5 {name=DPB dir=in}
+T {DPB} -75 104 0 0 0.18 0.18 {}
 L 4 80 10 100 10 {}
 B 5 97.5 7.5 102.5 12.5 {name=OTRIM9 dir=in}
 T {OTRIM9} 75 4 0 1 0.18 0.18 {}

@@ -1,0 +1,29 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -20 -20 20 20 {fill=false}
+T {>=1} -14 -8 0 0 0.22 0.22 {}
+T {@name} -20 -36 0 0 0.15 0.15 {}
+T {@symname} -20 24 0 0 0.12 0.12 {}
+A 4 25 0 5 0 360 {}
+L 4 0 -40 0 -20 {}
+B 5 -2.5 -42.5 2.5 -37.5 {name=VDDA dir=inout}
+T {VDDA} 3 -40 0 0 0.15 0.15 {}
+L 4 0 40 0 20 {}
+B 5 -2.5 37.5 2.5 42.5 {name=VSSA dir=inout}
+T {VSSA} 3 28 0 0 0.15 0.15 {}
+L 4 -40 -10 -20 -10 {}
+B 5 -42.5 -12.5 -37.5 -7.5 {name=A dir=in}
+T {A} -38 -24 0 0 0.15 0.15 {}
+L 4 -40 10 -20 10 {}
+B 5 -42.5 7.5 -37.5 12.5 {name=B dir=in}
+T {B} -38 -4 0 0 0.15 0.15 {}
+L 4 40 0 30 0 {}
+B 5 37.5 -2.5 42.5 2.5 {name=Y dir=out}
+T {Y} 30 -14 0 0 0.15 0.15 {}

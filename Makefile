@@ -4,14 +4,27 @@ CORNER ?= tt
 ROOT := $(CURDIR)
 SIM := signoff sim signoff/ditcap.toml
 
-.PHONY: all cells cosim convert test trim signoff leakage cmp-delay convergence crossings seq-reset schematic-pngs clean
+.PHONY: all cells cosim layout convert test trim signoff leakage cmp-delay convergence crossings seq-reset schematic-pngs clean
 
-all: cells cosim
+all: cells cosim layout
 
 cells:
 	tools/netlist
 
 cosim: build/cosim/seq_cosim.so
+
+layout: build/layout/cmp.gds
+
+# the comparator drawn in Magic; the kit's rppd PCell comes from KLayout
+build/layout/cmp.gds: layout/cmp.tcl layout/cmp_rppd.py
+	mkdir -p build/layout
+	rm -f $@
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/cmp_rppd.py
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/cmp.tcl </dev/null >build/layout/cmp.log 2>&1 || { tail -20 build/layout/cmp.log; exit 1; }
+	test -f $@ || { tail -20 build/layout/cmp.log; exit 1; }
+
+doc/layout_cmp.png: build/layout/cmp.gds tools/layout_png.py
+	klayout -zz -r tools/layout_png.py -rd gds=build/layout/cmp.gds -rd png=$@
 
 build/cosim/seq_cosim.so: rtl/seq.sv tb/seq_cosim.v
 	rm -rf build/cosim && mkdir -p build/cosim

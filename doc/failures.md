@@ -1,7 +1,8 @@
 # Design failures
 
-Each entry names the block, what failed, its cause and its fix. Figures are from schematic runs
-with `tools/sim` unless an entry says otherwise.
+Each entry names the block, what failed, its cause and its fix. Figures are from schematic runs.
+Entries before the unit-device sink and the thermometer array were run with the project's former
+single-run wrapper; later ones with `signoff sim` unless an entry says otherwise.
 
 ## buf
 
@@ -64,6 +65,28 @@ with `tools/sim` unless an entry says otherwise.
   Open: 13 pA at 1.05 V against the 5 pA sense-node line; the tail node rises to about 0.82 V at
   ff and leaves the input device 24 mV of drain-source voltage.
 
+### cmp layout (layout/cmp.tcl)
+
+- With bottom gate contacts off, the kit's Magic generator put its tap ring too close to the
+  gates (pSD.j). Fix: both gate contacts are drawn and only the top ones are wired.
+- The generator's own vias broke metal2 spacing and minimum area (M2.b, M2.d) at l = 0.13 um.
+  Fix: the generator draws no vias; the script places one via1 at each column foot and gate top,
+  on a 0.3 um metal1 patch (388 V1.c1 errors came from the 0.16 um column metal1 alone).
+- Gate pads fell under the metal1 minimum area (M1.d) at l <= 0.3 um. Fix: pads widened to the
+  finger pitch less 0.2 um, and the 0.13 um devices drawn one finger to a cell.
+- LVS found 22 NMOS against 20: end dummies with their gate on VSSA and drain equal to source are
+  not dropped, only fully shorted devices are. Fix: each dummy's gate is tied to its own
+  diffusion net. The clamp pair's dummies add about 11 fF on X1 beside 2.5 pF of gate capacitance.
+- With every trunk at the right edge the wiring was 730 fF (57 fF on Y, 46 fF on Z, nodes driven
+  by fractions of a microampere), and the extracted delay at tt was 702 ns against 396 ns on the
+  schematic. Fix: each net's trunk at the median of its taps; 442 fF and 511 ns. The extra 115 ns
+  is about 1.6 counts of latency, which the offset trim takes up.
+- Four 1 um fingers in place of the 4 um bias diode MPB lowered the supply current to 6.52 uA
+  against 7.16 uA, since the model treats narrow fingers differently and the mirror ratio moved.
+  Fix: MPB drawn as one 4 um finger as in the schematic; 7.163 uA in both.
+- Single-track trunks broke M4.d and lone-tap tracks M3.d. Fix: trunks at least 0.8 um and
+  tracks at least 0.62 um long.
+
 ## sink
 
 - Off trim switches leaked into the sum: about 0.9 nA at ff, 60 C, 17 % of the smallest leg.
@@ -79,6 +102,55 @@ with `tools/sim` unless an entry says otherwise.
   Fix: 0.25/150 um, 0.70 % over 30 seeds.
 - The output moved 0.49 % over 1.08 to 1.32 V because the step-down PMOS mirror's drain voltage
   followed VDDA. Fix: a PMOS cascode; 0.32 % left.
+
+- The legs were stacks of 4 to 32 devices, three with lengths tuned to 9.955, 9.9 and 9.785 um
+  to correct the stacking error at the typical schematic. That correction moves with corner,
+  temperature and each stack's extracted diffusion, and legs of different devices cannot be drawn
+  in common centroid. Fix: one unit device (sg13_lv_nmos 1.2/10 um) everywhere; four in series
+  make a cell of 1/6 uA, the diode is 6 cells, the base 8, each bias leg 6, and GTRIM is an M-2M
+  ladder of the same cells with a 2R terminator into the sum (smallest leg 5.2 nA).
+- The first M-2M ladder's weights are not exactly binary: each bit weighs about 1 % more than
+  twice the bit below, so the steps run 0.351 to 0.380 % at tt and up to 0.397 % at ss (largest
+  at the carries into GTRIM3 and GTRIM4). Holding the dump node at 0.6, 0.8 or 1.2 V did not
+  remove it, and two-cell stacks in every branch made it worse (0.400 % at ss, 0.416 % at ff).
+  Open: the ss margin on the 0.4 % line is 0.003 %; the cause is not found.
+- An NMOS cascode on the dump node, gated from IREF, made the steps non-monotonic (0.148 to
+  0.426 %), because its current changes with the code and moves the dump level. Removed; the dump
+  stays at VDDA through the power-down switch.
+- sigma(I)/I over 30 seeds at tt is 1.02 % against the 1 % budget line (0.70 % in the first
+  cut with about the same gate area). Not analysed yet; a unit of twice the width is the likely
+  fix. The offset row it feeds is met (see the README).
+- xschem stopped with exit code 10 and "Bus tap shorted" on the drawn sink, because bus taps
+  named a net that the bus itself already carried. The netlist was right (netgen matched it with
+  the intended circuit). Fix: the taps became plain net labels at the same points; the netlist
+  is the same line for line.
+
+## refarr
+
+- Every unit cell its own instance (2,615 cap_cmim, each with an internal node behind 55 mOhm)
+  left a floating node that ngspice could not converge: the code moved with the time-step pattern
+  (495, 507, 511). Fix: each bit, thermometer element and the base is one cap_cmim whose w and l
+  give the area and the perimeter of its N units, l = 1.2 um (N - sqrt(N^2 - N)) and
+  w = 1.2 um (N + sqrt(N^2 - N)); its value is exact at every cap corner and the kit's area law
+  gives it the mismatch of N units. Cr at OTRIM 512 is 4,948.6 fF at tt as before.
+- The binary major carry reached 2.15 counts on some of 30 seeds at ss. Fix: OTRIM[9:6] drive
+  15 thermometer elements of 64 units through a static decoder on VDDA (21 gates, NMOS 0.15/0.13,
+  PMOS 0.15/0.5 for low leakage). Over 30 seeds the carry step is 1.49 counts at mean + 3 sigma
+  at tt and 1.63 at ss (benches/refarr_ac.spice).
+- In the first drawing five decoder gates had VDDA tied to VSSA, and DPB of bits 1 to 5 was
+  joined to a neighbour's bottom plate, because supply and DPB labels on short stubs fell on
+  each other's points. Fix: labels on the gate pins, drivers 400 apart, and every bottom plate
+  named, so that a wrong join shows in the netlist.
+- The converting current read 28 nA at tt because the average held the DN and DPB edges, whose
+  charge into the decoder outputs returns at the opposite edge. Fix: average after the edges
+  (0.26 nA).
+
+## sw
+
+- The S_sink dummies were half size (PMOS 0.5u, NMOS 0.3u against a 1u/0.5u switch). A
+  half-size dummy suits a switch that opens and splits its channel charge; S_sink closes and stays
+  closed, so its whole channel charge is drawn from the sense node and a half-size dummy returns
+  only half (about 0.2 count, static and trimmed). Fix: full-size dummies, PMOS 1u and NMOS 0.5u.
 
 ## Whole circuit
 

@@ -13,7 +13,7 @@ cells:
 
 cosim: build/cosim/seq_cosim.so
 
-layout: build/layout/cmp.gds
+layout: build/layout/cmp.gds build/layout/sw.gds
 
 # the comparator drawn in Magic; the kit's rppd PCell comes from KLayout
 build/layout/cmp.gds: layout/cmp.tcl layout/cmp_rppd.py
@@ -23,8 +23,15 @@ build/layout/cmp.gds: layout/cmp.tcl layout/cmp_rppd.py
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/cmp.tcl </dev/null >build/layout/cmp.log 2>&1 || { tail -20 build/layout/cmp.log; exit 1; }
 	test -f $@ || { tail -20 build/layout/cmp.log; exit 1; }
 
-doc/layout_cmp.png: build/layout/cmp.gds tools/layout_png.py
-	klayout -zz -r tools/layout_png.py -rd gds=build/layout/cmp.gds -rd png=$@
+# the switch network drawn in Magic
+build/layout/sw.gds: layout/sw.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/sw.tcl </dev/null >build/layout/sw.log 2>&1 || { tail -20 build/layout/sw.log; exit 1; }
+	test -f $@ || { tail -20 build/layout/sw.log; exit 1; }
+
+doc/layout_%.png: build/layout/%.gds tools/layout_png.py
+	klayout -zz -r tools/layout_png.py -rd gds=$< -rd png=$@
 
 build/cosim/seq_cosim.so: rtl/seq.sv tb/seq_cosim.v
 	rm -rf build/cosim && mkdir -p build/cosim

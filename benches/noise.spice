@@ -11,13 +11,14 @@ Ditcap: input-referred noise at 6.0 pF, an estimate from .noise of buf, cmp and 
 * the correlation between the two, so the sum is on the high side.
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param cs=6p cpar=1.9p
+.param cs=6p cpar=1.9p wiretop=150f
 * cpar: sense pad 240 fF, sensor electrode to case 1 pF, ESD diodes about 0.2 pF, comparator
 * input about 0.3 pF and wiring 0.15 pF; the array is measured below
 .csparam cs_v={cs}
 .csparam cpar_v={cpar}
 .csparam vref_v={vref}
 .csparam fclk_v={fclk}
+.csparam wire_v={wiretop}
 
 vvdda vdda 0 {vdd}
 vvddd vddd 0 {vddd}
@@ -89,7 +90,8 @@ set i_sink = "$&i_sink"
 ac lin 1 10k 10k
 let c_array = mag(i(vtop)) / (2 * pi * 10e3)
 set c_array = "$&c_array"
-let c_ref = mag(i(vtopr)) / (2 * pi * 10e3)
+* the top plate's wire load sits on the driven VSSA here, so it is taken off
+let c_ref = mag(i(vtopr)) / (2 * pi * 10e3) - wire_v
 set c_ref = "$&c_ref"
 
 ac dec 20 1 100meg

@@ -52,11 +52,6 @@ N 100 -610 140 -610 {}
 N 140 -610 140 -540 {}
 N 140 -540 700 -540 {}
 C {devices/opin.sym} 700 -540 0 0 {name=p15 lab=PDAB}
-C {sg13g2_pr/cap_cpara.sym} 600 -600 0 0 {name=W5 model=cparasitic C=40f spiceprefix=X}
-C {devices/lab_pin.sym} 600 -570 0 0 {name=l21 sig_type=std_logic lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 500 -510 0 0 {name=W6 model=cparasitic C=40f spiceprefix=X}
-C {devices/lab_pin.sym} 500 -480 0 0 {name=l22 sig_type=std_logic lab=VSSA}
-T {est. to every block} 520 -700 0 0 0.2 0.2 {}
 N 100 -450 140 -450 {}
 C {devices/lab_pin.sym} 140 -450 0 1 {name=l23 sig_type=std_logic lab=REFA}
 N 100 -430 140 -430 {}
@@ -101,11 +96,6 @@ N 500 -70 560 -70 {}
 N 560 -70 560 -20 {}
 N 560 -20 700 -20 {}
 C {devices/opin.sym} 700 -20 0 0 {name=p17 lab=DPB}
-C {sg13g2_pr/cap_cpara.sym} 640 -150 0 0 {name=W3 model=cparasitic C=30f spiceprefix=X}
-C {devices/lab_pin.sym} 640 -120 0 0 {name=l38 sig_type=std_logic lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 640 10 0 0 {name=W4 model=cparasitic C=30f spiceprefix=X}
-C {devices/lab_pin.sym} 640 40 0 0 {name=l39 sig_type=std_logic lab=VSSA}
-T {est. across the array's drivers} 580 70 0 0 0.2 0.2 {}
 T {a long first inverter sets a gap of a few ns;
 every pair that could tie VREFB to VSSA,
 and sink against dump, has one} 160 200 0 0 0.25 0.25 {}
@@ -224,13 +214,3 @@ N 1560 560 1560 620 {}
 N 1500 620 2100 620 {}
 C {devices/lab_pin.sym} 1500 620 0 0 {name=l65 sig_type=std_logic lab=VSSA}
 T {drive plate to VSSA} 1600 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2020 -70 0 0 {name=W0 model=cparasitic C=40f spiceprefix=X}
-C {devices/lab_pin.sym} 2020 -40 0 0 {name=l66 sig_type=std_logic lab=VSSA}
-T {est. switch
-cluster, 30 um} 1960 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2020 130 0 0 {name=W2 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 2020 160 0 0 {name=l67 sig_type=std_logic lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 2020 530 0 0 {name=W1 model=cparasitic C=30f spiceprefix=X}
-C {devices/lab_pin.sym} 2020 560 0 0 {name=l68 sig_type=std_logic lab=VSSA}
-T {est. to
-the pad} 1960 580 0 0 0.2 0.2 {}

@@ -1,14 +1,18 @@
-* Whole-circuit conversions, each from power-up after a reset of the run. The deck that
-* includes this sets cs, otrim and gtrim and lists them: for run i of $runs, $names[i] is the figure, $caps[i] the sensor,
-* $otrims[i] and $gtrims[i] the trim codes, and where it sets them $reltols[i] and $methods[i]
-* the solver's. With $audit set, a run also gives the charge audit
-* from the deck's block fixtures on its first run, and with $waves the first run's waveforms for the datasheet. Each code is kept in the variable of its figure's name.
+* Whole-circuit conversions, each from power-up after a reset of the run. The deck that includes
+* this sets cs, otrim and gtrim and lists the runs: for run i of $runs, $names[i] is the figure,
+* $caps[i] the sensor, $otrims[i] and $gtrims[i] the trim codes. Where the deck sets them,
+* $reltols[i] and $methods[i] are the solver's, and $edges[i] = 1 swaps the sine clock for a
+* 1 ns trapezoid. With $audit, the first run also gives the charge audit from the deck's block
+* fixtures; with $waves, it writes its waveforms for the datasheet. Each code is also kept in the
+* variable of its figure's name.
 
 .include $ROOT/benches/harness.spice
 
 .param tpd=300n tstart=15.7u
 .csparam fclk_v={fclk}
 .csparam tclk_v={1/fclk}
+.csparam thigh_v={1/fclk/2 - 1n}
+.csparam vddd_v={vddd}
 
 * START rises after READY and is held: one conversion, DONE stays high
 vstart start_s vssd pwl(0 0 {tstart} 0 {tstart + 2n} {vddd})
@@ -28,6 +32,11 @@ foreach i $runs
   reset
   if $?reltols
     option reltol=$reltols[$i] method=$methods[$i]
+  end
+  if $?edges
+    if $edges[$i] = 1
+      alter vclk pulse = [ 0 $&vddd_v 0 1n 1n $&thigh_v $&tclk_v ]
+    end
   end
   stop when v(done) > $&vhalf
   run

@@ -10,7 +10,8 @@
 .param tclk={1/fclk} tramp=100n
 .csparam vhalf={vddd/2}
 .func bit(code, n) {floor(code / 2^n) - 2 * floor(code / 2^(n + 1))}
-.options method=gear reltol=1e-4
+* reltol 1e-3: no code moves from 1e-3 to 1e-5 or under another time-step pattern (doc/convergence.md)
+.options method=gear reltol=1e-3
 
 * supplies behind the chip's supply network, powering up from zero so that every node
 * starts defined (a floating sense node makes ngspice's operating point fail)
@@ -27,9 +28,13 @@ rvref vref_s vref 1k
 iiref vdda iref pwl(0 0 {tpd} 0 {tpd + 1u} 1u)
 rirefp vdda iref 100meg
 
-* clock and controls through their source impedance, with real edges
-vclk clk_s vssd pulse(0 {vddd} 0 1n 1n {tclk / 2 - 1n} {tclk})
+* the clock is the sine of a 13.56 MHz crystal oscillator behind 50 Ohm, 51 V/us at the logic
+* threshold. A 1 ns trapezoid gives the same codes (doc/convergence.md) but puts four breakpoints
+* in every clock period, which doubles the cost of a conversion.
+vclk clk_s vssd sin({vddd / 2} {vddd / 2} {fclk})
 rclk clk_s clk 50
+
+* controls through their source impedance, with real edges
 vrst rst_s vssd pwl(0 0 200n 0 202n {vddd})
 rrst rst_s rst_n 1k
 vpd pd_s vssd pwl(0 0 {tramp} {vddd} {tpd} {vddd} {tpd + 2n} 0)

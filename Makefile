@@ -13,7 +13,7 @@ cells:
 
 cosim: build/cosim/seq_cosim.so
 
-layout: build/layout/cmp.gds build/layout/sw.gds
+layout: build/layout/cmp.gds build/layout/sw.gds build/layout/sink.gds
 
 # the comparator drawn in Magic; the kit's rppd PCell comes from KLayout
 build/layout/cmp.gds: layout/cmp.tcl layout/cmp_rppd.py
@@ -29,6 +29,13 @@ build/layout/sw.gds: layout/sw.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/sw.tcl </dev/null >build/layout/sw.log 2>&1 || { tail -20 build/layout/sw.log; exit 1; }
 	test -f $@ || { tail -20 build/layout/sw.log; exit 1; }
+
+# the current sink drawn in Magic, its unit devices in common centroid
+build/layout/sink.gds: layout/sink.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/sink.tcl </dev/null >build/layout/sink.log 2>&1 || { tail -20 build/layout/sink.log; exit 1; }
+	test -f $@ || { tail -20 build/layout/sink.log; exit 1; }
 
 doc/layout_%.png: build/layout/%.gds tools/layout_png.py
 	klayout -zz -r tools/layout_png.py -rd gds=$< -rd png=$@

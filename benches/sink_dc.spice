@@ -34,7 +34,8 @@ xlbuf ib_buf_m ib_buf_m vload vload sg13_lv_pmos w=2u l=2u ng=1 m=1
 vmcmp ib_cmp ib_cmp_m 0
 xlcmp ib_cmp_m ib_cmp_m vload vload sg13_lv_pmos w=2u l=2u ng=1 m=1
 
-.options reltol=1e-5 abstol=1e-16 gmin=1e-15
+* small pivots: the extracted sink's operating point fails at ss, GTRIM 13, without them
+.options reltol=1e-5 abstol=1e-16 gmin=1e-15 pivtol=1e-20 pivrel=1e-5
 .control
 set num_threads=1
 op

@@ -9,7 +9,6 @@ T {ladder: R one cell, 2R two cells in series; leg k sinks 2^k/32 of a cell} -20
 T {level shift for the sum cascode} 175 -580 0 0 0.2 0.2 {}
 T {opens iref in power-down} 175 -480 0 0 0.2 0.2 {}
 T {gate pull-down} -180 -110 0 0 0.2 0.2 {}
-T {est. 60 um metal2} -105 -890 0 0 0.2 0.2 {}
 T {diode, 6 cells, 1 uA} 175 -360 0 0 0.2 0.2 {}
 T {bias legs, 6 cells each} 300 -430 0 0 0.2 0.2 {}
 T {base, 8 cells} 540 -300 0 0 0.2 0.2 {}
@@ -18,9 +17,6 @@ T {2R, 1/32 cell} 1575 -460 0 0 0.2 0.2 {}
 T {R, one cell} 1475 -360 0 0 0.2 0.2 {}
 T {2R terminator, 1/32 cell} 1775 -460 0 0 0.2 0.2 {}
 T {legs to the sum, or to the dump when off} 620 -700 0 0 0.2 0.2 {}
-T {est. 200 um metal1 gate line} 1795 140 0 0 0.2 0.2 {}
-T {est. 100 um metal2 sum} 1975 -660 0 0 0.2 0.2 {}
-T {est. 80 um metal2 dump} 775 -740 0 0 0.2 0.2 {}
 T {sum cascode, 11/8 of mlvl} 1965 -800 0 0 0.2 0.2 {}
 T {sum diode, 9 units 4/20} 1955 -1040 0 0 0.2 0.2 {}
 T {1 unit, 158 nA to n1} 2155 -1040 0 0 0.2 0.2 {}
@@ -31,8 +27,6 @@ T {7 units 0.25/150 diode} 1880 -520 0 0 0.2 0.2 {}
 T {cascode bias, weak inversion} 2355 -550 0 0 0.2 0.2 {}
 T {0.25/150, gm/id 7} 2555 -550 0 0 0.2 0.2 {}
 T {output cascode} 2565 -680 0 0 0.2 0.2 {}
-T {est. 30 um metal2 to switch} 2615 -700 0 0 0.2 0.2 {}
-T {est. 40 um metal1 gate line} 2015 -720 0 0 0.2 0.2 {}
 T {gate pull-downs} 2400 -250 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -1200 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -200 0 0 0 {name=p2 lab=VSSA}
@@ -73,8 +67,6 @@ spiceprefix=X
 }
 C {lab_pin.sym} -40 -50 0 1 {name=l14 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} -80 -50 0 0 {name=l15 sig_type=std_logic lab=PD}
-C {sg13g2_pr/cap_cpara.sym} -120 -920 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} -120 -890 0 1 {name=l16 sig_type=std_logic lab=VSSA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -350 0 0 {name=MD3[5:0]
 l=10u
 w=1.2u
@@ -491,12 +483,6 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1730 -650 0 1 {name=l91 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 1690 -650 0 0 {name=l92 sig_type=std_logic lab=PDB}
-C {sg13g2_pr/cap_cpara.sym} 1780 110 0 0 {name=CW2 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1780 140 0 1 {name=l93 sig_type=std_logic lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 1960 -690 0 0 {name=CW3 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1960 -660 0 1 {name=l94 sig_type=std_logic lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 760 -770 0 0 {name=CW4 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 760 -740 0 1 {name=l95 sig_type=std_logic lab=VSSA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1780 -1150 0 0 {name=MSPD
 l=0.5u
 w=0.3u
@@ -652,10 +638,6 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2510 -670 0 1 {name=l125 sig_type=std_logic lab=VSSA}
 C {iopin.sym} 2660 -760 0 0 {name=p126 lab=OUT}
-C {sg13g2_pr/cap_cpara.sym} 2600 -730 0 0 {name=CW5 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2600 -700 0 1 {name=l127 sig_type=std_logic lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 2000 -750 0 0 {name=CW6 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 2000 -720 0 1 {name=l128 sig_type=std_logic lab=VSSA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1980 -300 0 0 {name=MPDNI
 l=0.13u
 w=0.15u

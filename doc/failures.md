@@ -87,6 +87,36 @@ single-run wrapper; later ones with `signoff sim` unless an entry says otherwise
 - Single-track trunks broke M4.d and lone-tap tracks M3.d. Fix: trunks at least 0.8 um and
   tracks at least 0.62 um long.
 
+### sw layout (layout/sw.tcl)
+
+- The level shifters' cross-coupled PMOS (0.3/0.5 um) left no room between their two gate
+  contacts for the column via patch used elsewhere: 120 Magic errors (M1.d, M1.b), and with the
+  bottom gate contacts off the tap ring fell within 0.3 um of the gate (pSD.i). Fix: both
+  contacts drawn; under 0.5 um of width each column via sits on a 0.21 um metal1 strip beside
+  the contact, and the gate pads are as wide as the generator's contact metal (l - 0.04 um).
+- The level shifters' input NMOS have source and body on VSSD, so a substrate tied to VSSA alone
+  fails LVS on their bodies. Fix: those five devices sit together in one DigiBnd area, which Magic
+  extracts as a substrate of their own. The kit's KLayout LVS deck separates substrates at
+  DigiSub instead, which Magic cannot draw, so that deck would see VSSA and VSSD joined; the two
+  grounds meet through the substrate's resistance in silicon too.
+
+### sink layout (layout/sink.tcl)
+
+- Below 0.5 um the kit's Magic generator puts one source/drain contact at mid-finger between the
+  two gate contacts and leaves no room for a via; at 0.25 um shared-diffusion fingers leave none
+  between gate and column contacts. Fix: those devices one finger to a cell with ring metal on
+  the sides only; gate pads run out over the ring for their via.
+- Those single-contact columns were under the metal1 minimum area (1,248 Magic M1.d errors).
+  Fix: a 0.2 um stub up the outer side of each column.
+- At 0.15 and 0.25 um the generator's finger pitch is l + 0.44 um, not l + 0.38 um. Fix: the
+  script checks each drawn cell's centre against its plan and stops on a difference.
+- At ss, GTRIM 13, the extracted sink's operating point failed (gmin and source stepping), and
+  ngspice's transient fallback read 9.3 nA against 21.5 nA (lsb_max 56.5 %). Fix: pivtol 1e-20
+  and pivrel 1e-5 in benches/sink_dc.spice; every other code at every corner reads the same with
+  and without them.
+- The wiring is 4.44 pF, 1.73 pF of it on nref (estimated at 15 fF): every unit gate has its own
+  riser to a track in each array channel. Its effect on wake-up is in the wake row.
+
 ## sink
 
 - Off trim switches leaked into the sum: about 0.9 nA at ff, 60 C, 17 % of the smallest leg.

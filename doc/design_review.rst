@@ -17,9 +17,10 @@ the cases below held for the plan, and each is answered as shown.
        counts in all against the 8-count limit.
      - serious
      - `make trim` converts 5.2 and 5.6 pF a second time at the solved codes and corrects OTRIM
-       and GTRIM from what is left; the datasheet states the two passes. The trim tool is not
-       built yet.
-     - pending (trim_two_pass); to be checked once with comparator offset present
+       and GTRIM from what is left; the README states the two passes.
+     - `make trim` at tt, ss and ff: after the first solve the codes are within 2 counts of 100
+       and 300, and the second solve takes that up (schematic, nominal devices). A run with a
+       3-sigma comparator offset present has not been made.
    * - With VDDD 0.24 V below VDDA, VDDD-level signals leave VDDA-domain PMOS devices partly
        on in power-down, over the 200 nA limit, and a run with equal supplies cannot show it.
      - serious

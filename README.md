@@ -34,7 +34,7 @@ The macro (netlist/ditcap.spice) and its sequencer (rtl/seq.sv):
 | IREF | in | 1 uA bias from the chip's bias generator, drawn from VDDA; it sleeps with the macro |
 | CX_DRV, CX_SNS | analog | the sensor's drive and sense pads |
 | PD, REF, DRV, BOT, SINK | in (VDDD) | power-down and phase lines from the sequencer |
-| OTRIM9 to OTRIM0 | in (VDDA) | offset trim, static, from a trim store on VDDA |
+| OTRIM9 to OTRIM0 | in (VDDA) | offset trim, static, from a trim store on VDDA; OTRIM9 to OTRIM6 select 0 to 15 thermometer elements of 64 unit cells, OTRIM5 to OTRIM0 binary bits |
 | GTRIM4 to GTRIM0 | in (VDDA) | gain trim, static, from a trim store on VDDA |
 | CMP | out (VDDA) | high while SNS is above VREFB; drives one standard-cell input |
 
@@ -50,50 +50,74 @@ A conversion is RESET (8 clocks), CHARGE (32), a one-clock gap, DISTRIBUTION (32
 DISCHARGE, where the counter starts at -32 and stops at the synchronised comparator trip. PD
 during a conversion aborts it and keeps the last CODE.
 
+## Production trim
+
+The offset trim OTRIM and the gain trim GTRIM are set once in production from two conversions at
+5.2 and 5.6 pF, at 1.2 V and 27 C. The first pair is taken at the preset OTRIM 321 (Cr about 4.5
+pF at typical), so both codes are on scale at every cap corner. The slope gives the gain step,
+and the code at 5.2 pF with the array's unit count gives the offset; only ratios that the process
+does not move enter (unit cells, one GTRIM step of 0.36 % of the sink current). A second pair at
+the solved codes is solved again, and the result is frozen. A code of 0 or 1,023 is refused.
+`make trim` does this at each process corner with transistor conversions and writes
+build/trim/codes.csv; trim/codes.csv is that table, committed, and sign-off checks that the two
+agree.
+
+| process | preset codes (5.2 / 5.6 pF) | first solve | its codes | frozen OTRIM / GTRIM |
+|---|---|---|---|---|
+| tt | 327 / 526 | 516 / 15 | 99 / 299 | 515 / 15 |
+| ss | 121 / 321 | 337 / 16 | 101 / 300 | 338 / 15 |
+| ff | 539 / 740 | 730 / 17 | 98 / 299 | 728 / 18 |
+
+(`make trim`; schematic, with cmp, sw and sink extracted.)
+
 ## Results
 
-Every figure is from the schematic (no layout is drawn yet), simulated in ngspice with the kit's
-models. "CI" is `signoff run signoff/ditcap.toml` in .ci/run; "tools/sim" is a single run of the
-deck at that corner outside sign-off.
+RESULTS_TABLE
 
-| row | tt 1.2 V 27 C | ss 1.08 V 0 C | ff 1.32 V 60 C | limit | run |
-|---|---|---|---|---|---|
-| function_typical: code at 6.0 pF, mid-scale trims | 495 | 282 | 773 | 450 to 550 at tt | benches/convert.spice, CI |
-| active_current: VDDA current over a conversion | 30.8 uA | 29.1 uA | 32.8 uA | <= 50 uA at tt | benches/convert.spice, CI |
-| pd_current: VDDA current in power-down | | | 91.7 nA | <= 200 nA at ff | benches/powerdown.spice, CI |
-| pd_current_vddd_low (project row): the same, VDDD 1.08 V | | | 91.7 nA | <= 200 nA | benches/powerdown.spice, CI |
-| buffer_pm_light and buffer_pm_heavy | 115.7 and 75.5 deg | 121.3 and 82.0 deg | 104.6 and 68.5 deg | >= 45 deg | benches/buffer_ac.spice, CI |
-| noise at 6.0 pF, an estimate from .noise | 0.89 fF | 0.90 fF | 0.97 fF | <= 1.0 fF (stretch 0.8) | benches/noise.spice, CI |
-| offset_sigma at 6.0 pF before trim, 30 seeds | 8.6 counts | | | <= 12 counts | benches/offset.spice, CI (30 samples) |
-| major-carry step over the same 30 seeds | 0.60 to 1.96 counts | | | trim_step: <= 2 counts | benches/offset.spice, CI |
-| wake_ready: PD release to READY | 14.9 us | 14.9 us | 14.9 us | <= 20 us | benches/wake.spice, CI |
-| wake_first_code: first code against the next at 5.6 pF | 2 (293 and 295) | 0 (78 and 78) | 24 (518 and 542), unmet | <= 2 counts | benches/wake.spice, CI |
-| logic_reset: unknown outputs after reset (Icarus) | 0 | | | 0 | `make seq-reset`, CI |
-
-Block figures behind the rows, from the blocks' own benches (schematic, tools/sim):
+Block figures behind the rows:
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
-| comparator delay spread over initial overdrive 4 to 250 mV (limit 22 ns) | 0.11 ns | 0.08 ns | 0.10 ns | `make cmp-delay` |
-| comparator gate current into SNS at 0.8 V and 1.05 V (line 5 pA) | 0.5 and 6.2 pA | | -1.3 and 13 pA | `make leakage` |
-| sink current at GTRIM 0, 16 and 31 | 20.48, 21.80, 23.05 nA | 20.44, 21.78, 23.03 nA | 20.20, 21.50, 22.71 nA | benches/sink_dc.spice |
-| buffer settling of the drive-plate step to 24 uV (limit 2.36 us) | 1.31 us | 1.78 us | 1.04 us | benches/buf_dc.spice |
+| comparator delay spread over initial overdrive 4 to 250 mV (line 22 ns) | 0.06 ns | 0.13 ns | 0.04 ns | cmp configuration, extracted |
+| sense-node current at 0.8 V and 1.05 V, comparator and ESD (line 5 pA) | 0.8 and 6.8 pA | | -0.33 and 12.8 pA | `make leakage`, schematic |
+| sink GTRIM steps (line 0.4 %) | 0.351 to 0.380 % | 0.351 to 0.397 % | 0.346 to 0.384 % | sink configuration, extracted |
+| switch on-resistance, worst (line 8 kOhm) | 4.66 kOhm | 5.96 kOhm | 3.35 kOhm | sw configuration, extracted |
+| array major-carry step, mean + 3 sigma over 30 seeds | 1.49 counts | 1.63 counts | | benches/refarr_ac.spice, schematic |
 
-![One conversion at 6.0 pF, tt, schematic](doc/convert_tt.png)
+![One conversion at 6.0 pF, tt](doc/convert_tt.png)
 
-The plot is made by `make doc/convert_tt.png` (benches/plot_convert.spice and
-tools/plot_convert.py).
+The plot is made by `make doc/convert_tt.png` from the convert bench's first run
+(tools/plot_convert.py).
 
-What is not built or not met stands in signoff/pending with its reason: the production trim and
-every row that rests on it (function_corners, trimmed, trim), the real-number model and its rows
-(inl, dnl, model_agreement), the sequencer's self-checking bench and its flow, the layouts and
-the planted faults they carry, the second trim pass, the comparator's gate current at large
-overdrive and the first code after wake-up at ff.
+### Cost of a conversion
+
+WHOLE_CIRCUIT_COST
+
+### Convergence
+
+The codes do not move across reltol 1e-3, 1e-4 and 1e-5 or with a 1 ns trapezoid clock in place
+of the sine (doc/convergence.md, `make convergence`), and the convert bench's charge audit
+compares the ramp with the transfer in every CI run.
+
+### Layout
+
+| block | area | wiring | state |
+|---|---|---|---|
+| cmp | 4,855 um2 | 442 fF | drawn; DRC clean, LVS match (signoff/cmp.toml) |
+| sw | 7,351 um2 | 668 fF | drawn; DRC clean, LVS match (signoff/sw.toml) |
+| sink | 49,394 um2 | 4,443 fF | drawn, unit devices in common centroid; DRC clean, LVS match (signoff/sink.toml) |
+| buf | | | not drawn; simulated as its schematic with estimated wire loads |
+| refarr | | | not drawn; 2,615 unit cells of 1.44 um2 MIM are about 3,800 um2 of capacitor before spacing |
+
+The macro's area is estimated at AREA_ESTIMATE. Layout PNGs: doc/layout_cmp.png,
+doc/layout_sw.png, doc/layout_sink.png; schematics: doc/sch_*.png (`make schematic-pngs`).
+
+PENDING_TEXT
 
 ## Commands
 
-The main job, one whole-circuit conversion at 6.0 pF at typical (transistors, with the sequencer
-in ngspice through d_cosim and Verilator; about 25 minutes):
+The main job, whole-circuit conversions at 6.0 pF at typical with mid-scale and frozen trims
+(transistors, with the sequencer in ngspice through d_cosim and Verilator; a few minutes):
 
     make convert
 
@@ -104,11 +128,13 @@ The project's tests, which CI runs:
 ## Sign-off
 
 The project needs `signoff`, the machine's tested sign-off command, beside ngspice, xschem,
-Verilator, Icarus Verilog and the IHP SG13G2 kit under PDK_ROOT. `signoff run signoff/ditcap.toml`
+Magic, KLayout, Verilator, Icarus Verilog and the IHP SG13G2 kit under PDK_ROOT. `signoff run signoff/ditcap.toml`
 runs every bench at the corners of the locked limits (signoff/ditcap.limits.toml, an unchanged
 copy of the specification's lock) and prints a verdict as its last line. Only SIGNOFF PASS is
 signed off; SIGNOFF OPEN means every failure is on the pending list. `.ci/run` builds everything
-from source, runs `make test` and then `signoff run` on each configuration in signoff/.
+from source, runs `make test` and `make trim`, and then `signoff run` on each configuration in signoff/:
+ditcap.toml (every row of the specification) and the drawn blocks' cmp.toml, sw.toml and
+sink.toml, each of kind analog with DRC, LVS and one row on the block extracted.
 
 ## Layout of the repository
 
@@ -118,9 +144,11 @@ from source, runs `make test` and then `signoff run` on each configuration in si
 | netlist | ditcap.spice, the converter above the leaf cells |
 | rtl, tb | the sequencer in SystemVerilog, its d_cosim wrapper and its reset test |
 | benches | ngspice decks, the sensor model and the whole-circuit harness |
-| tools | the netlister, the single-run simulator wrapper and the plot script |
-| signoff | the sign-off configuration, the locked limits and the pending list |
-| doc | failures, the review tables and plots |
+| layout | Magic Tcl scripts of the drawn blocks (cmp, sw, sink) |
+| trim | the production trim table and its calibration configuration |
+| tools | the netlister, the trim tool and its frozen-code command bench, plot and PNG scripts |
+| signoff | the sign-off configurations, the locked limits and the pending list |
+| doc | failures, the review tables, the convergence table, schematic and layout PNGs, plots |
 
-The first cut of each schematic was placed by a short script from a device list; the schematics
-are kept as xschem sources from then on.
+The schematics are xschem sources, drawn as circuits; their first cuts were typed through short
+placement scripts that are not kept.

@@ -185,20 +185,35 @@ single-run wrapper; later ones with `signoff sim` unless an entry says otherwise
 ## Whole circuit
 
 - The first conversion after power-down release read 290 at 5.6 pF against 299 for the next one
-  (tt, mid-scale trims, benches/wake.spice with the earlier buffer and comparator), 9 counts
-  against the specification's 2; READY came 14.9 us after release. A block run of the sink,
-  buffer and comparator from release showed the sink within 0.1 % by 15 us, so the slow part was
-  the buffer's wake-up (8.4 us to 24 uV at tt, 10.5 us at ss, on its bias filter). With the
-  lower-noise buffer, whose bias settles faster (6.6 us at tt, 8.3 us at ss), the first code is
-  293 against 295 at tt and 78 against 78 at ss (CI): 2 counts at tt, exactly on the limit.
-  At ff (1.32 V, 60 C) it is still 518 against 542, 24 counts, so a slower settle remains at
-  the hot, fast corner. Open: the next run is a block run of sink, buffer and comparator from
-  release at ff, and one more conversion to tell which of the two codes is the settled one.
+  (tt, mid-scale trims, with the earlier buffer and comparator), because the buffer's bias took
+  8.4 us to settle; the lower-noise buffer brought it to 2 counts at tt. At ff the first cut still
+  read 518 against 542 (24 counts). Cause: not a settling error but the unconverged whole circuit
+  below (2,615 array instances on the floating sense node), which read each conversion
+  differently. Fix: the array as one MIM a bit or element, and the wake bench compares the first
+  code with the third. At ff it now reads 535 against 534 (wake, ff, schematic with cmp, sw and
+  sink extracted).
 - The whole circuit's operating point failed (every node NaN) whenever the sequencer's d_cosim
   outputs, which are low at time zero, left S_ref open: SNS then floats on femtoampere leakage.
   Fix: every whole-circuit bench powers up from zero (supplies, reference and trim ties ramp in
   100 ns), which is also how the chip starts.
-- A conversion took about 30 minutes of simulation at tt. ngspice lowers trtol to 1 when
-  XSPICE devices are present; trtol 7 halved the time but moved the code from 495 to 507, so the
-  benches keep ngspice's default for mixed runs and the whole-circuit benches are given up to 110
-  minutes.
+- A conversion took about 30 minutes of simulation at tt, and the code moved with the time-step
+  pattern (495, 507, 511), while the ff step from 5.6 to 6.0 pF read 231 to 255 counts where the
+  transfer gives 202. Causes: 2,615 array instances with internal nodes on the floating sense
+  node, and a kit buffer switching unloaded on the sequencer's clock input (5 to 35 ps edges,
+  about 47 timepoints an edge, 92.5 % of the run). Fix: each bit or element one MIM with the area
+  and perimeter of its units, the clock line straight into its bridge, the flags and code read at
+  the bridges. A conversion at 6.0 pF then took 22,528 accepted timepoints and read 499 (tt,
+  reltol 1e-4, 1 ns trapezoid clock), and the ff step from 5.6 to 6.0 pF 201 counts.
+- That was still about 3.5 CPU-minutes a conversion on a loaded machine, and CI needs about 75
+  conversions. Cause: the four breakpoints of every trapezoid clock period, each followed by
+  about seven short steps. Fix: the bench clock is a crystal oscillator's 13.56 MHz sine (no
+  breakpoints), and reltol is 1e-3: a conversion at 5.2 pF went from 12,328 timepoints and 212 s
+  to 2,441 timepoints and 90 s (tt, schematic), with the same code under both clocks and at
+  reltol 1e-3 to 1e-5 (doc/convergence.md). trtol 7 made no difference, since ngspice holds it
+  at 1 with XSPICE devices present.
+- The convert bench's charge audit first read the transfer with the wrong sign (-523 against a
+  ramp of 523 counts), because the fixture's sink current enters its source's negative terminal.
+  Fix: the magnitude of the fixture current. The audit then differs by -0.15 count at tt.
+- The noise bench's Cr at OTRIM 512 read 150 fF high, so the discharge came out 449 counts at tt
+  against 524: the top plate's wire load sits on the array's VSSA, which the fixture drives. Fix:
+  the wire load is taken off, as in the offset bench.

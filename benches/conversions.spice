@@ -77,7 +77,7 @@ foreach i $runs
     meas tran t_cross when v(cx_sns)=v(xdut.vrefb) fall=1 td=$&t_sink
     meas tran vrefb_ramp avg v(xdut.vrefb) from=$&t_sink to=$&t_cross
     meas tran i_fixture avg i(vsoutf) from=$&t_sink to=$&t_cross
-    meas tran q_fixture integ i(vtopf) from=4.9u to=6.5u
+    meas tran q_fixture integ i(vtopf) from=4.9u to=7u
     let c_array = abs(q_fixture) / vref_fixture
     let ramp_counts = (t_cross - t_sink) * fclk_v
     let transfer_counts = fclk_v * vrefb_ramp * ($caps[$i] - c_array) / abs(i_fixture)

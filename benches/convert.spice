@@ -18,8 +18,9 @@ xlb2f sib2f sib2f vddaf vddaf sg13_lv_pmos w=2u l=2u ng=1 m=1
 vsoutf soutf vssa {vref}
 vtopf topf vssa {vref}
 vrefbf refbf vssa {vref}
-vdpbf dpbf vssa pwl(0 0 5u 0 5.001u {vdd})
-vdnf dnf vssa pwl(0 0 5.01u 0 5.011u {vdd})
+* slow edges, so that the charge they move is resolved at any time step of the whole run
+vdpbf dpbf vssa pwl(0 0 5u 0 5.2u {vdd})
+vdnf dnf vssa pwl(0 0 5.3u 0 5.5u {vdd})
 xarrf vddaf vssa topf refbf dnf dpbf otrim9 otrim8 otrim7 otrim6 otrim5 otrim4 otrim3 otrim2 otrim1
 + otrim0 refarr
 .save i(vtopf) i(vsoutf)

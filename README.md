@@ -109,10 +109,16 @@ compares the ramp with the transfer in every CI run.
 | buf | | | not drawn; simulated as its schematic with estimated wire loads |
 | refarr | | | not drawn; 2,615 unit cells of 1.44 um2 MIM are about 3,800 um2 of capacitor before spacing |
 
-The macro's area is estimated at AREA_ESTIMATE. Layout PNGs: doc/layout_cmp.png,
+The macro's area is estimated at about 0.10 mm2: 61,600 um2 of drawn blocks, about 15,000 um2
+for buf (mostly its 14 pF Miller capacitor) and about 10,500 um2 for refarr (2,615 unit cells at
+a 1.8 um pitch with their drivers and decoder), and 20 % for the wiring between blocks. Only the
+drawn blocks' areas are measured (signoff's CELL.area_um2). Layout PNGs: doc/layout_cmp.png,
 doc/layout_sw.png, doc/layout_sink.png; schematics: doc/sch_*.png (`make schematic-pngs`).
 
-PENDING_TEXT
+What is not built or not met stands in signoff/pending with its reason: the real-number model
+and its rows (inl, dnl, model_agreement), the sequencer's self-checking bench and its flow, the
+layout of buf (so the trimmed rows run on a core whose buffer and array are still schematics),
+and the sense node's leakage at 1.05 V at ff.
 
 ## Commands
 

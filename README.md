@@ -72,7 +72,35 @@ agree.
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from `signoff run signoff/ditcap.toml` in a CI run on a clean clone (.ci/run),
+on the schematic with the comparator, the switch network and the sink extracted from their
+layouts; buf and refarr are schematics with estimated wire loads. The trimmed rows give the
+range over 1.08 and 1.32 V and 0 and 60 C at each process corner. The inl, dnl,
+model_agreement, logic bench and flow rows are not built (see below).
+
+| row | tt 1.2 V 27 C | ss 1.08 V 0 C | ff 1.32 V 60 C | unit | limit |
+|---|---|---|---|---|---|
+| function_typical | 501 |  |  | count | 450 to 550 at tt |
+| function_corners | 500 | 501 | 500 | count | 460 to 540 |
+| trimmed_5p2 | 98 to 100 | 99 to 100 | 98 to 100 | count | 92 to 108 |
+| trimmed_5p6 | 299 to 301 | 298 to 300 | 299 to 300 | count | 292 to 308 |
+| offset_sigma (30 seeds) | 9.04 |  |  | count | <= 12 |
+| trim_step | 2 | 2 | 1 | count | <= 2 |
+| trim_spare_low | 100 | 100 | 100 | count | >= 60 |
+| trim_spare_high | 605 | 432 | 776 | count | >= 60 |
+| noise | 0.8871 | 0.8791 | 0.9816 | fF rms | <= 1.0 (stretch 0.8) |
+| noise_stretch | 0.8871 | 0.8791 | 0.9816 | fF rms | <= 0.8, stretch: missed at every corner |
+| wake_ready | 14.9 | 14.91 | 14.9 | us | <= 20 |
+| wake_first_code | 0 | 0 | 1 | count | <= 2 |
+| pd_current |  |  | 104 | nA | <= 200 at ff |
+| active_current | 31.79 |  |  | uA | <= 50 at tt |
+| buffer_pm_light | 102.9 | 109.1 | 93.68 | deg | >= 45 |
+| buffer_pm_heavy | 73.88 | 80.88 | 66.62 | deg | >= 45 |
+| logic_reset | 0 |  |  | count | 0 |
+| pd_current_vddd_low |  |  | 104 | nA | <= 200 at ff (project row) |
+| carry_step_3sigma: mean - 3 sigma to mean + 3 sigma over 30 seeds | 0.84 to 1.52 | 0.92 to 1.66 |  | count | <= 2 (project row) |
+| sink_gain_step_max | 0.3798 | 0.3973 | 0.3844 | % | <= 0.4 (project row) |
+| sink_gain_step_min | 0.3508 | 0.3515 | 0.3464 | % | >= 0 (project row) |
 
 Block figures behind the rows:
 
@@ -91,7 +119,17 @@ The plot is made by `make doc/convert_tt.png` from the convert bench's first run
 
 ### Cost of a conversion
 
-WHOLE_CIRCUIT_COST
+| run | accepted timepoints | CPU time |
+|---|---|---|
+| first cut: convert at 6.0 pF, tt | 79,186 | about 16 min |
+| array one MIM a bit, clock line into its bridge, flags at the bridges (reltol 1e-4, 1 ns trapezoid clock) | 22,528 at 6.0 pF | 220 s |
+| the same at 5.2 pF | 12,328 | 212 s |
+| sine clock, reltol 1e-3 (the benches' setting), 5.2 pF | 2,441 | 90 s |
+| convert at 6.0 pF in CI, tt | 4,027 | |
+
+The CPU times are single runs on this 8-core machine while other simulations ran, so they are
+inflated by up to about two times; the timepoint counts are exact. CI's total is in its log
+(`ci: cpu time`).
 
 ### Convergence
 

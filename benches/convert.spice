@@ -18,9 +18,10 @@ xlb2f sib2f sib2f vddaf vddaf sg13_lv_pmos w=2u l=2u ng=1 m=1
 vsoutf soutf vssa {vref}
 vtopf topf vssa {vref}
 vrefbf refbf vssa {vref}
-* slow edges, so that the charge they move is resolved at any time step of the whole run
-vdpbf dpbf vssa pwl(0 0 5u 0 5.2u {vdd})
-vdnf dnf vssa pwl(0 0 5.3u 0 5.5u {vdd})
+* slow edges in 20 steps: each corner is a breakpoint, so the charge they move is integrated in
+* short steps whatever the time step of the rest of the run
+vdpbf dpbf vssa pwl(0 0 5.0u 0 5.01u {vdd*1/20} 5.02u {vdd*2/20} 5.03u {vdd*3/20} 5.04u {vdd*4/20} 5.05u {vdd*5/20} 5.06u {vdd*6/20} 5.07u {vdd*7/20} 5.08u {vdd*8/20} 5.09u {vdd*9/20} 5.10u {vdd*10/20} 5.11u {vdd*11/20} 5.12u {vdd*12/20} 5.13u {vdd*13/20} 5.14u {vdd*14/20} 5.15u {vdd*15/20} 5.16u {vdd*16/20} 5.17u {vdd*17/20} 5.18u {vdd*18/20} 5.19u {vdd*19/20} 5.20u {vdd*20/20})
+vdnf dnf vssa pwl(0 0 5.3u 0 5.31u {vdd*1/20} 5.32u {vdd*2/20} 5.33u {vdd*3/20} 5.34u {vdd*4/20} 5.35u {vdd*5/20} 5.36u {vdd*6/20} 5.37u {vdd*7/20} 5.38u {vdd*8/20} 5.39u {vdd*9/20} 5.40u {vdd*10/20} 5.41u {vdd*11/20} 5.42u {vdd*12/20} 5.43u {vdd*13/20} 5.44u {vdd*14/20} 5.45u {vdd*15/20} 5.46u {vdd*16/20} 5.47u {vdd*17/20} 5.48u {vdd*18/20} 5.49u {vdd*19/20} 5.50u {vdd*20/20})
 xarrf vddaf vssa topf refbf dnf dpbf otrim9 otrim8 otrim7 otrim6 otrim5 otrim4 otrim3 otrim2 otrim1
 + otrim0 refarr
 .save i(vtopf) i(vsoutf)

@@ -214,6 +214,12 @@ single-run wrapper; later ones with `signoff sim` unless an entry says otherwise
 - The convert bench's charge audit first read the transfer with the wrong sign (-523 against a
   ramp of 523 counts), because the fixture's sink current enters its source's negative terminal.
   Fix: the magnitude of the fixture current. The audit then differs by -0.15 count at tt.
+- With the sine clock and reltol 1e-3 the audit read -8.3 counts at tt, +1.6 at ss and -19.2 at
+  ff in CI: the array fixture's charge, the integral of its source current over single 1 ns
+  edges, came out 0.3 % low and moved with the time step (-2.6 counts at reltol 1e-4). Tried
+  first: 200 ns edges (no change, -8.0). Fix, partial: the edges in 20 steps of 10 ns, each a
+  breakpoint, which gives -1.2 counts at tt. Open: the audit's line is 0.5 count; a charge-exact
+  fixture reading, not an integral of a source current, is the next attempt.
 - The noise bench's Cr at OTRIM 512 read 150 fF high, so the discharge came out 449 counts at tt
   against 524: the top plate's wire load sits on the array's VSSA, which the fixture drives. Fix:
   the wire load is taken off, as in the offset bench.

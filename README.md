@@ -136,7 +136,7 @@ inflated by up to about two times; the timepoint counts are exact. CI's total is
 The codes do not move across reltol 1e-3, 1e-4 and 1e-5 or with a 1 ns trapezoid clock in place
 of the sine (doc/convergence.md, `make convergence`). The convert bench's charge audit compares
 the ramp from the SINK edge to the trip with f Vref (Cs - Cr) / I from block fixtures: it differs
-by -1.2 counts at tt (convert, tt), against its 0.5-count line, and the difference moves with the
+by -1.2, -5.9 and -8.0 counts at tt, ss and ff (CI), against its 0.5-count line, and it moves with the
 fixture's time step, so it is listed open in signoff/pending as a measurement still to mend.
 
 ### Layout

@@ -4,38 +4,50 @@ CORNER ?= tt
 ROOT := $(CURDIR)
 SIM := signoff sim signoff/ditcap.toml
 
-.PHONY: all cells cosim layout convert test trim signoff leakage cmp-delay convergence crossings seq-reset schematic-pngs clean
+.PHONY: all cells cosim layout merged convert test trim signoff leakage cmp-delay convergence crossings seq-reset schematic-pngs clean
 
-all: cells cosim layout
+all: cells cosim layout merged
 
 cells:
 	tools/netlist
 
 cosim: build/cosim/seq_cosim.so
 
-layout: build/layout/cmp.gds build/layout/sw.gds build/layout/sink.gds
+layout: build/layout/buf.gds build/layout/cmp.gds build/layout/sw.gds build/layout/sink.gds
 
-# the comparator drawn in Magic; the kit's rppd PCell comes from KLayout
-build/layout/cmp.gds: layout/cmp.tcl layout/cmp_rppd.py
+# a block drawn in Magic: one script writes build/layout/BLOCK.gds
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+define draw
 	mkdir -p build/layout
 	rm -f $@
+	$(MAGIC) layout/$*.tcl </dev/null >build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	test -f $@ || { tail -20 build/layout/$*.log; exit 1; }
+endef
+
+# the comparator; its rppd load resistor is the kit's PCell, written by KLayout
+build/layout/cmp.gds: build/layout/%.gds: layout/%.tcl layout/cmp_rppd.py
+	mkdir -p build/layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/cmp_rppd.py
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/cmp.tcl </dev/null >build/layout/cmp.log 2>&1 || { tail -20 build/layout/cmp.log; exit 1; }
-	test -f $@ || { tail -20 build/layout/cmp.log; exit 1; }
+	$(draw)
 
-# the switch network drawn in Magic
-build/layout/sw.gds: layout/sw.tcl
+# the reference buffer; its rppd and rhigh resistors and MIM capacitors are the kit's PCells
+build/layout/buf.gds: build/layout/%.gds: layout/%.tcl layout/buf_pcells.py
 	mkdir -p build/layout
-	rm -f $@
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/sw.tcl </dev/null >build/layout/sw.log 2>&1 || { tail -20 build/layout/sw.log; exit 1; }
-	test -f $@ || { tail -20 build/layout/sw.log; exit 1; }
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/buf_pcells.py
+	$(draw)
 
-# the current sink drawn in Magic, its unit devices in common centroid
-build/layout/sink.gds: layout/sink.tcl
-	mkdir -p build/layout
-	rm -f $@
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/sink.tcl </dev/null >build/layout/sink.log 2>&1 || { tail -20 build/layout/sink.log; exit 1; }
-	test -f $@ || { tail -20 build/layout/sink.log; exit 1; }
+# the switch network, and the current sink with its unit devices in common centroid
+build/layout/sw.gds build/layout/sink.gds: build/layout/%.gds: layout/%.tcl
+	$(draw)
+
+# what the whole circuit simulates of a drawn block: signoff's extraction, with each set of
+# parallel fingers written as one instance and shorted dummies dropped (tools/merge_parallel.py)
+merged: build/merged/buf.spice build/merged/cmp.spice build/merged/sw.spice build/merged/sink.spice
+
+build/merged/%.spice: build/layout/%.gds build/cells/%.spice tools/merge_parallel.py | cells
+	signoff extract signoff/$*.toml $*
+	mkdir -p build/merged
+	python3 tools/merge_parallel.py build/extracted/$*.spice $@
 
 doc/layout_%.png: build/layout/%.gds tools/layout_png.py
 	klayout -zz -r tools/layout_png.py -rd gds=$< -rd png=$@

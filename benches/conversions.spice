@@ -77,8 +77,9 @@ foreach i $runs
     meas tran t_cross when v(cx_sns)=v(xdut.vrefb) fall=1 td=$&t_sink
     meas tran vrefb_ramp avg v(xdut.vrefb) from=$&t_sink to=$&t_cross
     meas tran i_fixture avg i(vsoutf) from=$&t_sink to=$&t_cross
-    meas tran q_fixture integ i(vtopf) from=4.9u to=7u
-    let c_array = abs(q_fixture) / vref_fixture
+    meas tran q_before find v(qtop) at=4.9u
+    meas tran q_after find v(qtop) at=7u
+    let c_array = abs(q_after - q_before) * 1e-12 / vref_fixture
     let ramp_counts = (t_cross - t_sink) * fclk_v
     let transfer_counts = fclk_v * vrefb_ramp * ($caps[$i] - c_array) / abs(i_fixture)
     let audit_err_counts = ramp_counts - transfer_counts

@@ -1,9 +1,10 @@
 Ditcap: whole-circuit conversions at 6.0 pF, mid-scale and frozen trims, with a charge audit
 
-.param cs=6p otrim=512 gtrim=16
+.param cs=6p otrim={otrim_frozen} gtrim={gtrim_frozen}
 .csparam otrim_f={otrim_frozen}
 .csparam gtrim_f={gtrim_frozen}
 .csparam vref_fixture={vref}
+.csparam process_typical_v={process_typical}
 
 * charge audit fixtures on their own supply: the sink at the same GTRIM into 0.8 V, and the
 * array at the same OTRIM with its top held and its bottoms stepped once
@@ -18,23 +19,33 @@ xlb2f sib2f sib2f vddaf vddaf sg13_lv_pmos w=2u l=2u ng=1 m=1
 vsoutf soutf vssa {vref}
 vtopf topf vssa {vref}
 vrefbf refbf vssa {vref}
-* slow edges in 20 steps: each corner is a breakpoint, so the charge they move is integrated in
-* short steps whatever the time step of the rest of the run
-vdpbf dpbf vssa pwl(0 0 5.0u 0 5.01u {vdd*1/20} 5.02u {vdd*2/20} 5.03u {vdd*3/20} 5.04u {vdd*4/20} 5.05u {vdd*5/20} 5.06u {vdd*6/20} 5.07u {vdd*7/20} 5.08u {vdd*8/20} 5.09u {vdd*9/20} 5.10u {vdd*10/20} 5.11u {vdd*11/20} 5.12u {vdd*12/20} 5.13u {vdd*13/20} 5.14u {vdd*14/20} 5.15u {vdd*15/20} 5.16u {vdd*16/20} 5.17u {vdd*17/20} 5.18u {vdd*18/20} 5.19u {vdd*19/20} 5.20u {vdd*20/20})
-vdnf dnf vssa pwl(0 0 5.3u 0 5.31u {vdd*1/20} 5.32u {vdd*2/20} 5.33u {vdd*3/20} 5.34u {vdd*4/20} 5.35u {vdd*5/20} 5.36u {vdd*6/20} 5.37u {vdd*7/20} 5.38u {vdd*8/20} 5.39u {vdd*9/20} 5.40u {vdd*10/20} 5.41u {vdd*11/20} 5.42u {vdd*12/20} 5.43u {vdd*13/20} 5.44u {vdd*14/20} 5.45u {vdd*15/20} 5.46u {vdd*16/20} 5.47u {vdd*17/20} 5.48u {vdd*18/20} 5.49u {vdd*19/20} 5.50u {vdd*20/20})
+* the bottoms stepped once each, with 10 ns edges
+vdpbf dpbf vssa pwl(0 0 5.0u 0 5.01u {vdd})
+vdnf dnf vssa pwl(0 0 5.3u 0 5.31u {vdd})
 xarrf vddaf vssa topf refbf dnf dpbf otrim9 otrim8 otrim7 otrim6 otrim5 otrim4 otrim3 otrim2 otrim1
 + otrim0 refarr
-.save i(vtopf) i(vsoutf)
+* the charge into the array's top, integrated by the run's own integration formula on the run's
+* own time points: a current-controlled source into 1 pF holds the charge that the circuit's
+* capacitors took, whatever the time step (1 V is 1 pC); 1 TOhm gives the node a DC path
+fqtop qtop 0 vtopf 1
+cqtop qtop 0 1p
+rqtop qtop 0 1e12
+.save i(vtopf) i(vsoutf) v(qtop)
 
 .control
+* the frozen trim at every corner, and at the typical process then mid-scale trims, which only
+* function_typical judges; the first conversion carries the charge audit and the waveforms
 set runs = ( 1 2 )
-set names = ( code_6p0_mid code_6p0_trim )
+if process_typical_v = 0
+  set runs = ( 1 )
+end
+set names = ( code_6p0_trim code_6p0_mid )
 set caps = ( 6p 6p )
-set otrims = ( 512 $&otrim_f )
-set gtrims = ( 16 $&gtrim_f )
+set otrims = ( $&otrim_f 512 )
+set gtrims = ( $&gtrim_f 16 )
 set audit
 set waves
 .endc
 
-.include $ROOT/benches/conversions.spice
+.include $ROOT/benches/chain.spice
 .end

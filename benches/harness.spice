@@ -41,36 +41,36 @@ vpd pd_s vssd pwl(0 0 {tramp} {vddd} {tpd} {vddd} {tpd + 2n} 0)
 rpd pd_s pd 1k
 
 * static trim pins, tied to VDDA or VSSA through 10 kOhm as the trim store would hold them
-rotrim9h vdda otrim9 {1e4 + 1e15 * (1 - bit(otrim, 9))}
-rotrim9l otrim9 vssa {1e4 + 1e15 * bit(otrim, 9)}
-rotrim8h vdda otrim8 {1e4 + 1e15 * (1 - bit(otrim, 8))}
-rotrim8l otrim8 vssa {1e4 + 1e15 * bit(otrim, 8)}
-rotrim7h vdda otrim7 {1e4 + 1e15 * (1 - bit(otrim, 7))}
-rotrim7l otrim7 vssa {1e4 + 1e15 * bit(otrim, 7)}
-rotrim6h vdda otrim6 {1e4 + 1e15 * (1 - bit(otrim, 6))}
-rotrim6l otrim6 vssa {1e4 + 1e15 * bit(otrim, 6)}
-rotrim5h vdda otrim5 {1e4 + 1e15 * (1 - bit(otrim, 5))}
-rotrim5l otrim5 vssa {1e4 + 1e15 * bit(otrim, 5)}
-rotrim4h vdda otrim4 {1e4 + 1e15 * (1 - bit(otrim, 4))}
-rotrim4l otrim4 vssa {1e4 + 1e15 * bit(otrim, 4)}
-rotrim3h vdda otrim3 {1e4 + 1e15 * (1 - bit(otrim, 3))}
-rotrim3l otrim3 vssa {1e4 + 1e15 * bit(otrim, 3)}
-rotrim2h vdda otrim2 {1e4 + 1e15 * (1 - bit(otrim, 2))}
-rotrim2l otrim2 vssa {1e4 + 1e15 * bit(otrim, 2)}
-rotrim1h vdda otrim1 {1e4 + 1e15 * (1 - bit(otrim, 1))}
-rotrim1l otrim1 vssa {1e4 + 1e15 * bit(otrim, 1)}
-rotrim0h vdda otrim0 {1e4 + 1e15 * (1 - bit(otrim, 0))}
-rotrim0l otrim0 vssa {1e4 + 1e15 * bit(otrim, 0)}
-rgtrim4h vdda gtrim4 {1e4 + 1e15 * (1 - bit(gtrim, 4))}
-rgtrim4l gtrim4 vssa {1e4 + 1e15 * bit(gtrim, 4)}
-rgtrim3h vdda gtrim3 {1e4 + 1e15 * (1 - bit(gtrim, 3))}
-rgtrim3l gtrim3 vssa {1e4 + 1e15 * bit(gtrim, 3)}
-rgtrim2h vdda gtrim2 {1e4 + 1e15 * (1 - bit(gtrim, 2))}
-rgtrim2l gtrim2 vssa {1e4 + 1e15 * bit(gtrim, 2)}
-rgtrim1h vdda gtrim1 {1e4 + 1e15 * (1 - bit(gtrim, 1))}
-rgtrim1l gtrim1 vssa {1e4 + 1e15 * bit(gtrim, 1)}
-rgtrim0h vdda gtrim0 {1e4 + 1e15 * (1 - bit(gtrim, 0))}
-rgtrim0l gtrim0 vssa {1e4 + 1e15 * bit(gtrim, 0)}
+rotrimh9 vdda otrim9 {1e4 + 1e15 * (1 - bit(otrim, 9))}
+rotriml9 otrim9 vssa {1e4 + 1e15 * bit(otrim, 9)}
+rotrimh8 vdda otrim8 {1e4 + 1e15 * (1 - bit(otrim, 8))}
+rotriml8 otrim8 vssa {1e4 + 1e15 * bit(otrim, 8)}
+rotrimh7 vdda otrim7 {1e4 + 1e15 * (1 - bit(otrim, 7))}
+rotriml7 otrim7 vssa {1e4 + 1e15 * bit(otrim, 7)}
+rotrimh6 vdda otrim6 {1e4 + 1e15 * (1 - bit(otrim, 6))}
+rotriml6 otrim6 vssa {1e4 + 1e15 * bit(otrim, 6)}
+rotrimh5 vdda otrim5 {1e4 + 1e15 * (1 - bit(otrim, 5))}
+rotriml5 otrim5 vssa {1e4 + 1e15 * bit(otrim, 5)}
+rotrimh4 vdda otrim4 {1e4 + 1e15 * (1 - bit(otrim, 4))}
+rotriml4 otrim4 vssa {1e4 + 1e15 * bit(otrim, 4)}
+rotrimh3 vdda otrim3 {1e4 + 1e15 * (1 - bit(otrim, 3))}
+rotriml3 otrim3 vssa {1e4 + 1e15 * bit(otrim, 3)}
+rotrimh2 vdda otrim2 {1e4 + 1e15 * (1 - bit(otrim, 2))}
+rotriml2 otrim2 vssa {1e4 + 1e15 * bit(otrim, 2)}
+rotrimh1 vdda otrim1 {1e4 + 1e15 * (1 - bit(otrim, 1))}
+rotriml1 otrim1 vssa {1e4 + 1e15 * bit(otrim, 1)}
+rotrimh0 vdda otrim0 {1e4 + 1e15 * (1 - bit(otrim, 0))}
+rotriml0 otrim0 vssa {1e4 + 1e15 * bit(otrim, 0)}
+rgtrimh4 vdda gtrim4 {1e4 + 1e15 * (1 - bit(gtrim, 4))}
+rgtriml4 gtrim4 vssa {1e4 + 1e15 * bit(gtrim, 4)}
+rgtrimh3 vdda gtrim3 {1e4 + 1e15 * (1 - bit(gtrim, 3))}
+rgtriml3 gtrim3 vssa {1e4 + 1e15 * bit(gtrim, 3)}
+rgtrimh2 vdda gtrim2 {1e4 + 1e15 * (1 - bit(gtrim, 2))}
+rgtriml2 gtrim2 vssa {1e4 + 1e15 * bit(gtrim, 2)}
+rgtrimh1 vdda gtrim1 {1e4 + 1e15 * (1 - bit(gtrim, 1))}
+rgtriml1 gtrim1 vssa {1e4 + 1e15 * bit(gtrim, 1)}
+rgtrimh0 vdda gtrim0 {1e4 + 1e15 * (1 - bit(gtrim, 0))}
+rgtriml0 gtrim0 vssa {1e4 + 1e15 * bit(gtrim, 0)}
 
 * the macro, its sensor and its sequencer
 xdut vdda vssa vddd vssd vref iref cx_drv cx_sns pda ref drv bot sink

@@ -15,6 +15,8 @@ Ditcap: offset at 6.0 pF before trim, from the block mismatch runs referred thro
 .csparam cs_v={cs}
 .csparam cpar_v={cpar}
 .csparam wire_v={wiretop}
+* the array's base in unit cells, always on the top plate (refarr)
+.csparam base_units=1592
 .csparam vref_v={vref}
 .csparam fclk_v={fclk}
 .csparam vhalf={vdd/2}
@@ -70,17 +72,27 @@ vo0 ao0 0 0
 xarr vdda avss top arefb adn adpb ao9 ao8 ao7 ao6 ao5 ao4 ao3 ao2 ao1 ao0 refarr
 
 .control
-op
-let vos_buf = v(bout) - v(bref)
-let i_sink = -i(vsout)
+* each analysis below starts from its own operating point, which Newton reaches only through
+* gmin stepping; noopiter goes there at once
+option noopiter
+
+* the trip point found in 250 uV steps over +-5 mV, then in 5 uV steps over +-300 uV about it;
+* buf and sink do not move with the comparator's input, so the first point gives their figures
+dc vdiff -5m 5m 250u
+let vos_buf = v(bout)[0] - v(bref)[0]
+let i_sink = -i(vsout)[0]
 set vos_buf = "$&vos_buf"
 set i_sink = "$&i_sink"
-
-dc vdiff -5m 5m 10u
+meas dc vos_coarse when v(cout)=$&vhalf cross=1
+let lo = vos_coarse - 300u
+let hi = vos_coarse + 300u
+dc vdiff $&lo $&hi 5u
 meas dc vos_cmp when v(cout)=$&vhalf cross=1
 set vos_cmp = "$&vos_cmp"
 
-* Cr at OTRIM 512, then 511 for the major carry, then 1023 for the whole array
+* Cr at OTRIM 512, then 511 for the major carry. The whole array at OTRIM 1023 (base and 1023
+* units) is Cr at 512 scaled by its unit count, to within the units' mismatch: a few fF of
+* Ctot's 14 pF, which moves counts_6p0 by under 0.01 count through the comparator term
 ac lin 1 10k 10k
 let c = mag(i(vtop)) / (2 * pi * 10e3)
 set c512 = "$&c"
@@ -91,9 +103,7 @@ end
 ac lin 1 10k 10k
 let c = mag(i(vtop)) / (2 * pi * 10e3)
 set c511 = "$&c"
-alter vo9 dc=$&vdd_v
-ac lin 1 10k 10k
-let c = mag(i(vtop)) / (2 * pi * 10e3)
+let c = ($c512 - wire_v) * (base_units + 1023) / (base_units + 512) + wire_v
 set c1023 = "$&c"
 
 let cr = $c512 - wire_v

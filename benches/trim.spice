@@ -14,7 +14,7 @@ set otrims = ( 0 1023 511 512 )
 set gtrims = ( $&gtrim_f $&gtrim_f $&gtrim_f $&gtrim_f )
 .endc
 
-.include $ROOT/benches/conversions.spice
+.include $ROOT/benches/chain.spice
 
 .control
 let spare_low_counts = 100 - $code_5p2_otrim1023

@@ -12,5 +12,5 @@ set gtrims = ( $&gtrim_v $&gtrim_v )
 
 .csparam otrim_v={otrim}
 .csparam gtrim_v={gtrim}
-.include $ROOT/benches/conversions.spice
+.include $ROOT/benches/chain.spice
 .end

@@ -12,5 +12,5 @@ set otrims = ( $&otrim_f $&otrim_f )
 set gtrims = ( $&gtrim_f $&gtrim_f )
 .endc
 
-.include $ROOT/benches/conversions.spice
+.include $ROOT/benches/chain.spice
 .end

@@ -127,9 +127,17 @@ def test_frozen_deck_reads_in_the_project_includes(monkeypatch):
     assert lines[0] == "frozen deck case"
     assert lines[1:4] == [".include /run/header.spice", ".include /run/cells.spice",
                           ".param otrim_frozen=400 gtrim_frozen=18"]
+    assert lines[4] == ".param process_typical=1"
     assert "r1 a 0 {otrim_frozen}" in lines
     assert f"* from {ROOT}" in lines
     assert ".include /kit/models.lib" in lines
+
+
+def test_frozen_deck_says_whether_the_process_is_typical(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/kit")
+    for process, flag in (("ss", 0), ("tt", 1), ("ff", 0)):
+        text = trim.frozen_deck(CASES / "frozen_top.spice", Setting(400, 18), "h", "n", process)
+        assert text.splitlines()[4] == f".param process_typical={flag}"
 
 
 def test_frozen_deck_without_title_or_include_fails(tmp_path, monkeypatch):

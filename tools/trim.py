@@ -217,8 +217,9 @@ def inline(text, depth=0):
     return "\n".join(out)
 
 
-def frozen_deck(deck, setting, header, netlist):
-    """The deck with signoff's header and cells and the frozen codes ahead of its body."""
+def frozen_deck(deck, setting, header, netlist, process="tt"):
+    """The deck with signoff's header and cells, the frozen codes and whether the corner's process
+    is typical (where the specification judges the untrimmed code) ahead of its body."""
     lines = Path(deck).read_text().splitlines()
     if not lines or lines[0].startswith((".", "*")):
         raise TrimError(f"{deck} has no title line")
@@ -228,6 +229,7 @@ def frozen_deck(deck, setting, header, netlist):
         f".include {header}",
         f".include {netlist}",
         f".param otrim_frozen={setting.otrim} gtrim_frozen={setting.gtrim}",
+        f".param process_typical={1 if process == 'tt' else 0}",
         body,
     ]) + "\n"
 
@@ -243,7 +245,7 @@ def run_frozen(deck, table):
         raise TrimError(f"{error.args[0]} is not set: run this as a signoff command bench") from None
     setting = lookup(table, process)
     (folder / ".spiceinit").write_text(SPICEINIT.format(kit=kit))
-    (folder / "run.sp").write_text(frozen_deck(deck, setting, header, netlist))
+    (folder / "run.sp").write_text(frozen_deck(deck, setting, header, netlist, process))
     with (folder / "run.log").open("w") as out:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
     log = (folder / "run.log").read_text()

@@ -65,9 +65,6 @@ N -680 -460 -680 290 {}
 T {MP0 copy,
 1 uA for
 the sink bias} -670 -380 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} -650 -180 3 0 {name=CW9 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} -620 -180 0 1 {name=l6 sig_type=std_logic lab=VSSA}
-T {est. 20 um metal2} -670 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -700 320 0 0 {name=MN3 w=1u l=4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 N -720 320 -720 270 {}
 N -720 270 -680 270 {}
@@ -111,10 +108,6 @@ T {15 k, 70 mV each: cuts the
 loads' 1/f and thermal noise} -440 -420 0 0 0.25 0.25 {}
 N -100 -360 -100 -250 {}
 N 100 -360 100 -250 {}
-C {sg13g2_pr/cap_cpara.sym} -130 -300 1 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} -160 -300 0 0 {name=l11 sig_type=std_logic lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 130 -300 3 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 160 -300 0 1 {name=l12 sig_type=std_logic lab=VSSA}
 C {sg13g2_pr/sg13_lv_pmos.sym} -80 -220 0 1 {name=MP2 w=40u l=1u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 80 -220 0 0 {name=MP3 w=40u l=1u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -100 -220 -180 -220 {}
@@ -129,9 +122,6 @@ wide for a
 low vsg} -440 -250 0 0 0.25 0.25 {}
 N -100 -190 -100 90 {}
 N 100 -190 100 90 {}
-C {sg13g2_pr/cap_cpara.sym} -130 -40 1 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} -160 -40 0 0 {name=l15 sig_type=std_logic lab=VSSA}
-T {est. 20 um metal2 each} -440 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -120 120 0 0 {name=M1 w=40u l=4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 120 120 0 1 {name=M2 w=40u l=4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -100 120 100 120 {}
@@ -146,8 +136,6 @@ N -100 150 -100 180 {}
 N 100 150 100 180 {}
 N -100 180 100 180 {}
 N 0 180 0 270 {}
-C {sg13g2_pr/cap_cpara.sym} 30 230 3 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 60 230 0 1 {name=l17 sig_type=std_logic lab=VSSA}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 300 0 0 {name=MST w=2u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -40 300 0 0 {name=l18 sig_type=std_logic lab=PDB}
 N 0 300 80 300 {}
@@ -161,9 +149,6 @@ N 0 490 0 520 {}
 T {tail, 18 units: 9 uA
 for the pair's gm} -440 420 0 0 0.25 0.25 {}
 N 100 -40 300 -40 {}
-C {sg13g2_pr/cap_cpara.sym} 130 20 3 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 160 20 0 1 {name=l21 sig_type=std_logic lab=VSSA}
-T {est. 40 um metal2 to MP4} 120 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 280 -490 0 0 {name=MPU2 w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 260 -490 0 0 {name=l22 sig_type=std_logic lab=PDB}
 N 300 -490 300 -520 {}
@@ -186,23 +171,17 @@ systematic offset} 640 -340 0 0 0.25 0.25 {}
 N 560 -350 560 280 {}
 C {sg13g2_pr/rppd.sym} 360 -200 3 0 {name=RZ w=1e-6 l=56e-6 b=0 m=1 value=14.54k model=rppd body=VSSA spiceprefix=X}
 N 300 -200 330 -200 {}
-C {sg13g2_pr/cap_cmim.sym} 480 -200 3 0 {name=CC model=cap_cmim w=97e-6 l=97e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 480 -200 3 0 {name=CC model=cap_cmim w=68.57e-6 l=68.57e-6 m=2 spiceprefix=X}
 N 390 -200 450 -200 {}
 N 510 -200 560 -200 {}
 T {15 k: left-half-plane
 zero, heavy-load pm} 310 -140 0 0 0.25 0.25 {}
 T {14 pF miller: 1 MHz
-ugf, low kT/C noise} 310 -80 0 0 0.25 0.25 {}
+ugf, low kT/C noise; two
+squares, since one MIM is
+at most 5,625 um2} 310 -80 0 0 0.25 0.25 {}
 N 560 0 960 0 {}
 C {devices/opin.sym} 960 0 0 0 {name=p4 lab=VREFB}
-C {sg13g2_pr/cap_cpara.sym} 760 30 0 0 {name=CW2 model=cparasitic C=30f spiceprefix=X}
-C {devices/lab_pin.sym} 760 60 0 0 {name=l25 sig_type=std_logic lab=VSSA}
-T {est. mim
-bottom plate} 720 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 860 30 0 0 {name=CW3 model=cparasitic C=15f spiceprefix=X}
-C {devices/lab_pin.sym} 860 60 0 0 {name=l26 sig_type=std_logic lab=VSSA}
-T {est. 60 um
-metal3 out} 840 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 540 310 0 0 {name=MN2 w=1u l=4u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 310 0 0 {name=l27 sig_type=std_logic lab=nbo}
 N 560 310 640 310 {}
@@ -210,8 +189,6 @@ C {devices/lab_pin.sym} 640 310 0 1 {name=l28 sig_type=std_logic lab=VSSA}
 T {output sink, 16 units:
 8 uA on R2} 310 230 0 0 0.25 0.25 {}
 N 560 340 560 380 {}
-C {sg13g2_pr/cap_cpara.sym} 530 360 1 0 {name=CW8 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 500 360 0 0 {name=l29 sig_type=std_logic lab=VSSA}
 C {sg13g2_pr/rhigh.sym} 560 410 0 0 {name=R2 w=1e-6 l=13.2e-6 b=9 m=8 value=25.34k model=rhigh body=VSSA spiceprefix=X}
 N 560 440 560 520 {}
 T {8 R3 units, 25 k, 0.2 V:

@@ -64,11 +64,11 @@ agree.
 
 | process | preset codes (5.2 / 5.6 pF) | first solve | its codes | frozen OTRIM / GTRIM |
 |---|---|---|---|---|
-| tt | 327 / 526 | 516 / 15 | 99 / 299 | 515 / 15 |
+| tt | 327 / 525 | 517 / 13 | 99 / 300 | 516 / 14 |
 | ss | 121 / 321 | 337 / 16 | 101 / 300 | 338 / 15 |
 | ff | 539 / 740 | 730 / 17 | 98 / 299 | 728 / 18 |
 
-(`make trim`; schematic, with cmp, sw and sink extracted.)
+(`make trim`; buf, cmp, sw and sink extracted, refarr schematic.)
 
 ## Results
 
@@ -146,19 +146,20 @@ fixture's time step, so it is listed open in signoff/pending as a measurement st
 | cmp | 4,855 um2 | 442 fF | drawn; DRC clean, LVS match (signoff/cmp.toml) |
 | sw | 7,351 um2 | 668 fF | drawn; DRC clean, LVS match (signoff/sw.toml) |
 | sink | 49,394 um2 | 4,443 fF | drawn, unit devices in common centroid; DRC clean, LVS match (signoff/sink.toml) |
-| buf | | | not drawn; simulated as its schematic with estimated wire loads |
+| buf | 23,538 um2 | 1,031 fF | drawn, input and load pairs interdigitated with dummies; DRC clean, LVS match (signoff/buf.toml) |
 | refarr | | | not drawn; 2,615 unit cells of 1.44 um2 MIM are about 3,800 um2 of capacitor before spacing |
 
-The macro's area is estimated at about 0.10 mm2: 61,600 um2 of drawn blocks, about 15,000 um2
-for buf (mostly its 14 pF Miller capacitor) and about 10,500 um2 for refarr (2,615 unit cells at
+The macro's area is estimated at about 0.11 mm2: 85,100 um2 of drawn blocks (buf's is mostly
+its two MIM squares of the 14 pF Miller capacitor and its 2.5 pF filter capacitor) and about
+10,500 um2 for refarr (2,615 unit cells at
 a 1.8 um pitch with their drivers and decoder), and 20 % for the wiring between blocks. Only the
-drawn blocks' areas are measured (signoff's CELL.area_um2). Layout PNGs: doc/layout_cmp.png,
-doc/layout_sw.png, doc/layout_sink.png; schematics: doc/sch_*.png (`make schematic-pngs`).
+drawn blocks' areas are measured (signoff's CELL.area_um2). Layout PNGs: doc/layout_buf.png,
+doc/layout_cmp.png, doc/layout_sw.png, doc/layout_sink.png; schematics: doc/sch_*.png (`make schematic-pngs`).
 
 What is not built or not met stands in signoff/pending with its reason: the real-number model
 and its rows (inl, dnl, model_agreement), the sequencer's self-checking bench and its flow, the
-layout of buf (so the trimmed rows run on a core whose buffer and array are still schematics),
-and the sense node's leakage at 1.05 V at ff.
+sense node's leakage at 1.05 V at ff, the charge audit at ff, and CI's processor time until a
+run measures it within budget.
 
 ## Commands
 
@@ -179,8 +180,8 @@ runs every bench at the corners of the locked limits (signoff/ditcap.limits.toml
 copy of the specification's lock) and prints a verdict as its last line. Only SIGNOFF PASS is
 signed off; SIGNOFF OPEN means every failure is on the pending list. `.ci/run` builds everything
 from source, runs `make test` and `make trim`, and then `signoff run` on each configuration in signoff/:
-ditcap.toml (every row of the specification) and the drawn blocks' cmp.toml, sw.toml and
-sink.toml, each of kind analog with DRC, LVS and one row on the block extracted.
+ditcap.toml (every row of the specification) and the drawn blocks' buf.toml, cmp.toml, sw.toml
+and sink.toml, each of kind analog with DRC, LVS and one row on the block extracted.
 
 ## Layout of the repository
 
@@ -190,7 +191,7 @@ sink.toml, each of kind analog with DRC, LVS and one row on the block extracted.
 | netlist | ditcap.spice, the converter above the leaf cells |
 | rtl, tb | the sequencer in SystemVerilog, its d_cosim wrapper and its reset test |
 | benches | ngspice decks, the sensor model and the whole-circuit harness |
-| layout | Magic Tcl scripts of the drawn blocks (cmp, sw, sink) |
+| layout | Magic Tcl scripts of the drawn blocks (buf, cmp, sw, sink) and the KLayout scripts that write their kit PCells |
 | trim | the production trim table and its calibration configuration |
 | tools | the netlister, the trim tool and its frozen-code command bench, plot and PNG scripts |
 | signoff | the sign-off configurations, the locked limits and the pending list |

@@ -218,8 +218,41 @@ single-run wrapper; later ones with `signoff sim` unless an entry says otherwise
   ff in CI: the array fixture's charge, the integral of its source current over single 1 ns
   edges, came out 0.3 % low and moved with the time step (-2.6 counts at reltol 1e-4). Tried
   first: 200 ns edges (no change, -8.0). Fix, partial: the edges in 20 steps of 10 ns, each a
-  breakpoint, which gives -1.2 counts at tt. Open: the audit's line is 0.5 count; a charge-exact
-  fixture reading, not an integral of a source current, is the next attempt.
+  breakpoint, which gives -1.2 counts at tt. Fix: the charge is read exactly, by a
+  current-controlled source into 1 pF that the run integrates with its own formula on its own
+  time points; the audit then read -0.24, -0.04 and -1.16 counts at tt, ss and ff.
 - The noise bench's Cr at OTRIM 512 read 150 fF high, so the discharge came out 449 counts at tt
   against 524: the top plate's wire load sits on the array's VSSA, which the fixture drives. Fix:
   the wire load is taken off, as in the offset bench.
+
+- The CI run on a clean clone took 332.9 CPU-minutes against the 200-minute budget. Causes,
+  measured on single runs: (1) Magic's extraction writes every finger of a multi-finger device
+  and every shorted dummy as its own instance, so the drawn sink simulated 478 transistors where
+  its schematic has 252, and the kit's PSP model takes about 70 % of a conversion's time
+  (perf); (2) every conversion began with its own 15.7 us wake-up, about 1,200 of a 5.2 pF
+  conversion's 2,500 timepoints; (3) each offset sample solved six operating points, each
+  reached only through gmin stepping (about 900 Newton iterations, 5 to 7 s). Fixes: the whole
+  circuit simulates each drawn block from signoff's extraction with parallel fingers written as
+  one instance and shorted dummies dropped (tools/merge_parallel.py; sink_dc gives the same
+  steps to 5 digits, convert the same codes; a 6.0 pF convert run went from 657 to 538 CPU-s);
+  conversions that share a corner and a supply run back to back from one wake-up
+  (benches/chain.spice), the sensor and the trim pins stepping between them; the mid-scale
+  conversion runs only at tt, where function_typical judges it; the offset bench takes buf's and
+  the sink's figures from the comparator sweep's first point and scales the whole array from Cr
+  at 512 by unit count, four operating points in place of six (30 s in place of 50 s a sample).
+- The audit still reads -1.16 counts at ff with the exact charge reading, against 0.5. Tried:
+  the sink fixture's output held at the sense node's voltage by a controlled source, so that its
+  current follows the ramp through the sink's output resistance as the macro's does: -1.25
+  counts, no better, so the fixture at 0.8 V was kept. Open at ff; tt and ss are within 0.5.
+
+## buf layout (layout/buf.tcl)
+
+- The schematic's Miller capacitor, one 97 x 97 um MIM (9,409 um2), cannot be drawn: the kit's
+  deck allows at most 5,625 um2 in one MIM (MIM.g, among its extra rules). Found in the deck's
+  rules before the first drawing. Fix: two 68.57 um squares in parallel (m = 2), 14.13 pF by the
+  kit's area and perimeter terms as before; they share one bottom plate on VREFB, and their top
+  plates are joined on TopMetal1.
+- In the second row order the capacitors were drawn over the rhigh, rppd and PMOS rows: the
+  script took their height from the last metal3 track it drew, whose variable it shared with the
+  vertical plan. Seen in the layout plot; drc and lvs were not run on that drawing. Fix: the top
+  of the rows is kept apart, and the strip under the capacitors starts there.

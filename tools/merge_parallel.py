@@ -11,8 +11,11 @@ and with every MOS whose four terminals are one net dropped (it carries no curre
 junctions have no voltage). Junction areas and perimeters are summed per net, so each net keeps
 its total diffusion; every capacitor, resistor and other line is copied unchanged.
 
-Mismatch is the one thing merging changes: fingers written with m share one draw. The netlist
-is for the corner runs, which simulate no mismatch; the mismatch benches use the schematic.
+Mismatch is the one thing merging changes: the kit scales its threshold and mobility draws by
+1/sqrt(m w l), so a merged device keeps their spread, but its width and length draws are taken
+once for all its fingers, as for a schematic device with ng fingers, where Magic's fingers drew
+them apart. The offset bench runs on these netlists, so those two terms come out as in the
+schematic, larger than for fingers drawn apart.
 """
 import re
 import sys

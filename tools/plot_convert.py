@@ -26,7 +26,7 @@ def main(data_path, png_path):
     bottom.set_xlabel("time (us)")
     bottom.legend(loc="upper left")
     bottom.grid(alpha=0.3)
-    figure.suptitle("Conversion at 6.0 pF, mid-scale trims, tt (schematic)", fontsize=10)
+    figure.suptitle("Conversion at 6.0 pF, frozen production trim, tt (buf, cmp, sw, sink extracted)", fontsize=10)
     figure.tight_layout()
     figure.savefig(png_path)
 

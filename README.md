@@ -72,35 +72,57 @@ agree.
 
 ## Results
 
-Every figure is from `signoff run signoff/ditcap.toml` in a CI run on a clean clone (.ci/run),
-on the schematic with the comparator, the switch network and the sink extracted from their
-layouts; buf and refarr are schematics with estimated wire loads. The trimmed rows give the
-range over 1.08 and 1.32 V and 0 and 60 C at each process corner. The inl, dnl,
-model_agreement, logic bench and flow rows are not built (see below).
+Every figure is from `signoff run signoff/ditcap.toml` in a CI run on a clean clone (.ci/run,
+commit d9f8fc8). In every whole-circuit run buf, cmp, sw and sink are extracted from their
+layouts (signoff's extraction, parallel fingers merged) and refarr is its schematic with
+estimated wire loads; signoff labels such rows "schematic" because refarr and the kit cells have
+no layout. The block rows (offset, noise, buffer_ac, powerdown, sink_dc) run on the same
+netlists. The trimmed rows give the range over 1.08 and 1.32 V and 0 and 60 C at each process
+corner. The inl, dnl, model_agreement, logic bench and flow rows are not built (see below).
 
 | row | tt 1.2 V 27 C | ss 1.08 V 0 C | ff 1.32 V 60 C | unit | limit |
 |---|---|---|---|---|---|
 | function_typical | 501 |  |  | count | 450 to 550 at tt |
-| function_corners | 500 | 501 | 500 | count | 460 to 540 |
-| trimmed_5p2 | 98 to 100 | 99 to 100 | 98 to 100 | count | 92 to 108 |
-| trimmed_5p6 | 299 to 301 | 298 to 300 | 299 to 300 | count | 292 to 308 |
-| offset_sigma (30 seeds) | 9.04 |  |  | count | <= 12 |
-| trim_step | 2 | 2 | 1 | count | <= 2 |
+| function_corners | 501 | 501 | 500 | count | 460 to 540 |
+| trimmed_5p2 | 98 to 99 | 99 to 100 | 98 to 100 | count | 92 to 108 |
+| trimmed_5p6 | 298 to 301 | 297 to 300 | 298 to 300 | count | 292 to 308 |
+| offset_sigma (30 seeds) | 10.89 |  |  | count | <= 12 |
+| trim_step | 1 | 1 | 1 | count | <= 2 |
 | trim_spare_low | 100 | 100 | 100 | count | >= 60 |
-| trim_spare_high | 605 | 432 | 776 | count | >= 60 |
-| noise | 0.8871 | 0.8791 | 0.9816 | fF rms | <= 1.0 (stretch 0.8) |
-| noise_stretch | 0.8871 | 0.8791 | 0.9816 | fF rms | <= 0.8, stretch: missed at every corner |
-| wake_ready | 14.9 | 14.91 | 14.9 | us | <= 20 |
+| trim_spare_high | 608 | 432 | 776 | count | >= 60 |
+| noise | 0.8874 | 0.8797 | 0.9806 | fF rms | <= 1.0 (stretch 0.8) |
+| noise_stretch | 0.8874 | 0.8797 | 0.9806 | fF rms | <= 0.8, stretch: missed at every corner |
+| wake_ready | 14.9 | 14.9 | 14.91 | us | <= 20 |
 | wake_first_code | 0 | 0 | 1 | count | <= 2 |
-| pd_current |  |  | 104 | nA | <= 200 at ff |
+| pd_current |  |  | 103.8 | nA | <= 200 at ff |
 | active_current | 31.79 |  |  | uA | <= 50 at tt |
-| buffer_pm_light | 102.9 | 109.1 | 93.68 | deg | >= 45 |
-| buffer_pm_heavy | 73.88 | 80.88 | 66.62 | deg | >= 45 |
+| buffer_pm_light | 101.7 | 108.2 | 92.53 | deg | >= 45 |
+| buffer_pm_heavy | 73.13 | 80.26 | 65.87 | deg | >= 45 |
 | logic_reset | 0 |  |  | count | 0 |
-| pd_current_vddd_low |  |  | 104 | nA | <= 200 at ff (project row) |
-| carry_step_3sigma: mean - 3 sigma to mean + 3 sigma over 30 seeds | 0.84 to 1.52 | 0.92 to 1.66 |  | count | <= 2 (project row) |
-| sink_gain_step_max | 0.3798 | 0.3973 | 0.3844 | % | <= 0.4 (project row) |
+| pd_current_vddd_low |  |  | 103.8 | nA | <= 200 at ff (project row) |
+| carry_step_3sigma: mean - 3 sigma to mean + 3 sigma over 30 seeds | 0.83 to 1.55 | 0.91 to 1.70 |  | count | <= 2 (project row) |
+| sink_gain_step_max | 0.3799 | 0.3973 | 0.3843 | % | <= 0.4 (project row) |
 | sink_gain_step_min | 0.3508 | 0.3515 | 0.3464 | % | >= 0 (project row) |
+| array_step_min | 2.351 | 2.568 | 2.137 | fF | >= 0 (project row) |
+
+offset_sigma was 9.04 counts in the previous CI run, with buf as its schematic and cmp and sink
+as Magic extracts them, finger by finger. With fingers merged, each device takes one draw of
+the kit's width and length offsets for all its fingers, as a schematic device with ng fingers
+does, so those terms come out larger (tools/merge_parallel.py says so); the threshold and
+mobility draws keep their spread. The figure is therefore on the high side, and within 12.
+
+The conversions of the trimmed, trim, wake and convert benches run back to back from one
+wake-up at each corner and supply (benches/chain.spice): the chip's controller starts each one as
+the previous ends, and the sensor's membrane and the trim pins step between them, as a pressure
+step and a trim-register write would. wake_first_code compares the first code after wake-up
+with the third.
+
+Planted faults (signoff/ditcap.toml [[fault]], each a patch applied to a copy), all caught in
+the CI run above: code_not_reset (logic_reset 10), buf_zero_resistor_short (RZ drawn 5.6 um
+long in schematic and layout: buffer_pm_heavy 17.2 deg at ff), refarr_element_as_bit5
+(array_step_min -79.6 fF at ss), sink_leg_miswired (a leg's switch on the GTRIM3 line in
+schematic and layout: sink_gain_step_min -101.7 % at tt); cmp_layout_swapped_finger is caught by
+LVS in signoff/cmp.toml.
 
 Block figures behind the rows:
 
@@ -114,8 +136,8 @@ Block figures behind the rows:
 
 ![One conversion at 6.0 pF, tt](doc/convert_tt.png)
 
-The plot is made by `make doc/convert_tt.png` from the convert bench's first run
-(tools/plot_convert.py).
+The plot is made by `make doc/convert_tt.png` from the convert bench's first conversion, at the
+frozen trim (tools/plot_convert.py); the committed PNG is from the CI run above.
 
 ### Cost of a conversion
 
@@ -126,18 +148,23 @@ The plot is made by `make doc/convert_tt.png` from the convert bench's first run
 | the same at 5.2 pF | 12,328 | 212 s |
 | sine clock, reltol 1e-3 (the benches' setting), 5.2 pF | 2,441 | 90 s |
 | convert at 6.0 pF in CI, tt | 4,027 | |
+| convert bench at tt (two conversions at 6.0 pF and the audit's sink and array fixtures), drawn blocks as Magic extracts them, buf schematic | 4,146 in the first conversion | 657 s |
+| the same with parallel fingers merged and shorted dummies dropped (tools/merge_parallel.py) | 3,993 | 538 s |
+| trimmed at tt, 1.08 V, 0 C: 5.2 and 5.6 pF back to back from one wake-up, buf, cmp, sw and sink extracted and merged | 2,483 in the wake-up and first conversion | 199 s |
 
-The CPU times are single runs on this 8-core machine while other simulations ran, so they are
-inflated by up to about two times; the timepoint counts are exact. CI's total is in its log
-(`ci: cpu time`).
+The CPU times are single runs on this 8-core machine while at most a few other simulations ran;
+the timepoint counts are exact. Merging the fingers gives the same sink steps to five digits and
+the same codes. CI's total is in its log (`ci: cpu time`): the CI run above took 2,157 s on 8
+cores and 188.2 CPU-minutes, against 3,579 s and 332.9 CPU-minutes before merging and chaining.
 
 ### Convergence
 
 The codes do not move across reltol 1e-3, 1e-4 and 1e-5 or with a 1 ns trapezoid clock in place
 of the sine (doc/convergence.md, `make convergence`). The convert bench's charge audit compares
-the ramp from the SINK edge to the trip with f Vref (Cs - Cr) / I from block fixtures: it differs
-by -1.2, -5.9 and -8.0 counts at tt, ss and ff (CI), against its 0.5-count line, and it moves with the
-fixture's time step, so it is listed open in signoff/pending as a measurement still to mend.
+the ramp from the SINK edge to the trip with f Vref (Cs - Cr) / I from block fixtures, the
+array's charge read exactly by a current-controlled source into 1 pF that the run integrates with
+its own formula: it differs by -0.27, -0.04 and -1.16 counts at tt, ss and ff (CI),
+against its 0.5-count line, so ff stays open in signoff/pending.
 
 ### Layout
 

@@ -240,10 +240,25 @@ single-run wrapper; later ones with `signoff sim` unless an entry says otherwise
   conversion runs only at tt, where function_typical judges it; the offset bench takes buf's and
   the sink's figures from the comparator sweep's first point and scales the whole array from Cr
   at 512 by unit count, four operating points in place of six (30 s in place of 50 s a sample).
+  The next CI run on a clean clone took 188.2 CPU-minutes and 2,157 s (commit d9f8fc8).
+- Merging fingers raised offset_sigma from 9.04 to 10.89 counts (CI): the kit draws a device's
+  width and length offsets once for all the fingers that m or ng joins, where Magic's separate
+  fingers drew them apart. Not mended: the merged netlist draws as the schematic does, the
+  figure errs high and stays within 12; tools/merge_parallel.py states it.
+- The sink and buf circuit faults (a leg's switch on the wrong GTRIM line, RZ drawn 5.6 um long)
+  patched only the schematics, while the whole circuit simulates the drawn blocks: the sink fault
+  left the extraction unmatched and its bench without a value, so it was a listed miss. Fix: each
+  patch makes the slip alike in the schematic and the layout script, and its build remakes the
+  layout and the merged netlist; CI caught all four faults (sink_gain_step_min -101.7 %,
+  buffer_pm_heavy 17.2 deg in the faulty copies, extracted).
 - The audit still reads -1.16 counts at ff with the exact charge reading, against 0.5. Tried:
   the sink fixture's output held at the sense node's voltage by a controlled source, so that its
   current follows the ramp through the sink's output resistance as the macro's does: -1.25
-  counts, no better, so the fixture at 0.8 V was kept. Open at ff; tt and ss are within 0.5.
+  counts, no better, so the fixture at 0.8 V was kept. Analysis: at reltol 1e-4 (5,106 timepoints
+  against 3,985) the audit reads -1.164 at ff and -0.269 at tt, against -1.162 and -0.270 at
+  1e-3: the residual does not move with the solver, so it is no numerical error but a charge
+  the transfer f Vref (Cs - Cr) / I leaves out (the switches' injection and the fixtures' bias
+  conditions are the candidates). Open at ff after three attempts; tt and ss are within 0.5.
 
 ## buf layout (layout/buf.tcl)
 

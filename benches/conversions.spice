@@ -2,9 +2,8 @@
 * this sets cs, otrim and gtrim and lists the runs: for run i of $runs, $names[i] is the figure,
 * $caps[i] the sensor, $otrims[i] and $gtrims[i] the trim codes. Where the deck sets them,
 * $reltols[i] and $methods[i] are the solver's, and $edges[i] = 1 swaps the sine clock for a
-* 1 ns trapezoid. With $audit, the first run also gives the charge audit from the deck's block
-* fixtures; with $waves, it writes its waveforms for the datasheet. Each code is also kept in the
-* variable of its figure's name.
+* 1 ns trapezoid. Each code is also kept in the variable of its figure's name. The convergence
+* bench uses this; the sign-off benches run their conversions back to back (chain.spice).
 
 .include $ROOT/benches/harness.spice
 
@@ -65,29 +64,5 @@ foreach i $runs
     print t_conv_us
   end
 
-  if $?waves
-    if $i = 1
-      wrdata convert_waves.txt v(cx_sns) v(xdut.vrefb) v(cmp) v(done)
-    end
-  end
-
-  * charge audit: ramp length from the SINK edge to SNS back at VREFB, against the transfer
-  if $?audit and $i = 1
-    meas tran t_sink when v(sink)=$&vhalf rise=1
-    meas tran t_cross when v(cx_sns)=v(xdut.vrefb) fall=1 td=$&t_sink
-    meas tran vrefb_ramp avg v(xdut.vrefb) from=$&t_sink to=$&t_cross
-    meas tran i_fixture avg i(vsoutf) from=$&t_sink to=$&t_cross
-    meas tran q_before find v(qtop) at=4.9u
-    meas tran q_after find v(qtop) at=7u
-    let c_array = abs(q_after - q_before) * 1e-12 / vref_fixture
-    let ramp_counts = (t_cross - t_sink) * fclk_v
-    let transfer_counts = fclk_v * vrefb_ramp * ($caps[$i] - c_array) / abs(i_fixture)
-    let audit_err_counts = ramp_counts - transfer_counts
-    let code_less_ramp = code - ramp_counts
-    print ramp_counts
-    print transfer_counts
-    print audit_err_counts
-    print code_less_ramp
-  end
 end
 .endc

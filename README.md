@@ -155,7 +155,9 @@ frozen trim (tools/plot_convert.py); the committed PNG is from the CI run above.
 The CPU times are single runs on this 8-core machine while at most a few other simulations ran;
 the timepoint counts are exact. Merging the fingers gives the same sink steps to five digits and
 the same codes. CI's total is in its log (`ci: cpu time`): the CI run above took 2,157 s on 8
-cores and 188.2 CPU-minutes, against 3,579 s and 332.9 CPU-minutes before merging and chaining.
+cores and 188.2 CPU-minutes, against 3,579 s and 332.9 CPU-minutes before merging and chaining;
+the next clean-clone run (commit c061385, the same benches and the same figures) took 2,336 s and
+210.0 CPU-minutes, over the 200-minute budget, which therefore stays open in signoff/pending.
 
 ### Convergence
 

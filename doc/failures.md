@@ -240,7 +240,8 @@ single-run wrapper; later ones with `signoff sim` unless an entry says otherwise
   conversion runs only at tt, where function_typical judges it; the offset bench takes buf's and
   the sink's figures from the comparator sweep's first point and scales the whole array from Cr
   at 512 by unit count, four operating points in place of six (30 s in place of 50 s a sample).
-  The next CI run on a clean clone took 188.2 CPU-minutes and 2,157 s (commit d9f8fc8).
+  The next CI run on a clean clone took 188.2 CPU-minutes and 2,157 s (commit d9f8fc8); the run
+  after it, with the same benches and figures, took 210.0 (commit c061385): still open.
 - Merging fingers raised offset_sigma from 9.04 to 10.89 counts (CI): the kit draws a device's
   width and length offsets once for all the fingers that m or ng joins, where Magic's separate
   fingers drew them apart. Not mended: the merged netlist draws as the schematic does, the

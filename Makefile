@@ -4,7 +4,7 @@ CORNER ?= tt
 ROOT := $(CURDIR)
 SIM := signoff sim signoff/ditcap.toml
 
-.PHONY: all cells cosim layout merged convert test trim signoff leakage cmp-delay convergence crossings seq-reset schematic-pngs clean
+.PHONY: all cells cosim layout merged convert test trim signoff leakage cmp-delay convergence crossings seq-reset seq-tb model wake flow seq-current schematic-pngs clean
 
 all: cells cosim layout merged
 
@@ -97,11 +97,52 @@ seq-reset:
 	iverilog -g2012 -o build/logic/seq_reset rtl/seq.sv tb/seq_reset.sv
 	vvp -n build/logic/seq_reset | grep -v finish
 
+# self-checking sequencer bench around the model: prints checks and failures
+seq-tb:
+	mkdir -p build/logic
+	iverilog -g2012 -o build/logic/seq_tb rtl/seq.sv model/ditcap_model.sv tb/seq_tb.sv
+	vvp -n build/logic/seq_tb +ditcap_seed=1
+
 # the datasheet's conversion plot (schematic, tt) from the convert bench's first run; the PNG
 # is committed with this generator
 doc/convert_tt.png: tools/plot_convert.py
 	$(MAKE) convert CORNER=tt
 	python3 tools/plot_convert.py build/convert_tt/spec/convert/tt/convert_waves.txt $@
+
+# the sequencer through the stock OpenROAD flow (one thread, about 1.6 CPU-minutes): its figures,
+# the routed gate netlist build/flow/seq_routed.v and that netlist as a SPICE subcircuit
+SEQ_PINS = clk rst_n pd start cmp pda ref_on drv bot sink ready busy done ovf code
+FLOW_SOURCES = rtl/seq.sv flow/run flow/config.mk flow/seq.sdc flow/post_cts.tcl flow/make_tracks.tcl flow/fastroute.tcl flow/pre_route_fill.tcl flow/figures.tcl
+flow: build/flow/seq_gates.spice
+
+build/flow/seq_routed.v: $(FLOW_SOURCES)
+	python3 flow/run
+
+build/flow/seq_gates.spice: build/flow/seq_routed.v tools/gates_to_spice.py
+	python3 tools/gates_to_spice.py $< $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice $@ --pins "$(SEQ_PINS)"
+
+# the sequencer's supply current at transistor level at ff from its routed gates: 600 clock
+# periods at about 15 CPU-seconds each (signoff/pending says why it is not in CI)
+seq-current: flow
+	signoff sim benches/design.toml seq_current --corner ff --out build/seq_current
+
+# the real-number model against its block runs at one corner (tools/model_bench.py)
+model: all
+	$(SIM) model --corner $(CORNER) --out build/model_$(CORNER)
+
+# wake-up from power-down and three conversions at one corner
+wake: all
+	$(SIM) wake --corner $(CORNER) --out build/wake_$(CORNER)
+
+# the datasheet's INL and DNL curves (model, tt) and wake-up plot (tt), from the model and wake
+# benches' runs; the PNGs are committed with these generators
+doc/linearity_tt.png: tools/plot_linearity.py
+	$(MAKE) model CORNER=tt
+	python3 tools/plot_linearity.py build/model_tt/spec/model/tt/transfer.txt $@ "Model INL and DNL, tt, frozen trim (block parameters from buf, cmp, sw, sink extracted)"
+
+doc/wake_tt.png: tools/plot_wake.py
+	$(MAKE) wake CORNER=tt
+	python3 tools/plot_wake.py build/wake_tt/spec/wake/tt/wake_waves.txt $@ "Wake-up and first conversion at 5.6 pF, tt (buf, cmp, sw, sink extracted)"
 
 # PNGs of the leaf schematics, exported by xschem
 schematic-pngs:

@@ -47,9 +47,13 @@ module seq #(
   logic signed [11:0] count;
   logic awake;
 
-  // power-down request: asserted at once, released through two flops
-  always_ff @(posedge clk or negedge rst_n or posedge pd) begin
-    if (!rst_n || pd) pd_sync <= 2'b11;
+  // power-down request: asserted at once, released through two flops. Reset and PD meet in one
+  // active-low set, since a flop has one asynchronous control and synthesis takes no more.
+  logic pd_set_n;
+  assign pd_set_n = rst_n && !pd;
+
+  always_ff @(posedge clk or negedge pd_set_n) begin
+    if (!pd_set_n) pd_sync <= 2'b11;
     else pd_sync <= {pd_sync[0], 1'b0};
   end
 

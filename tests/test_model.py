@@ -1,0 +1,152 @@
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+
+import model_bench as bench  # noqa: E402
+from trim import Setting  # noqa: E402
+
+CASES = ROOT / "tests/cases"
+
+
+def run(name):
+    return bench.read_run((CASES / name).read_text())
+
+
+# transfer: transitions at 2 fF a count, codes 1 to 9, the range 1 to 19 fF
+
+def test_bow_gives_its_inl_and_dnl():
+    # code 3 moves 0.5 fF up (+0.25 count), code 5 moves 1 fF up (+0.5 count) between samples
+    # 0.2 fF apart; reading either sample in place of their middle gives 0.45 or 0.55
+    inl, dnl = bench.linearity(run("model_bow.txt")[0], 1.0, 19.0)
+    assert inl == pytest.approx(0.5, abs=1e-9)
+    assert dnl == pytest.approx(-0.5, abs=1e-9)
+
+
+def test_missing_code_reads_minus_one():
+    inl, dnl = bench.linearity(run("model_missing.txt")[0], 1.0, 19.0)
+    assert dnl == pytest.approx(-1.0, abs=1e-9)
+    assert inl == pytest.approx(1.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("name", ["model_inl_low_first.txt", "model_inl_low_last.txt"])
+def test_worst_inl_and_dnl_in_either_order(name):
+    # -0.6 count at code 3 and +0.3 at code 7, and the mirror
+    inl, dnl = bench.linearity(run(name)[0], 1.0, 19.0)
+    assert inl == pytest.approx(0.6, abs=1e-9)
+    assert dnl == pytest.approx(-0.6, abs=1e-9)
+
+
+def test_transfer_must_span_the_range():
+    with pytest.raises(bench.ModelError, match="span"):
+        bench.linearity(run("model_bow.txt")[0], 0.0, 19.0)
+
+
+def test_coarse_sweep_fails():
+    points = [(0.5, 0), (1.0, 0), (3.0, 1), (5.0, 2), (7.0, 3), (9.5, 4)]
+    with pytest.raises(bench.ModelError, match="coarser"):
+        bench.linearity(points, 1.0, 9.0)
+
+
+def test_garbled_run_fails():
+    with pytest.raises(bench.ModelError, match="cannot read"):
+        run("model_garbled.txt")
+
+
+def test_run_without_its_end_fails():
+    with pytest.raises(bench.ModelError, match="before its end"):
+        run("model_truncated.txt")
+
+
+# gain trim: the code at 6.8 pF against GTRIM
+
+def test_binary_gain_trim_step():
+    assert bench.gain_step_min(run("model_gain_binary.txt")[1]) == 3
+
+
+def test_miswired_leg_gives_a_negative_step():
+    # GTRIM 4 to 7 and 20 to 23 lose a leg: the code rises 7 counts from GTRIM 3 to 4 and 8 from
+    # 19 to 20
+    assert bench.gain_step_min(run("model_gain_miswired.txt")[1]) == -8
+
+
+def test_smallest_gain_step_at_the_last_code():
+    assert bench.gain_step_min(run("model_gain_late.txt")[1]) == 1
+
+
+def test_missing_gain_code_fails():
+    with pytest.raises(bench.ModelError, match="not 0 to 31"):
+        bench.gain_step_min(run("model_gain_short.txt")[1])
+
+
+# block figures and the parameters made from them
+
+SINK = {"i_g0_na": 90.0, "i_leg0_na": 1.0, "i_leg1_na": 2.0, "i_leg2_na": 4.0, "i_leg3_na": 8.0,
+        "i_leg4_na": 16.0, "i_frozen_na": 100.0, "sink_lambda_per_v": 1e-3}
+ARRAY = {"cr_0_ff": 3744.0, "cr_1023_ff": 6150.0, "cr_frozen_ff": 4958.0, "cu_ff": 2.0}
+BUFFER = {"buf_gain": 1.002, "buf_offset_mv": 0.4, "vrefb_mv": 801.0}
+COMPARATOR = {"cmp_offset_mv": 0.5, "slope_low_v_per_s": 1400.0, "slope_high_v_per_s": 2100.0,
+              "delay_low_ns": 530.0, "delay_high_ns": 520.0}
+NODE = {"ctot_pf": 13.0, "c_fixed_pf": 8.0, "q_inj_fc": -0.5}
+NOISE = {"in_ff": 0.9}
+
+
+def test_parameters_from_block_figures():
+    values = bench.parameters(SINK, ARRAY, BUFFER, COMPARATOR, NODE, NOISE, Setting(479, 5), 0.8)
+    # GTRIM 5 switches legs 0 and 2 on: the base is what the frozen current leaves of them
+    assert values["i_base"] == pytest.approx(95e-9)
+    # 4958 fF of 2 fF units at OTRIM 479
+    assert values["base_units"] == pytest.approx(2000.0)
+    assert values["buf_offset"] == pytest.approx(0.801 - 1.002 * 0.8)
+    assert values["cmp_delay_low"] == pytest.approx(530e-9)
+    assert values["q_inj"] == pytest.approx(-0.5e-15)
+    assert values["c_fixed"] == pytest.approx(8e-12)
+
+
+def test_missing_block_figure_fails():
+    log = "i_g0_na = 20.5\ni_leg0_na = 0.07\n"
+    with pytest.raises(bench.ModelError, match="printed no i_leg1_na"):
+        bench.block_figures(log, bench.SINK, "model_sink")
+
+
+def test_unparsed_block_figure_fails():
+    log = "\n".join(f"{name} = 1.0" for name in bench.ARRAY[:-1]) + "\ncu_ff = nan\n"
+    with pytest.raises(bench.ModelError, match="cu_ff"):
+        bench.block_figures(log, bench.ARRAY, "model_array")
+
+
+def test_block_figure_printed_twice_fails():
+    log = "\n".join(f"{name} = 1.0" for name in bench.ARRAY) + "\ncu_ff = 2.0\n"
+    with pytest.raises(bench.ModelError, match="twice"):
+        bench.block_figures(log, bench.ARRAY, "model_array")
+
+
+# the model itself, in Icarus: its parameter file and one conversion
+
+@pytest.fixture(scope="module")
+def model(tmp_path_factory):
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not installed")
+    return bench.compile_model(tmp_path_factory.mktemp("model"))
+
+
+def test_model_converts_with_a_parameter_file(model):
+    text = bench.run_model(model, CASES / "model_params_good.txt", Setting(516, 14), "single", 5600.0)
+    points = bench.read_run(text)[0]
+    assert bench.single_code(points, 5600.0) == 300
+
+
+@pytest.mark.parametrize("name", ["model_params_garbled.txt", "model_params_unknown.txt"])
+def test_model_refuses_a_bad_parameter_file(model, name):
+    with pytest.raises(bench.ModelError, match="(?i)fatal"):
+        bench.run_model(model, CASES / name, Setting(516, 14), "single", 5600.0)
+
+
+def test_model_recovers_from_a_power_down_abort(model):
+    text = bench.run_model(model, CASES / "model_params_good.txt", Setting(516, 14), "abort", 5600.0)
+    points = bench.read_run(text)[0]
+    assert [code for _, code in points] == [300, 300]

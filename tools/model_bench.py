@@ -1,0 +1,327 @@
+#!/usr/bin/env python3
+"""Model bench of Ditcap, run by signoff as a command bench at each corner.
+
+Block runs at the corner give the real-number model's parameters; the model then sweeps the
+sensor over 5.0 to 7.0 pF at the corner's frozen trim codes (INL, DNL), converts 6.8 pF at every
+GTRIM (the gain trim's smallest step), and converts 5.6 pF against one transistor conversion.
+"""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import trim  # noqa: E402
+
+ROOT = trim.ROOT
+
+LOW_FF, HIGH_FF = 5000.0, 7000.0
+AGREEMENT_FF = 5600.0
+GAIN_FF = 6800.0
+GTRIM_CODES = 32
+
+# a transition must be located to this fraction of a count
+RESOLUTION = 0.1
+
+MODEL_SOURCES = ("rtl/seq.sv", "model/ditcap_model.sv", "tb/ditcap_sweep.sv")
+
+# figures that each block run must print
+SINK = ("i_g0_na", "i_leg0_na", "i_leg1_na", "i_leg2_na", "i_leg3_na", "i_leg4_na", "i_frozen_na",
+        "sink_lambda_per_v")
+ARRAY = ("cr_0_ff", "cr_1023_ff", "cr_frozen_ff", "cu_ff")
+BUFFER = ("buf_gain", "buf_offset_mv", "vrefb_mv")
+COMPARATOR = ("cmp_offset_mv", "slope_low_v_per_s", "slope_high_v_per_s", "delay_low_ns", "delay_high_ns")
+NODE = ("ctot_pf", "c_fixed_pf", "q_inj_fc")
+NOISE = ("in_ff",)
+
+
+class ModelError(Exception):
+    pass
+
+
+# block runs
+
+def block_figures(log, names, deck):
+    """The named figures of a run's log; each must be printed once, as a finite number."""
+    found = {}
+    for name, value in re.findall(r"(?m)^(\w+) = (\S+)\s*$", log):
+        if name in names:
+            if name in found:
+                raise ModelError(f"{deck} printed {name} twice")
+            try:
+                found[name] = float(value)
+            except ValueError:
+                raise ModelError(f"{deck}: {name} = {value} is not a number") from None
+            if not math.isfinite(found[name]):
+                raise ModelError(f"{deck}: {name} = {value}")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ModelError(f"{deck} printed no {', '.join(missing)}")
+    return found
+
+
+def run_deck(deck, name, setting, corner, params=""):
+    """The deck at the frozen codes through signoff's header and cells, in its own folder; its log."""
+    folder = corner["dir"] / name
+    folder.mkdir(parents=True, exist_ok=True)
+    text = trim.frozen_deck(ROOT / deck, setting, corner["header"], corner["netlist"], corner["process"])
+    title, body = text.split("\n", 1)
+    (folder / "run.sp").write_text(f"{title}\n{params}\n{body}")
+    (folder / ".spiceinit").write_text(trim.SPICEINIT.format(kit=corner["kit"]))
+    with (folder / "run.log").open("w") as out:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    log = (folder / "run.log").read_text()
+    errors = [line for line in log.splitlines() if re.match(r"\s*(Error|ERROR)\b", line)]
+    if done.returncode != 0 or errors:
+        raise ModelError(f"ngspice failed on {deck} (see {folder / 'run.log'}):\n" + "\n".join(errors[:5]))
+    return log
+
+
+def bits(code, width):
+    return [(code >> n) & 1 for n in range(width)]
+
+
+def parameters(sink, array, buffer, comparator, node, noise, setting, vref):
+    """The model's parameters, in its units (V, F, A, s), from the block runs' figures."""
+    legs = [sink[f"i_leg{n}_na"] * 1e-9 for n in range(5)]
+    # the legs' sum is anchored at the frozen code, where the current is measured directly
+    frozen_legs = sum(leg * bit for leg, bit in zip(legs, bits(setting.gtrim, 5)))
+    cu = array["cu_ff"] * 1e-15
+    if cu <= 0:
+        raise ModelError(f"the array's unit cell is {array['cu_ff']} fF")
+    values = {
+        "vref": vref,
+        "buf_gain": buffer["buf_gain"],
+        "buf_offset": buffer["vrefb_mv"] * 1e-3 - buffer["buf_gain"] * vref,
+        "cu": cu,
+        "base_units": array["cr_frozen_ff"] * 1e-15 / cu - setting.otrim,
+        "c_fixed": node["c_fixed_pf"] * 1e-12,
+        "i_base": sink["i_frozen_na"] * 1e-9 - frozen_legs,
+    }
+    values.update({f"i_leg{n}": leg for n, leg in enumerate(legs)})
+    values.update({
+        "sink_lambda": sink["sink_lambda_per_v"],
+        "sink_v": 0.8,
+        "cmp_offset": comparator["cmp_offset_mv"] * 1e-3,
+        "cmp_slope_low": comparator["slope_low_v_per_s"],
+        "cmp_slope_high": comparator["slope_high_v_per_s"],
+        "cmp_delay_low": comparator["delay_low_ns"] * 1e-9,
+        "cmp_delay_high": comparator["delay_high_ns"] * 1e-9,
+        "q_inj": node["q_inj_fc"] * 1e-15,
+        "noise_ff": noise["in_ff"],
+    })
+    return values
+
+
+def write_parameters(path, values, note):
+    lines = [f"# {note}"] + [f"{name} = {value:.9g}" for name, value in values.items()]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+# model runs
+
+def compile_model(folder):
+    binary = Path(folder).resolve() / "model.vvp"
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *(str(ROOT / s) for s in MODEL_SOURCES)],
+                          capture_output=True, text=True)
+    if done.returncode != 0 or not binary.exists():
+        raise ModelError(f"the model does not compile:\n{done.stdout}{done.stderr}")
+    return binary
+
+
+def run_model(binary, params, setting, mode, cs_ff=None):
+    args = ["vvp", "-n", str(binary), f"+ditcap_params={params}", "+ditcap_noise=0",
+            f"+otrim={setting.otrim}", f"+gtrim={setting.gtrim}", f"+mode={mode}"]
+    if cs_ff is not None:
+        args.append(f"+cs_ff={cs_ff}")
+    done = subprocess.run(args, capture_output=True, text=True, cwd=binary.parent)
+    text = done.stdout + done.stderr
+    if done.returncode != 0 or re.search(r"(?i)\b(fatal|error)\b", text):
+        raise ModelError(f"the model run ({mode}) failed:\n{text[-2000:]}")
+    return text
+
+
+def read_run(text):
+    """The conversions of a model run: points [(cs_ff, code)] and gain codes {gtrim: code}. Every
+    line must be read, and the run must reach its end."""
+    points, gains, ended = [], {}, False
+    for line in text.splitlines():
+        if ended and line.strip():
+            if re.fullmatch(r"\S+: \$finish called at \d+ \(\w+\)", line.strip()):
+                continue
+            raise ModelError(f"model run: unexpected line after its end: {line!r}")
+        found = re.fullmatch(r"point (-?\d+(?:\.\d*)?) (\d+)", line.strip())
+        if found:
+            points.append((float(found[1]), int(found[2])))
+            continue
+        found = re.fullmatch(r"gain (\d+) (\d+)", line.strip())
+        if found:
+            gtrim = int(found[1])
+            if gtrim in gains:
+                raise ModelError(f"model run: GTRIM {gtrim} given twice")
+            gains[gtrim] = int(found[2])
+            continue
+        if line.strip() == "end":
+            ended = True
+            continue
+        if line.strip():
+            raise ModelError(f"model run: cannot read {line!r}")
+    if not ended:
+        raise ModelError("model run: it stopped before its end")
+    return points, gains
+
+
+# measurements
+
+def transitions(points):
+    """{k: (Cs, bracket)}: where the code first reaches k, the middle of the two samples around it
+    and their distance. Samples are taken in order of Cs; codes that first appear at the same
+    sample share a transition, so a missing code has zero width."""
+    ordered = sorted(points)
+    for (cs_a, code_a), (cs_b, code_b) in zip(ordered, ordered[1:]):
+        if cs_a == cs_b and code_a != code_b:
+            raise ModelError(f"two codes ({code_a}, {code_b}) at {cs_a} fF")
+    found = {}
+    highest = ordered[0][1]
+    for (cs_before, _), (cs, code) in zip(ordered, ordered[1:]):
+        for k in range(highest + 1, code + 1):
+            found[k] = ((cs_before + cs) / 2, cs - cs_before)
+        highest = max(highest, code)
+    return found
+
+
+def linearity(points, low=LOW_FF, high=HIGH_FF):
+    """(largest |INL|, lowest DNL) in counts over the transitions inside low to high. INL is taken
+    against the end-point line through the first and last transitions in that span."""
+    if not points:
+        raise ModelError("no conversions")
+    if min(cs for cs, _ in points) > low or max(cs for cs, _ in points) < high:
+        raise ModelError(f"the conversions do not span {low} to {high} fF")
+    found = transitions(points)
+    inside = sorted(k for k, (cs, _) in found.items() if low <= cs <= high)
+    if len(inside) < 3:
+        raise ModelError(f"{len(inside)} code transitions between {low} and {high} fF")
+    first, last = inside[0], inside[-1]
+    lsb = (found[last][0] - found[first][0]) / (last - first)
+    if lsb <= 0:
+        raise ModelError("the transfer does not rise")
+    coarse = [k for k in inside if found[k][1] > RESOLUTION * lsb]
+    if coarse:
+        raise ModelError(f"transition of code {coarse[0]} bracketed by {found[coarse[0]][1]:.4g} fF, "
+                         f"coarser than {RESOLUTION} count")
+    inl = max(abs(found[k][0] - found[first][0] - (k - first) * lsb) / lsb for k in inside)
+    dnl = min((found[k + 1][0] - found[k][0]) / lsb - 1 for k in inside[:-1])
+    return inl, dnl
+
+
+def single_code(points, cs_ff):
+    codes = [code for cs, code in points if cs == cs_ff]
+    if len(codes) != 1:
+        raise ModelError(f"expected one conversion at {cs_ff} fF, found {len(codes)}")
+    return codes[0]
+
+
+def gain_step_min(gains):
+    """The smallest drop of the code for one GTRIM step up, over GTRIM 0 to 31."""
+    if sorted(gains) != list(range(GTRIM_CODES)):
+        raise ModelError(f"gain codes for GTRIM {sorted(gains)}, not 0 to {GTRIM_CODES - 1}")
+    return min(gains[g] - gains[g + 1] for g in range(GTRIM_CODES - 1))
+
+
+# the bench
+
+def corner_environment():
+    try:
+        return {
+            "process": os.environ["SIGNOFF_PROCESS"],
+            "dir": Path(os.environ["SIGNOFF_DIR"]),
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "vref": float(os.environ["SIGNOFF_VREF"]),
+            "kit": Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2",
+        }
+    except KeyError as error:
+        raise ModelError(f"{error.args[0]} is not set: run this as a signoff command bench") from None
+
+
+def block_parameters(corner, setting, noise_run=True):
+    """The model's parameters from this corner's block runs, and the sink's and comparator's figures."""
+    sink = block_figures(run_deck("benches/model_sink.spice", "sink", setting, corner), SINK, "model_sink")
+    array = block_figures(run_deck("benches/model_array.spice", "array", setting, corner), ARRAY, "model_array")
+    buffer = block_figures(run_deck("benches/model_buf.spice", "buf", setting, corner), BUFFER, "model_buf")
+    comparator = block_figures(run_deck("benches/model_cmp.spice", "cmp", setting, corner), COMPARATOR,
+                               "model_cmp")
+    node_params = f".param cr_frozen={array['cr_frozen_ff']:.9g}f i_sink={sink['i_frozen_na']:.9g}n"
+    node = block_figures(run_deck("benches/model_node.spice", "node", setting, corner, node_params), NODE,
+                         "model_node")
+    if noise_run:
+        noise = block_figures(run_deck("benches/noise.spice", "noise", setting, corner), NOISE, "noise")
+        note = ""
+    else:
+        # the gain run converts with noise off, so the noise bench is not run for it
+        noise = {"in_ff": 0.0}
+        note = "; noise not simulated, the model runs with noise off"
+    values = parameters(sink, array, buffer, comparator, node, noise, setting, corner["vref"])
+    params = corner["dir"] / "ditcap_params.txt"
+    write_parameters(params, values, f"block runs at {corner['process']}, frozen OTRIM {setting.otrim}, "
+                                     f"GTRIM {setting.gtrim} (tools/model_bench.py){note}")
+    return params, values, sink, comparator
+
+
+def bench(gain_only):
+    corner = corner_environment()
+    setting = trim.lookup(ROOT / "trim/codes.csv", corner["process"])
+    params, values, sink, comparator = block_parameters(corner, setting, noise_run=not gain_only)
+    binary = compile_model(corner["dir"])
+    gains = read_run(run_model(binary, params, setting, "gain", GAIN_FF))[1]
+    step = gain_step_min(gains)
+    if gain_only:
+        print(f"gain_trim_step_min_counts = {step}")
+        return
+
+    # model: transfer and the conversion at 5.6 pF
+    points = read_run(run_model(binary, params, setting, "sweep"))[0]
+    inl, dnl = linearity(points)
+    # the swept transfer, for the datasheet's INL and DNL curves (tools/plot_linearity.py)
+    (corner["dir"] / "transfer.txt").write_text("".join(f"{cs:.6f} {code}\n" for cs, code in sorted(points)))
+    model_code = single_code(read_run(run_model(binary, params, setting, "single", AGREEMENT_FF))[0],
+                             AGREEMENT_FF)
+
+    # one transistor conversion at 5.6 pF
+    log = run_deck("benches/model_convert.spice", "convert", setting, corner)
+    code = block_figures(log, ("code_5p6_transistor",), "model_convert")["code_5p6_transistor"]
+    if code != int(code):
+        raise ModelError(f"the transistor code {code} is not whole")
+
+    print(f"ctot_6p0_pf = {(6.0e-12 + values['c_fixed']) * 1e12:.6g}")
+    print(f"i_sink_frozen_na = {sink['i_frozen_na']:.6g}")
+    print(f"cmp_delay_ns = {comparator['delay_low_ns']:.6g}")
+    print(f"q_inj_counts = {values['q_inj'] / (2e-15 * values['vref']):.4g}")
+    print(f"inl_counts = {inl:.4f}")
+    print(f"dnl_min_counts = {dnl:.4f}")
+    print(f"gain_trim_step_min_counts = {step}")
+    print(f"code_5p6_model = {model_code}")
+    print(f"code_5p6_transistor = {int(code)}")
+    print(f"code_err_5p6 = {abs(model_code - int(code))}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("what", nargs="?", choices=("all", "gain"), default="all",
+                        help="all: every figure; gain: the gain trim's step alone, without the noise "
+                             "bench and the transistor conversion")
+    args = parser.parse_args(argv)
+    try:
+        bench(args.what == "gain")
+        return 0
+    except (ModelError, trim.TrimError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

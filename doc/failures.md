@@ -272,3 +272,40 @@ single-run wrapper; later ones with `signoff sim` unless an entry says otherwise
   script took their height from the last metal3 track it drew, whose variable it shared with the
   vertical plan. Seen in the layout plot; drc and lvs were not run on that drawing. Fix: the top
   of the rows is kept apart, and the strip under the capacitors starts there.
+
+## model (model/ditcap_model.sv, tools/model_bench.py)
+
+- In Icarus, a `case` on a string parameter name printed "VVP ERROR: %cmp/u operand width
+  mismatch" at run time and the run went on. Fix: an if-else chain of string comparisons, tested
+  by a conversion from a parameter file (tests/test_model.py).
+- The model's first typical parameters read 13 and 19 counts high at 6.0 and 6.4 pF in the
+  sequencer bench: the sink current was typed as 21.09 nA at GTRIM 14 against the 21.70 nA that
+  2 fF a count needs. Fix: every typical value taken from the model bench's block runs at tt; the
+  sequencer bench then reads 98, 300, 501 and 701 at 5.2, 5.6, 6.0 and 6.4 pF.
+- benches/model_buf.spice read VREFB against VREF over +-50 mV as a gain of 1.073 at ss, 1.08 V,
+  0 C, because the buffer's offset moves with its input level there. Fix: a +-10 mV step
+  (1.048); the model's VREFB at 0.8 V is the same either way (801.534 mV at ss).
+- benches/model_cmp.spice with three slopes and a 10 mV overdrive took 51 CPU-seconds a corner.
+  Fix: two slopes at 4 mV overdrive, 17 s, with the delay within 0.02 ns (535.713 against
+  535.697 ns at 0.8 times the slope).
+- Open: the model bench's block runs take about 115 CPU-seconds a corner, of which
+  benches/noise.spice takes 60: its eight operating points each go through gmin stepping (about
+  6.3 s each). noopiter, itl1=20 and gminsteps=5 gave 19.4, 20.0 and 15.2 s against 20.6 s on a
+  three-analysis cut; none was taken.
+
+## seq: flow and transistor-level current (flow/, benches/seq_current.spice)
+
+- Yosys and its slang front end refused the power-down synchroniser, whose flops had two
+  asynchronous controls (reset and PD). Fix: one active-low set from pd_set_n = rst_n && !pd;
+  the reset test, the sequencer bench and the whole-circuit codes are unchanged.
+- The current bench's supply ramp from zero stopped on a too small time step at 27 ns (node
+  vddd_seq). Fix: supplies on from the start with uic; reset holds every register.
+- Through 1 Ohm the sequencer's own supply stopped the run at the first clock edge of the wake-up
+  count; 0.5 pF beside it, reltol 1e-4, trap, itl4=100 and rshunt did not help. The sequencer's
+  branch is fed from its source directly, the bench's buffers through 1 Ohm. Open.
+- The time step gave out at clock edge 48 with a 20 ns step limit and after 27 periods with 2 ns;
+  5 ns passed a 56-period run. Whether 5 ns holds for the 600 periods of a conversion is not
+  known: at about 15 CPU-seconds a period, one run costs about 2.5 CPU-hours, so the converting
+  current is not measured (signoff/pending).
+- `>` in an ngspice control section is a redirect, and .param values are not vectors there:
+  found on a small deck; the bench uses gt and .csparam.

@@ -70,15 +70,7 @@ def run_deck(deck, name, setting, corner, params=""):
     folder.mkdir(parents=True, exist_ok=True)
     text = trim.frozen_deck(ROOT / deck, setting, corner["header"], corner["netlist"], corner["process"])
     title, body = text.split("\n", 1)
-    (folder / "run.sp").write_text(f"{title}\n{params}\n{body}")
-    (folder / ".spiceinit").write_text(trim.SPICEINIT.format(kit=corner["kit"]))
-    with (folder / "run.log").open("w") as out:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    log = (folder / "run.log").read_text()
-    errors = [line for line in log.splitlines() if re.match(r"\s*(Error|ERROR)\b", line)]
-    if done.returncode != 0 or errors:
-        raise ModelError(f"ngspice failed on {deck} (see {folder / 'run.log'}):\n" + "\n".join(errors[:5]))
-    return log
+    return trim.run_ngspice(folder, f"{title}\n{params}\n{body}", corner["kit"], deck)
 
 
 def bits(code, width):

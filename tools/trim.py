@@ -234,6 +234,21 @@ def frozen_deck(deck, setting, header, netlist, process="tt"):
     ]) + "\n"
 
 
+def run_ngspice(folder, text, kit, label):
+    """ngspice in batch on the deck text in folder (run.sp, with the kit's models in its
+    .spiceinit); the run's log. A non-zero exit or an Error line in the log fails."""
+    folder = Path(folder)
+    (folder / ".spiceinit").write_text(SPICEINIT.format(kit=kit))
+    (folder / "run.sp").write_text(text)
+    with (folder / "run.log").open("w") as out:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    log = (folder / "run.log").read_text()
+    errors = [line for line in log.splitlines() if re.match(r"\s*(Error|ERROR)\b", line)]
+    if done.returncode != 0 or errors:
+        raise TrimError(f"ngspice failed on {label} (see {folder / 'run.log'}):\n" + "\n".join(errors[:5]))
+    return log
+
+
 def run_frozen(deck, table):
     """A command bench: the deck at this corner's frozen codes; prints its figures."""
     try:
@@ -244,14 +259,7 @@ def run_frozen(deck, table):
     except KeyError as error:
         raise TrimError(f"{error.args[0]} is not set: run this as a signoff command bench") from None
     setting = lookup(table, process)
-    (folder / ".spiceinit").write_text(SPICEINIT.format(kit=kit))
-    (folder / "run.sp").write_text(frozen_deck(deck, setting, header, netlist, process))
-    with (folder / "run.log").open("w") as out:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    log = (folder / "run.log").read_text()
-    errors = [line for line in log.splitlines() if re.match(r"\s*(Error|ERROR)\b", line)]
-    if done.returncode != 0 or errors:
-        raise TrimError(f"ngspice failed on {deck} at {process} (see {folder / 'run.log'}):\n" + "\n".join(errors[:5]))
+    log = run_ngspice(folder, frozen_deck(deck, setting, header, netlist, process), kit, f"{deck} at {process}")
     values = figures("\n".join(line for line in log.splitlines() if re.match(r"^\w+ = \S+$", line)))
     if not values:
         raise TrimError(f"{deck} printed no figure at {process}")

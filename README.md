@@ -3,7 +3,7 @@
 Ditcap is a 10-bit capacitance-to-digital converter hard macro in IHP SG13G2 (sg13_lv devices,
 1.2 V) for the pressure channel of an implantable chip. It reads a two-plate absolute-pressure
 sensor of 5.0 to 7.0 pF at 2 fF a count, so the code is (Cs - 5.0 pF) / 2 fF, and it sleeps
-between readings.
+between readings. Its datasheet is doc/datasheet.md.
 
 The sense node SNS is reset to VREFB (0.8 V, a unity-gain copy of the bench's reference), the
 sensor and a MIM reference array share charge so that SNS rises by 0.8 V (Cs - Cr) / Ctot, and a
@@ -21,6 +21,158 @@ latency of the comparator and the synchroniser never costs a code.
                                      IREF 1 uA --> sink --> bias of buf and cmp
  seq (SystemVerilog, VDDD): PD REF DRV BOT SINK --> level shifters in sw --> VDDA domain
 ```
+
+## Results
+
+Every figure is from `signoff run signoff/ditcap.toml` in a CI run on a clean clone (.ci/run,
+commit 7b82864). In every whole-circuit run buf, cmp, sw and sink are extracted from their
+layouts (signoff's extraction, parallel fingers merged) and refarr is its schematic with
+estimated wire loads; signoff labels such rows "schematic" because refarr and the kit cells have
+no layout. The block rows (offset, noise, buffer_ac, powerdown, sink_dc) run on the same
+netlists. The trimmed rows give the range over 1.08 and 1.32 V and 0 and 60 C at each process
+corner. The inl, dnl and model_agreement rows judge the real-number model (model/), whose
+parameters the model bench takes from block runs at each corner; the logic rows are Icarus runs;
+the flow rows come from the stock OpenROAD flow on the sequencer (flow/run).
+
+| row | tt 1.2 V 27 C | ss 1.08 V 0 C | ff 1.32 V 60 C | unit | limit |
+|---|---|---|---|---|---|
+| function_typical | 501 |  |  | count | 450 to 550 at tt |
+| function_corners | 501 | 501 | 500 | count | 460 to 540 |
+| trimmed_5p2 | 98 to 99 | 99 to 100 | 98 to 100 | count | 92 to 108 |
+| trimmed_5p6 | 298 to 301 | 297 to 300 | 298 to 300 | count | 292 to 308 |
+| offset_sigma (30 seeds) | 10.89 |  |  | count | <= 12 |
+| trim_step | 1 | 1 | 1 | count | <= 2 |
+| trim_spare_low | 100 | 100 | 100 | count | >= 60 |
+| trim_spare_high | 608 | 432 | 776 | count | >= 60 |
+| noise | 0.8874 | 0.8797 | 0.9806 | fF rms | <= 1.0 (stretch 0.8) |
+| noise_stretch | 0.8874 | 0.8797 | 0.9806 | fF rms | <= 0.8, stretch: missed at every corner |
+| wake_ready | 14.9 | 14.9 | 14.91 | us | <= 20 |
+| wake_first_code | 0 | 0 | 1 | count | <= 2 |
+| pd_current |  |  | 103.8 | nA | <= 200 at ff |
+| active_current | 31.79 |  |  | uA | <= 50 at tt |
+| buffer_pm_light | 101.7 | 108.2 | 92.53 | deg | >= 45 |
+| buffer_pm_heavy | 73.13 | 80.26 | 65.87 | deg | >= 45 |
+| inl (model) | 0.0098 | 0.0105 | 0.0105 | count | <= 1.0 (stretch 0.5) |
+| dnl (model) | -0.0037 | -0.0017 | -0.0011 | count | >= -0.9 |
+| model_agreement (model against transistors, 5.6 pF) | 0 | 0 | 0 | count | <= 3 |
+| logic_reset | 0 |  |  | count | 0 |
+| logic_bench_failures | 0 |  |  | count | 0 |
+| logic_bench_checks | 324 |  |  | count | >= 1 |
+| flow_setup_slow | 50.02 |  |  | ns | >= 0 |
+| flow_hold_slow | 0.270 |  |  | ns | >= 0 |
+| flow_setup_fast | 51.01 |  |  | ns | >= 0 |
+| flow_hold_fast | 0.089 |  |  | ns | >= 0 |
+| flow_violations | 0 |  |  | count | 0 |
+| pd_current_vddd_low |  |  | 103.8 | nA | <= 200 at ff (project row) |
+| carry_step_3sigma: mean - 3 sigma to mean + 3 sigma over 30 seeds | 0.83 to 1.55 | 0.91 to 1.70 |  | count | <= 2 (project row) |
+| sink_gain_step_max | 0.3799 | 0.3973 | 0.3843 | % | <= 0.4 (project row) |
+| sink_gain_step_min | 0.3508 | 0.3515 | 0.3464 | % | >= 0 (project row) |
+| array_step_min | 2.351 | 2.568 | 2.137 | fF | >= 0 (project row) |
+| gain_trim_step_min (model) | 3 | 3 | 3 | count | >= 0 (project row) |
+
+The flow rows sit at tt by the lock; the flow times the kit's slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) Liberty corners with a 5 % derate, routed with no DRC marker, antenna violation
+or unrouted net.
+
+offset_sigma was 9.04 counts in the previous CI run, with buf as its schematic and cmp and sink
+as Magic extracts them, finger by finger. With fingers merged, each device takes one draw of
+the kit's width and length offsets for all its fingers, as a schematic device with ng fingers
+does, so those terms come out larger (tools/merge_parallel.py says so); the threshold and
+mobility draws keep their spread. The figure is therefore on the high side, and within 12.
+
+The conversions of the trimmed, trim, wake and convert benches run back to back from one
+wake-up at each corner and supply (benches/chain.spice): the chip's controller starts each one as
+the previous ends, and the sensor's membrane and the trim pins step between them, as a pressure
+step and a trim-register write would. wake_first_code compares the first code after wake-up
+with the third.
+
+Planted faults (signoff/ditcap.toml [[fault]], each a patch applied to a copy), all caught in
+the CI run above: code_not_reset (logic_reset 10), buf_zero_resistor_short (RZ drawn 5.6 um
+long in schematic and layout: buffer_pm_heavy 17.2 deg at ff), refarr_element_as_bit5
+(array_step_min -79.6 fF at ss), sink_leg_miswired (a leg's switch on the GTRIM3 line in
+schematic and layout: sink_gain_step_min -101.7 % at tt, and through the model's leg currents
+gain_trim_step_min -458 counts at tt, sink_leg_miswired_model), start_while_busy (START restarts a conversion
+while BUSY: logic_bench_failures 6); cmp_layout_swapped_finger is caught by LVS in
+signoff/cmp.toml.
+
+Block figures behind the rows:
+
+| figure | tt | ss | ff | run |
+|---|---|---|---|---|
+| comparator delay spread over initial overdrive 4 to 250 mV (line 22 ns) | 0.06 ns | 0.13 ns | 0.04 ns | cmp configuration, extracted |
+| sense-node current at 0.8 V and 1.05 V, comparator and ESD (line 5 pA) | 0.8 and 6.8 pA | | -0.33 and 12.8 pA | `make leakage`, schematic |
+| sink GTRIM steps (line 0.4 %) | 0.351 to 0.380 % | 0.351 to 0.397 % | 0.346 to 0.384 % | sink configuration, extracted |
+| switch on-resistance, worst (line 8 kOhm) | 4.66 kOhm | 5.96 kOhm | 3.35 kOhm | sw configuration, extracted |
+| array major-carry step, mean + 3 sigma over 30 seeds | 1.49 counts | 1.63 counts | | benches/refarr_ac.spice, schematic |
+
+![One conversion at 6.0 pF, tt](doc/convert_tt.png)
+
+The plot is made by `make doc/convert_tt.png` from the convert bench's first conversion, at the
+frozen trim (tools/plot_convert.py); the committed PNG is from the CI run above.
+
+### Cost of a conversion
+
+| run | accepted timepoints | CPU time |
+|---|---|---|
+| first cut: convert at 6.0 pF, tt | 79,186 | about 16 min |
+| array one MIM a bit, clock line into its bridge, flags at the bridges (reltol 1e-4, 1 ns trapezoid clock) | 22,528 at 6.0 pF | 220 s |
+| the same at 5.2 pF | 12,328 | 212 s |
+| sine clock, reltol 1e-3 (the benches' setting), 5.2 pF | 2,441 | 90 s |
+| convert at 6.0 pF in CI, tt | 4,027 | |
+| convert bench at tt (two conversions at 6.0 pF and the audit's sink and array fixtures), drawn blocks as Magic extracts them, buf schematic | 4,146 in the first conversion | 657 s |
+| the same with parallel fingers merged and shorted dummies dropped (tools/merge_parallel.py) | 3,993 | 538 s |
+| trimmed at tt, 1.08 V, 0 C: 5.2 and 5.6 pF back to back from one wake-up, buf, cmp, sw and sink extracted and merged | 2,483 in the wake-up and first conversion | 199 s |
+| the same run, alone on the machine (`signoff sim`, commit fd3b258): 4,710 accepted timepoints in all, 25,466 Newton iterations, 70 of its 84 s in device loads | 4,710 | 92 s |
+
+The CPU times are single runs on this 8-core machine while at most a few other simulations ran;
+the timepoint counts are exact. Merging the fingers gives the same sink steps to five digits and
+the same codes. Six copies of the last run side by side took 105 to 111 CPU-seconds each against
+92 s alone, so running many at once costs about 15 % more processor time.
+
+CI's processor time is in its log (`ci: cpu time`, after each step):
+
+| CI run on a clean clone | wall | CPU | make trim | ditcap | other configurations |
+|---|---|---|---|---|---|
+| commit d9f8fc8 | 2,157 s | 188.2 min | | | |
+| commit c061385, the same benches | 2,336 s | 210.0 min | | | |
+| commit a49ab65, the same benches, CPU printed after each step | 1,512 s | 122.2 min | 13.2 min | 98.3 min | 9.9 min |
+| commit 7b82864, with the model, seq_tb and flow benches and two more faults | 1,801 s | 146.5 min | 17.6 min | 118.7 min | 9.0 min |
+
+The first two runs printed only their totals, so where their extra 60 to 90 minutes went is not
+known; the runs since print each step. The last run is within the 200-minute budget, and so is
+a 2-core machine's two hours at that figure. Other simulations ran on free cores beside the last
+two runs (beside the last one, a sequencer-current run of about 20 minutes and a 70-second model
+run), which the CI's own figures do not count but which slow it a little.
+
+### Convergence
+
+The codes do not move across reltol 1e-3, 1e-4 and 1e-5 or with a 1 ns trapezoid clock in place
+of the sine (doc/convergence.md, `make convergence`). The convert bench's charge audit compares
+the ramp from the SINK edge to the trip with f Vref (Cs - Cr) / I from block fixtures, the
+array's charge read exactly by a current-controlled source into 1 pF that the run integrates with
+its own formula: it differs by -0.27, -0.04 and -1.16 counts at tt, ss and ff (CI),
+against its 0.5-count line, so ff stays open in signoff/pending.
+
+### Layout
+
+| block | area | wiring | state |
+|---|---|---|---|
+| cmp | 4,855 um2 | 442 fF | drawn; DRC clean, LVS match (signoff/cmp.toml) |
+| sw | 7,351 um2 | 668 fF | drawn; DRC clean, LVS match (signoff/sw.toml) |
+| sink | 49,394 um2 | 4,443 fF | drawn, unit devices in common centroid; DRC clean, LVS match (signoff/sink.toml) |
+| buf | 23,538 um2 | 1,031 fF | drawn, input and load pairs interdigitated with dummies; DRC clean, LVS match (signoff/buf.toml) |
+| refarr | | | not drawn; 2,615 unit cells of 1.44 um2 MIM are about 3,800 um2 of capacitor before spacing |
+
+The macro's area is estimated at about 0.11 mm2: 85,100 um2 of drawn blocks (buf's is mostly
+its two MIM squares of the 14 pF Miller capacitor and its 2.5 pF filter capacitor) and about
+10,500 um2 for refarr (2,615 unit cells at
+a 1.8 um pitch with their drivers and decoder), and 20 % for the wiring between blocks. Only the
+drawn blocks' areas are measured (signoff's CELL.area_um2). Layout PNGs: doc/layout_buf.png,
+doc/layout_cmp.png, doc/layout_sw.png, doc/layout_sink.png; schematics: doc/sch_*.png (`make schematic-pngs`).
+
+What is not met stands in signoff/pending with its reason: the sense node's leakage at 1.05 V
+at ff, the charge audit at ff, and the sequencer's current while converting at transistor level
+(its power-down figure, about 30 uA from VDDD with the clock running, is the clock tree's).
 
 ## Interface
 
@@ -70,126 +222,6 @@ agree.
 
 (`make trim`; buf, cmp, sw and sink extracted, refarr schematic.)
 
-## Results
-
-Every figure is from `signoff run signoff/ditcap.toml` in a CI run on a clean clone (.ci/run,
-commit d9f8fc8). In every whole-circuit run buf, cmp, sw and sink are extracted from their
-layouts (signoff's extraction, parallel fingers merged) and refarr is its schematic with
-estimated wire loads; signoff labels such rows "schematic" because refarr and the kit cells have
-no layout. The block rows (offset, noise, buffer_ac, powerdown, sink_dc) run on the same
-netlists. The trimmed rows give the range over 1.08 and 1.32 V and 0 and 60 C at each process
-corner. The inl, dnl, model_agreement, logic bench and flow rows are not built (see below).
-
-| row | tt 1.2 V 27 C | ss 1.08 V 0 C | ff 1.32 V 60 C | unit | limit |
-|---|---|---|---|---|---|
-| function_typical | 501 |  |  | count | 450 to 550 at tt |
-| function_corners | 501 | 501 | 500 | count | 460 to 540 |
-| trimmed_5p2 | 98 to 99 | 99 to 100 | 98 to 100 | count | 92 to 108 |
-| trimmed_5p6 | 298 to 301 | 297 to 300 | 298 to 300 | count | 292 to 308 |
-| offset_sigma (30 seeds) | 10.89 |  |  | count | <= 12 |
-| trim_step | 1 | 1 | 1 | count | <= 2 |
-| trim_spare_low | 100 | 100 | 100 | count | >= 60 |
-| trim_spare_high | 608 | 432 | 776 | count | >= 60 |
-| noise | 0.8874 | 0.8797 | 0.9806 | fF rms | <= 1.0 (stretch 0.8) |
-| noise_stretch | 0.8874 | 0.8797 | 0.9806 | fF rms | <= 0.8, stretch: missed at every corner |
-| wake_ready | 14.9 | 14.9 | 14.91 | us | <= 20 |
-| wake_first_code | 0 | 0 | 1 | count | <= 2 |
-| pd_current |  |  | 103.8 | nA | <= 200 at ff |
-| active_current | 31.79 |  |  | uA | <= 50 at tt |
-| buffer_pm_light | 101.7 | 108.2 | 92.53 | deg | >= 45 |
-| buffer_pm_heavy | 73.13 | 80.26 | 65.87 | deg | >= 45 |
-| logic_reset | 0 |  |  | count | 0 |
-| pd_current_vddd_low |  |  | 103.8 | nA | <= 200 at ff (project row) |
-| carry_step_3sigma: mean - 3 sigma to mean + 3 sigma over 30 seeds | 0.83 to 1.55 | 0.91 to 1.70 |  | count | <= 2 (project row) |
-| sink_gain_step_max | 0.3799 | 0.3973 | 0.3843 | % | <= 0.4 (project row) |
-| sink_gain_step_min | 0.3508 | 0.3515 | 0.3464 | % | >= 0 (project row) |
-| array_step_min | 2.351 | 2.568 | 2.137 | fF | >= 0 (project row) |
-
-offset_sigma was 9.04 counts in the previous CI run, with buf as its schematic and cmp and sink
-as Magic extracts them, finger by finger. With fingers merged, each device takes one draw of
-the kit's width and length offsets for all its fingers, as a schematic device with ng fingers
-does, so those terms come out larger (tools/merge_parallel.py says so); the threshold and
-mobility draws keep their spread. The figure is therefore on the high side, and within 12.
-
-The conversions of the trimmed, trim, wake and convert benches run back to back from one
-wake-up at each corner and supply (benches/chain.spice): the chip's controller starts each one as
-the previous ends, and the sensor's membrane and the trim pins step between them, as a pressure
-step and a trim-register write would. wake_first_code compares the first code after wake-up
-with the third.
-
-Planted faults (signoff/ditcap.toml [[fault]], each a patch applied to a copy), all caught in
-the CI run above: code_not_reset (logic_reset 10), buf_zero_resistor_short (RZ drawn 5.6 um
-long in schematic and layout: buffer_pm_heavy 17.2 deg at ff), refarr_element_as_bit5
-(array_step_min -79.6 fF at ss), sink_leg_miswired (a leg's switch on the GTRIM3 line in
-schematic and layout: sink_gain_step_min -101.7 % at tt); cmp_layout_swapped_finger is caught by
-LVS in signoff/cmp.toml.
-
-Block figures behind the rows:
-
-| figure | tt | ss | ff | run |
-|---|---|---|---|---|
-| comparator delay spread over initial overdrive 4 to 250 mV (line 22 ns) | 0.06 ns | 0.13 ns | 0.04 ns | cmp configuration, extracted |
-| sense-node current at 0.8 V and 1.05 V, comparator and ESD (line 5 pA) | 0.8 and 6.8 pA | | -0.33 and 12.8 pA | `make leakage`, schematic |
-| sink GTRIM steps (line 0.4 %) | 0.351 to 0.380 % | 0.351 to 0.397 % | 0.346 to 0.384 % | sink configuration, extracted |
-| switch on-resistance, worst (line 8 kOhm) | 4.66 kOhm | 5.96 kOhm | 3.35 kOhm | sw configuration, extracted |
-| array major-carry step, mean + 3 sigma over 30 seeds | 1.49 counts | 1.63 counts | | benches/refarr_ac.spice, schematic |
-
-![One conversion at 6.0 pF, tt](doc/convert_tt.png)
-
-The plot is made by `make doc/convert_tt.png` from the convert bench's first conversion, at the
-frozen trim (tools/plot_convert.py); the committed PNG is from the CI run above.
-
-### Cost of a conversion
-
-| run | accepted timepoints | CPU time |
-|---|---|---|
-| first cut: convert at 6.0 pF, tt | 79,186 | about 16 min |
-| array one MIM a bit, clock line into its bridge, flags at the bridges (reltol 1e-4, 1 ns trapezoid clock) | 22,528 at 6.0 pF | 220 s |
-| the same at 5.2 pF | 12,328 | 212 s |
-| sine clock, reltol 1e-3 (the benches' setting), 5.2 pF | 2,441 | 90 s |
-| convert at 6.0 pF in CI, tt | 4,027 | |
-| convert bench at tt (two conversions at 6.0 pF and the audit's sink and array fixtures), drawn blocks as Magic extracts them, buf schematic | 4,146 in the first conversion | 657 s |
-| the same with parallel fingers merged and shorted dummies dropped (tools/merge_parallel.py) | 3,993 | 538 s |
-| trimmed at tt, 1.08 V, 0 C: 5.2 and 5.6 pF back to back from one wake-up, buf, cmp, sw and sink extracted and merged | 2,483 in the wake-up and first conversion | 199 s |
-
-The CPU times are single runs on this 8-core machine while at most a few other simulations ran;
-the timepoint counts are exact. Merging the fingers gives the same sink steps to five digits and
-the same codes. CI's total is in its log (`ci: cpu time`): the CI run above took 2,157 s on 8
-cores and 188.2 CPU-minutes, against 3,579 s and 332.9 CPU-minutes before merging and chaining;
-the next clean-clone run (commit c061385, the same benches and the same figures) took 2,336 s and
-210.0 CPU-minutes, over the 200-minute budget, which therefore stays open in signoff/pending.
-
-### Convergence
-
-The codes do not move across reltol 1e-3, 1e-4 and 1e-5 or with a 1 ns trapezoid clock in place
-of the sine (doc/convergence.md, `make convergence`). The convert bench's charge audit compares
-the ramp from the SINK edge to the trip with f Vref (Cs - Cr) / I from block fixtures, the
-array's charge read exactly by a current-controlled source into 1 pF that the run integrates with
-its own formula: it differs by -0.27, -0.04 and -1.16 counts at tt, ss and ff (CI),
-against its 0.5-count line, so ff stays open in signoff/pending.
-
-### Layout
-
-| block | area | wiring | state |
-|---|---|---|---|
-| cmp | 4,855 um2 | 442 fF | drawn; DRC clean, LVS match (signoff/cmp.toml) |
-| sw | 7,351 um2 | 668 fF | drawn; DRC clean, LVS match (signoff/sw.toml) |
-| sink | 49,394 um2 | 4,443 fF | drawn, unit devices in common centroid; DRC clean, LVS match (signoff/sink.toml) |
-| buf | 23,538 um2 | 1,031 fF | drawn, input and load pairs interdigitated with dummies; DRC clean, LVS match (signoff/buf.toml) |
-| refarr | | | not drawn; 2,615 unit cells of 1.44 um2 MIM are about 3,800 um2 of capacitor before spacing |
-
-The macro's area is estimated at about 0.11 mm2: 85,100 um2 of drawn blocks (buf's is mostly
-its two MIM squares of the 14 pF Miller capacitor and its 2.5 pF filter capacitor) and about
-10,500 um2 for refarr (2,615 unit cells at
-a 1.8 um pitch with their drivers and decoder), and 20 % for the wiring between blocks. Only the
-drawn blocks' areas are measured (signoff's CELL.area_um2). Layout PNGs: doc/layout_buf.png,
-doc/layout_cmp.png, doc/layout_sw.png, doc/layout_sink.png; schematics: doc/sch_*.png (`make schematic-pngs`).
-
-What is not built or not met stands in signoff/pending with its reason: the real-number model
-and its rows (inl, dnl, model_agreement), the sequencer's self-checking bench and its flow, the
-sense node's leakage at 1.05 V at ff, the charge audit at ff, and CI's processor time until a
-run measures it within budget.
-
 ## Commands
 
 The main job, whole-circuit conversions at 6.0 pF at typical with mid-scale and frozen trims
@@ -204,7 +236,8 @@ The project's tests, which CI runs:
 ## Sign-off
 
 The project needs `signoff`, the machine's tested sign-off command, beside ngspice, xschem,
-Magic, KLayout, Verilator, Icarus Verilog and the IHP SG13G2 kit under PDK_ROOT. `signoff run signoff/ditcap.toml`
+Magic, KLayout, Verilator, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts ($FLOW_HOME),
+Yosys and the IHP SG13G2 kit under PDK_ROOT. `signoff run signoff/ditcap.toml`
 runs every bench at the corners of the locked limits (signoff/ditcap.limits.toml, an unchanged
 copy of the specification's lock) and prints a verdict as its last line. Only SIGNOFF PASS is
 signed off; SIGNOFF OPEN means every failure is on the pending list. `.ci/run` builds everything
@@ -218,11 +251,13 @@ and sink.toml, each of kind analog with DRC, LVS and one row on the block extrac
 |---|---|
 | cells/NAME | leaf cells as xschem schematics and symbols: buf, cmp, sink, sw (with its level shifter ls and break-before-make nol), refarr |
 | netlist | ditcap.spice, the converter above the leaf cells |
-| rtl, tb | the sequencer in SystemVerilog, its d_cosim wrapper and its reset test |
+| rtl, tb | the sequencer in SystemVerilog, its d_cosim wrapper, its reset test, its self-checking bench seq_tb and the model bench's driver |
+| model | the real-number SystemVerilog model of the macro |
+| flow | the sequencer's stock OpenROAD flow: configuration, constraints, hooks and flow/run |
 | benches | ngspice decks, the sensor model and the whole-circuit harness |
 | layout | Magic Tcl scripts of the drawn blocks (buf, cmp, sw, sink) and the KLayout scripts that write their kit PCells |
 | trim | the production trim table and its calibration configuration |
-| tools | the netlister, the trim tool and its frozen-code command bench, plot and PNG scripts |
+| tools | the netlister, the trim tool and its frozen-code command bench, the model bench, the gate-netlist converter, plot and PNG scripts |
 | signoff | the sign-off configurations, the locked limits and the pending list |
 | doc | failures, the review tables, the convergence table, schematic and layout PNGs, plots |
 

@@ -1,0 +1,226 @@
+# Ditcap datasheet
+
+10-bit capacitance-to-digital converter hard macro, IHP SG13G2, sg13_lv devices, 1.2 V.
+
+Every figure below names where it comes from: **extracted** (whole circuit or block with buf,
+cmp, sw and sink extracted from their layouts, parallel fingers merged, and refarr as its
+schematic with estimated wire loads), **schematic**, **model** (the real-number SystemVerilog
+model with parameters from block runs at the corner), or **flow** (the stock OpenROAD flow on
+the sequencer). Unless a line says otherwise, figures are from the clean-clone CI run of
+`signoff run signoff/ditcap.toml` on commit 7b82864 (.ci/run); "CI" below means that run.
+
+## 1. What it is
+
+Ditcap reads a two-plate absolute-pressure sensor of 5.0 to 7.0 pF for the pressure channel of
+an implantable chip and gives
+
+    code = (Cs - 5.0 pF) / 2 fF,  0 to 1,023, clamped at 0, and at 1,023 with OVF
+
+one count per clock of 13.56 MHz. It sleeps between readings (power-down), wakes in a fixed
+number of clocks, and is trimmed once in production at two capacitances.
+
+Principle: the sense node SNS is reset to VREFB (a unity-gain copy of the 0.8 V reference), the
+sensor and a MIM reference array Cr share charge, so that SNS rises by Vref (Cs - Cr) / Ctot, and
+a 21.7 nA current sink brings SNS back to VREFB while a counter runs. The count is
+N = f Vref (Cs - Cr) / I, i.e. (Cs - Cr) / 2 fF. Every other capacitance on SNS (pads, ESD,
+comparator, junctions) starts and ends at VREFB and carries no net charge, so the code depends
+on Cs - Cr, Vref, f and I alone. The counter starts at -32 (the pedestal), so the comparator and
+synchroniser latency never costs a code.
+
+Blocks: buf (two-stage Miller buffer VREF to VREFB), cmp (two-stage comparator SNS against
+VREFB), sw (transmission-gate switches with break-before-make and level shifters), refarr (MIM
+array: base plus OTRIM[9:0], from one 2.352 fF unit cell), sink (wide-swing cascode sink with
+GTRIM[4:0] legs), seq (SystemVerilog sequencer on VDDD). The block diagram is in the README.
+
+## 2. Pins
+
+| pin | direction | description |
+|---|---|---|
+| VDDA, VSSA | supply | analog supply, 1.08 to 1.32 V |
+| VDDD, VSSD | supply | the sequencer's supply, within 0.24 V of VDDA |
+| VREF | in | 0.8 V reference from the chip (the benches drive it through 1 kOhm) |
+| IREF | in | 1 uA bias from the chip's bias generator, drawn from VDDA; it sleeps with the macro |
+| CX_DRV, CX_SNS | analog | the sensor's drive and sense pads |
+| OTRIM[9:0] | in (VDDA) | offset trim, static from the trim store: OTRIM[9:6] select 0 to 15 thermometer elements of 64 unit cells, OTRIM[5:0] binary |
+| GTRIM[4:0] | in (VDDA) | gain trim, static from the trim store; one step is 0.36 % of the sink current |
+| CLK | in (VDDD) | 13.56 MHz |
+| RST_N | in (VDDD) | asynchronous reset, active low |
+| PD | in (VDDD) | power-down request |
+| START | in (VDDD) | conversion request, rising edge |
+| READY, BUSY, DONE | out (VDDD) | awake; converting; CODE and OVF valid |
+| CODE[9:0], OVF | out (VDDD) | the result |
+
+## 3. Interface timing
+
+All in clocks of CLK (73.75 ns).
+
+- RST_N low or PD high: the analog is powered down at once (PDA), READY = BUSY = 0. The clock
+  keeps running.
+- PD falls: the release passes a two-flop synchroniser, and READY rises WAKE_CYCLES (200) clocks
+  later: 202 clocks after PD falls in the sequencer bench (model), 14.90 us at tt, ss and ff in
+  the wake bench (extracted, CI).
+- START: taken on its rising edge while READY = 1 and BUSY = 0; ignored before READY and while
+  BUSY; a START held high gives one conversion (sequencer bench, model).
+- Conversion: RESET 8, CHARGE 32, a one-clock gap, DISTRIBUTION 32, then DISCHARGE, where the
+  counter runs from -32 until the synchronised comparator trip. The phase lines lag the phase by
+  one clock. The discharge lasts code + 33 clocks (sequencer bench). CODE and OVF change together;
+  DONE rises one clock after them and stays until the next START or PD.
+- Conversion time: 73 + 33 + code clocks, 44.9 us at 6.0 pF (code 501, extracted, CI), at most
+  1,130 clocks (83 us) at full scale.
+- PD during a conversion aborts it: no DONE, CODE keeps the last complete result; the macro wakes
+  again after WAKE_CYCLES. Checked in every phase by the sequencer bench (model).
+
+![Wake-up and the first conversion at 5.6 pF, tt](wake_tt.png)
+
+Wake-up from power-down at tt and the first conversion at 5.6 pF, mid-scale trims (extracted;
+`make doc/wake_tt.png`, tools/plot_wake.py, from the wake bench at tt on the sources of commit
+7b82864). VREFB settles in about 5 us as the buffer slews its load from 0 V; READY rises
+at 14.9 us; the spikes on VREFB are the array's bottom plates and the sensor's drive plate
+switching at the start of CHARGE and DISTRIBUTION, which the buffer settles within the phase.
+
+![One conversion at 6.0 pF, tt](convert_tt.png)
+
+One conversion at 6.0 pF at the frozen production trim at tt (extracted; `make
+doc/convert_tt.png`, tools/plot_convert.py): SNS rises at DISTRIBUTION and the sink brings it
+back to VREFB; CMP falls at the trip, and DONE follows.
+
+## 4. Transfer and the production trim
+
+With Cr = Cu (BASE + OTRIM) and the sink current I(GTRIM), the code is
+
+    code = f Vref (Cs - Cr) / I + L - K
+
+where K = 32 is the pedestal and L the trip latency (comparator delay and two synchroniser
+flops). The offset trim moves Cr in steps of one unit cell (2.352 fF at typical, 1.18 counts);
+the gain trim moves I in steps of 0.36 %.
+
+Production trim, at each die, at 1.2 V and 27 C (`make trim`, tools/trim.py):
+
+1. Set OTRIM to the preset 321 (Cr about 4.5 pF at typical) and GTRIM to 16, so that both
+   calibration points are on scale at every cap corner.
+2. Convert 5.2 pF and 5.6 pF. A code of 0 or 1,023 is refused.
+3. Solve the gain from the two codes' difference against the 200 counts it should be, and the
+   offset from the code at 5.2 pF against 100, using only ratios that the process does not
+   move: the array's unit cells against its base (1,592 units) and one GTRIM step against the
+   sink's mid-code current.
+4. Convert 5.2 and 5.6 pF again at the solved codes, solve once more, and write OTRIM and GTRIM
+   to the trim store.
+
+| process | preset codes (5.2 / 5.6 pF) | first solve | its codes | frozen OTRIM / GTRIM |
+|---|---|---|---|---|
+| tt | 327 / 525 | 517 / 13 | 99 / 300 | 516 / 14 |
+| ss | 121 / 321 | 337 / 16 | 101 / 300 | 338 / 15 |
+| ff | 539 / 740 | 730 / 17 | 98 / 299 | 728 / 18 |
+
+(extracted; `make trim` in CI, which rebuilt trim/codes.csv unchanged.)
+
+## 5. Results
+
+Corners: tt 1.2 V 27 C; ss 1.08 V 0 C with wcs passives; ff 1.32 V 60 C with bcs passives. The
+trimmed rows give the range over 1.08 and 1.32 V and 0 and 60 C at each process corner, with the
+corner's frozen trim. Limits are the specification's; "project row" marks a row the design
+adds.
+
+| row | tt | ss | ff | unit | limit | source |
+|---|---|---|---|---|---|---|
+| function_typical (6.0 pF, mid-scale trims) | 501 | | | count | 450 to 550 | extracted |
+| function_corners (6.0 pF, frozen trim) | 501 | 501 | 500 | count | 460 to 540 | extracted |
+| trimmed_5p2 | 98 to 99 | 99 to 100 | 98 to 100 | count | 92 to 108 | extracted |
+| trimmed_5p6 | 298 to 301 | 297 to 300 | 298 to 300 | count | 292 to 308 | extracted |
+| offset_sigma (30 seeds, before trim) | 10.89 | | | count | <= 12 | extracted blocks' mismatch benches |
+| trim_step | 1 | 1 | 1 | count | <= 2 | extracted |
+| trim_spare_low | 100 | 100 | 100 | count | >= 60 | extracted |
+| trim_spare_high | 608 | 432 | 776 | count | >= 60 | extracted |
+| noise (input-referred at 6.0 pF) | 0.887 | 0.880 | 0.981 | fF rms | <= 1.0 (stretch 0.8, missed) | estimate from .noise and kT/C |
+| inl | 0.0098 | 0.0105 | 0.0105 | count | <= 1.0 (stretch 0.5) | model |
+| dnl (lowest) | -0.0037 | -0.0017 | -0.0011 | count | >= -0.9 | model |
+| model_agreement (5.6 pF) | 0 | 0 | 0 | count | <= 3 | model against extracted |
+| wake_ready | 14.90 | 14.90 | 14.91 | us | <= 20 | extracted |
+| wake_first_code (first against third) | 0 | 0 | 1 | count | <= 2 | extracted |
+| pd_current (VDDA) | | | 103.8 | nA | <= 200 | extracted |
+| pd_current_vddd_low (VDDD 1.08 V) | | | 103.8 | nA | <= 200 (project row) | extracted |
+| active_current (VDDA, converting) | 31.79 | | | uA | <= 50 | extracted |
+| buffer_pm_light | 101.7 | 108.2 | 92.5 | deg | >= 45 | extracted |
+| buffer_pm_heavy | 73.1 | 80.3 | 65.9 | deg | >= 45 | extracted |
+| carry_step_3sigma (mean + 3 sigma, 30 seeds) | 1.55 | 1.70 | | count | <= 2 (project row) | extracted |
+| sink_gain_step_max | 0.380 | 0.397 | 0.384 | % | <= 0.4 (project row) | extracted |
+| sink_gain_step_min | 0.351 | 0.351 | 0.346 | % | >= 0 (project row) | extracted |
+| gain_trim_step_min (code at 6.8 pF per GTRIM step) | 3 | 3 | 3 | count | >= 0 (project row) | model |
+| array_step_min | 2.35 | 2.57 | 2.14 | fF | >= 0 (project row) | schematic |
+| logic_reset | 0 | | | count | 0 | Icarus |
+| logic_bench_failures / checks | 0 / 324 | | | count | 0 / >= 1 | Icarus, model |
+| flow_setup_slow / flow_hold_slow | 50.02 / 0.270 | | | ns | >= 0 | flow |
+| flow_setup_fast / flow_hold_fast | 51.01 / 0.089 | | | ns | >= 0 | flow |
+| flow_violations | 0 | | | count | 0 | flow |
+
+The flow's slow corner is the kit's 1.08 V, 125 C Liberty and its fast corner 1.32 V, -40 C,
+both with a 5 % derate.
+
+Open (signoff/pending): the sense node takes 12.8 pA at 1.05 V at ff, 1.32 V, 60 C (comparator
+12.0, ESD 0.8) against its 5 pA line (`make leakage`, schematic); the convert bench's charge
+audit differs by -0.27, -0.04 and -1.16 counts at tt, ss and ff against its 0.5-count line; the
+sequencer's converting current is not measured (section 7).
+
+## 6. Linearity
+
+![Model INL and DNL, tt](linearity_tt.png)
+
+INL and DNL of the model at tt at the frozen trim, against the end-point line over 5.0 to
+7.0 pF (model, block parameters from buf, cmp, sw and sink extracted; `make
+doc/linearity_tt.png`, tools/plot_linearity.py, from the model bench at tt on the sources
+of commit 7b82864). Each code transition is found by bisection to 1/128 fF, 0.004 count: the
+saw-tooth of that size is the search's resolution. The bow of about 0.01 count is the sink's
+output resistance over the SNS swing. The model's code at 5.6 pF equals the transistor code at
+every corner (model_agreement 0).
+
+## 7. Noise and current budgets
+
+Noise, input-referred at 6.0 pF, fF rms (noise bench, extracted blocks; an estimate from .noise
+of each block and kT/C of each sampling phase):
+
+| term | tt | ss | ff | design allocation |
+|---|---|---|---|---|
+| buf while sampling | 0.572 | 0.572 | 0.643 | 0.3 (buf in all) |
+| buf while comparing | 0.362 | 0.404 | 0.395 | |
+| cmp | 0.408 | 0.399 | 0.436 | 0.45 |
+| sink | 0.266 | 0.195 | 0.323 | 0.35 |
+| kT/C at S_ref opening | 0.303 | 0.295 | 0.313 | 0.30 |
+| total (root sum of squares) | 0.887 | 0.880 | 0.981 | 0.71 |
+
+The buffer's noise exceeds its allocation, which is why the 0.8 fF stretch row is missed.
+
+Supply current:
+
+| condition | figure | source |
+|---|---|---|
+| VDDA converting, tt | 31.8 uA (limit 50) | extracted, CI (allocation: buf 20, cmp 8, sink and bias 3, drivers 2 uA) |
+| VDDA power-down, ff 1.32 V 60 C | 103.8 nA (limit 200) | extracted, CI |
+| VDDD in the whole-circuit power-down run, ff | 35.8 nA | kit cells around the sequencer, which runs in d_cosim (powerdown bench, CI) |
+| sequencer (routed gates) in power-down, clock running, ff | about 30 uA | transistor level, `make seq-current` runs; the clock tree, as power-down does not stop the clock |
+| sequencer converting, ff | not measured | one conversion costs about 2.5 CPU-hours at transistor level (signoff/pending) |
+
+## 8. Area and layout
+
+| block | area | source |
+|---|---|---|
+| buf | 23,538 um2 | layout (signoff/buf.toml: DRC clean, LVS match) |
+| cmp | 4,855 um2 | layout (signoff/cmp.toml) |
+| sw | 7,351 um2 | layout (signoff/sw.toml) |
+| sink | 49,394 um2 | layout (signoff/sink.toml) |
+| refarr | about 10,500 um2 | estimate: 2,615 unit cells at a 1.8 um pitch with drivers and decoder; not drawn |
+| sequencer | 23,400 um2 (153 x 153 um), 5,496 um2 of cells at 41 % utilisation | flow |
+| macro | about 0.14 mm2 | estimate: the drawn blocks, refarr and the sequencer's die, plus 20 % for wiring (0.11 mm2 without the sequencer) |
+
+Layouts: ![buf](layout_buf.png) ![cmp](layout_cmp.png) ![sw](layout_sw.png)
+![sink](layout_sink.png)
+
+## 9. Using the model
+
+model/ditcap_model.sv has the macro's digital ports, OTRIM and GTRIM, and the sensor's
+capacitance as a real input `cs` in farad. It runs the sequencer's own RTL and models the analog
+core as the transfer above: charge sharing at DISTRIBUTION through the buffer's gain and offset,
+the discharge by the trimmed sink current with its output resistance, the comparator's offset and
+its delay against the ramp's slope, charge injection, and input-referred noise from a seeded
+generator. Its built-in parameters are the typical corner's; `+ditcap_params=FILE` loads another
+corner's (the model bench writes ditcap_params.txt in its run folder at each corner),
+`+ditcap_seed=N` seeds the noise and `+ditcap_noise=0` turns it off.

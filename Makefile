@@ -121,8 +121,8 @@ build/flow/seq_routed.v: $(FLOW_SOURCES)
 build/flow/seq_gates.spice: build/flow/seq_routed.v tools/gates_to_spice.py
 	python3 tools/gates_to_spice.py $< $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice $@ --pins "$(SEQ_PINS)"
 
-# the sequencer's supply current at transistor level at ff from its routed gates: 600 clock
-# periods at about 15 CPU-seconds each (signoff/pending says why it is not in CI)
+# the sequencer's supply current at transistor level at ff from its routed gates: 56 clock
+# periods at about 15 CPU-seconds each, so it is not in CI
 seq-current: flow
 	signoff sim benches/design.toml seq_current --corner ff --out build/seq_current
 

@@ -3,10 +3,10 @@ Ditcap: the sequencer's supply current at transistor level, from its routed gate
 * The routed sequencer (make flow: build/flow/seq_gates.spice, kit standard cells) on its own
 * VDDD branch, so that its current is read apart from the cells around it. Figures:
 *   ivddd_pd_nA    power-down (PD high after reset), clock running: mean over 10 clock periods
-*   ivddd_conv_uA  one conversion, from the clock edge that takes START to DONE: mean
-*   conv_code      the code that conversion gives (270 by the RTL's cycle count: CMP falls
-*                  after 300 discharge cycles, less the pedestal of 32, plus the synchroniser's
-*                  two cycles)
+*   ivddd_wake_uA  awake while the wake-up count runs (a counter stepping every clock, as the
+*                  discharge counter does in a conversion): mean over 35 clock periods
+* The run ends at 56 periods: longer runs, through a conversion, stopped on a too small time
+* step (doc/failures.md), so the current over a whole conversion is not measured here.
 * The sequencer's supply source feeds it alone; the bench's buffers have their own on VDDD.
 
 .include $ROOT/build/flow/seq_gates.spice
@@ -16,12 +16,11 @@ Ditcap: the sequencer's supply current at transistor level, from its routed gate
 .csparam tc={1/fclk}
 .csparam vhalf={vddd/2}
 * control times in clock periods; rising clock edges fall on whole periods, inputs move a
-* quarter period after an edge. Reset ends at 0.2 us (2.7 periods); PD falls after 16 periods,
-* the synchroniser releases at edge 18, READY rises at edge 218 (WAKE_CYCLES 200), START is
-* taken at edge 221, DISCHARGE starts at edge 294, CMP falls 300 periods later, the code is
-* taken at edge 597 and DONE rises at edge 598.
-.param tpd={16.25 * tclk} tstart={220.25 * tclk} tcmp={594.25 * tclk} tstop={600 * tclk}
-* one run is 600 clock periods of 3,400 PSP transistors, and its cost is in the device loads:
+* quarter period after an edge. Reset ends at 0.2 us (2.7 periods); PD falls after 16 periods and
+* the synchroniser releases at edge 18, so the wake-up count runs from edge 19 to the end. START
+* and CMP stay where a conversion would take them (START at edge 221), after the run's end.
+.param tpd={16.25 * tclk} tstart={220.25 * tclk} tcmp={594.25 * tclk} tstop={56 * tclk}
+* one run is 56 clock periods of 3,400 PSP transistors, and its cost is in the device loads:
 * about 65 accepted timepoints and 600 Newton iterations a period, about 15 CPU-seconds a period
 * (rusage below). The time step is held to 5 ns: with 20 ns the Newton iteration stopped on a too
 * small time step at edge 48, with 2 ns at the falling edge after 27 periods (doc/failures.md).
@@ -108,31 +107,14 @@ run
 let pd_from = 6 * tc
 let pd_to = 16 * tc
 meas tran i_pd avg i(vvseq) from=$&pd_from to=$&pd_to
-* the conversion: from a quarter period before the edge that takes START to a quarter period
-* after DONE rises
-let conv_from = 220.75 * tc
-meas tran t_done when v(done)=$&vhalf rise=1
-let conv_to = t_done + tc / 4
-meas tran i_conv avg i(vvseq) from=$&conv_from to=$&conv_to
-let t_code = t_done + tc / 2
-meas tran c9 find v(code9) at=$&t_code
-meas tran c8 find v(code8) at=$&t_code
-meas tran c7 find v(code7) at=$&t_code
-meas tran c6 find v(code6) at=$&t_code
-meas tran c5 find v(code5) at=$&t_code
-meas tran c4 find v(code4) at=$&t_code
-meas tran c3 find v(code3) at=$&t_code
-meas tran c2 find v(code2) at=$&t_code
-meas tran c1 find v(code1) at=$&t_code
-meas tran c0 find v(code0) at=$&t_code
-let conv_code = 512 * (c9 gt vhalf) + 256 * (c8 gt vhalf) + 128 * (c7 gt vhalf) + 64 * (c6 gt vhalf) + 32 * (c5 gt vhalf) + 16 * (c4 gt vhalf) + 8 * (c3 gt vhalf) + 4 * (c2 gt vhalf) + 2 * (c1 gt vhalf) + (c0 gt vhalf)
+* while the wake-up count runs (edges 21 to 55)
+let wake_from = 20.75 * tc
+let wake_to = 55.75 * tc
+meas tran i_wake avg i(vvseq) from=$&wake_from to=$&wake_to
+let ivddd_wake_ua = -i_wake * 1e6
+print ivddd_wake_ua
 let ivddd_pd_na = -i_pd * 1e9
-let ivddd_conv_ua = -i_conv * 1e6
-let conv_cycles = (t_done - conv_from) / tc
 print ivddd_pd_na
-print ivddd_conv_ua
-print conv_code
-print conv_cycles
 rusage all
 .endc
 .end

@@ -137,12 +137,13 @@ CI's processor time is in its log (`ci: cpu time`, after each step):
 | commit c061385, the same benches | 2,336 s | 210.0 min | | | |
 | commit a49ab65, the same benches, CPU printed after each step | 1,512 s | 122.2 min | 13.2 min | 98.3 min | 9.9 min |
 | commit 7b82864, with the model, seq_tb and flow benches and two more faults | 1,801 s | 146.5 min | 17.6 min | 118.7 min | 9.0 min |
+| commit 82d11e4, the same benches, the same figures | 1,616 s | 125.5 min | 11.6 min | 105.8 min | 7.3 min |
 
 The first two runs printed only their totals, so where their extra 60 to 90 minutes went is not
-known; the runs since print each step. The last run is within the 200-minute budget, and so is
-a 2-core machine's two hours at that figure. Other simulations ran on free cores beside the last
-two runs (beside the last one, a sequencer-current run of about 20 minutes and a 70-second model
-run), which the CI's own figures do not count but which slow it a little.
+known; the runs since print each step. The last two runs are within the 200-minute budget, and
+so is a 2-core machine's two hours at those figures. Other simulations ran on free cores beside
+the last three runs (sequencer-current runs of 8 to 20 minutes, a 70-second model run), which
+CI's own figures do not count but which slow it a little.
 
 ### Convergence
 
@@ -171,8 +172,9 @@ drawn blocks' areas are measured (signoff's CELL.area_um2). Layout PNGs: doc/lay
 doc/layout_cmp.png, doc/layout_sw.png, doc/layout_sink.png; schematics: doc/sch_*.png (`make schematic-pngs`).
 
 What is not met stands in signoff/pending with its reason: the sense node's leakage at 1.05 V
-at ff, the charge audit at ff, and the sequencer's current while converting at transistor level
-(its power-down figure, about 30 uA from VDDD with the clock running, is the clock tree's).
+at ff, the charge audit at ff, and the sequencer's current over a whole conversion at transistor
+level (in power-down with the clock running it draws 29.6 uA from VDDD at ff, and 32.8 uA while
+its wake-up counter runs, nearly all in the clock tree: `make seq-current`).
 
 ## Interface
 

@@ -159,7 +159,7 @@ both with a 5 % derate.
 Open (signoff/pending): the sense node takes 12.8 pA at 1.05 V at ff, 1.32 V, 60 C (comparator
 12.0, ESD 0.8) against its 5 pA line (`make leakage`, schematic); the convert bench's charge
 audit differs by -0.27, -0.04 and -1.16 counts at tt, ss and ff against its 0.5-count line; the
-sequencer's converting current is not measured (section 7).
+sequencer's current over a whole conversion is not measured at transistor level (section 7).
 
 ## 6. Linearity
 
@@ -196,8 +196,14 @@ Supply current:
 | VDDA converting, tt | 31.8 uA (limit 50) | extracted, CI (allocation: buf 20, cmp 8, sink and bias 3, drivers 2 uA) |
 | VDDA power-down, ff 1.32 V 60 C | 103.8 nA (limit 200) | extracted, CI |
 | VDDD in the whole-circuit power-down run, ff | 35.8 nA | kit cells around the sequencer, which runs in d_cosim (powerdown bench, CI) |
-| sequencer (routed gates) in power-down, clock running, ff | about 30 uA | transistor level, `make seq-current` runs; the clock tree, as power-down does not stop the clock |
-| sequencer converting, ff | not measured | one conversion costs about 2.5 CPU-hours at transistor level (signoff/pending) |
+| sequencer (routed gates) in power-down, clock running, ff | 29.6 uA | transistor level, `make seq-current` (benches/seq_current.spice); nearly all the clock tree, as power-down does not stop the clock |
+| sequencer awake while its wake-up counter runs, ff | 32.8 uA | the same run |
+| sequencer over a whole conversion, ff | not measured | runs through a conversion stopped on a too small time step (signoff/pending) |
+
+In power-down the sequencer's clock keeps running, so its clock tree and flops draw 29.6 uA from
+VDDD against the analog's 103.8 nA: a chip that sleeps the macro should stop CLK, or a clock gate
+that keeps only the power-down synchroniser clocked would remove most of it. No such gate is
+built.
 
 ## 8. Area and layout
 

@@ -307,5 +307,12 @@ single-run wrapper; later ones with `signoff sim` unless an entry says otherwise
   5 ns passed a 56-period run. Whether 5 ns holds for the 600 periods of a conversion is not
   known: at about 15 CPU-seconds a period, one run costs about 2.5 CPU-hours, so the converting
   current is not measured (signoff/pending).
+- A run of the bench to 335 periods (through START and 40 discharge cycles) stopped on a too
+  small time step at 6.05 us (node clk, 5 ns step limit). With an estimated 100 fF of clock
+  wire on clk it stopped at 3.39 us at a node inside the routed gates; with the crystal's sine in
+  place of the 1 ns pulse, at 50 ps on clk, also when the sine starts from 0 V. None was kept;
+  the converting current stays open (signoff/pending). The bench now ends at 56 periods,
+  where the 5 ns step limit holds: 29.6 uA in power-down and 32.8 uA while the wake-up count runs
+  at ff.
 - `>` in an ngspice control section is a redirect, and .param values are not vectors there:
   found on a small deck; the bench uses gt and .csparam.

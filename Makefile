@@ -123,7 +123,7 @@ build/flow/seq_gates.spice: build/flow/seq_routed.v tools/gates_to_spice.py
 
 # the sequencer's supply current at transistor level at ff from its routed gates: 56 clock
 # periods at about 15 CPU-seconds each, so it is not in CI
-seq-current: flow
+seq-current: all flow
 	signoff sim benches/design.toml seq_current --corner ff --out build/seq_current
 
 # the real-number model against its block runs at one corner (tools/model_bench.py)

@@ -261,6 +261,12 @@ single-run wrapper; later ones with `signoff sim` unless an entry says otherwise
   the transfer f Vref (Cs - Cr) / I leaves out (the switches' injection and the fixtures' bias
   conditions are the candidates). Open at ff after three attempts; tt and ss are within 0.5.
 
+- A larger largest time step for the whole-circuit runs (.tran 20n 400u 0 50n, 100n, 300n), tried
+  to cut their cost: the codes at 5.2 pF fell from 99 to 34 and 6 at tt, 1.08 V, 0 C, and at
+  300 ns a measurement failed, because the sine clock's crossings into its bridge are only seen
+  at time points, and steps longer than half a period lose clock edges. Rejected: the step stays
+  at 20 ns (tstep), about 3.7 time points a period, and the cost stays as it was.
+
 ## buf layout (layout/buf.tcl)
 
 - The schematic's Miller capacitor, one 97 x 97 um MIM (9,409 um2), cannot be drawn: the kit's

@@ -148,3 +148,11 @@ def test_frozen_deck_without_title_or_include_fails(tmp_path, monkeypatch):
     (tmp_path / "broken.spice").write_text("title\n.include $ROOT/tests/cases/none.spice\n")
     with pytest.raises(TrimError):
         trim.frozen_deck(tmp_path / "broken.spice", Setting(1, 1), "h", "n")
+
+
+@pytest.mark.parametrize("process", trim.PROCESSES)
+def test_calibration_runs_at_the_trim_point(process):
+    command = trim.calibration_command(process, trim.Setting(321, 16), "out")
+    settings = [command[i + 1] for i, word in enumerate(command) if word == "--at"]
+    assert command[command.index("--corner") + 1] == process
+    assert {"vdd=1.2", "vddd=1.2", "temp=27", "otrim=321", "gtrim=16"} == set(settings)

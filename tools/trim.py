@@ -141,12 +141,23 @@ def figures(text):
     return found
 
 
+# the production trim point at every process corner; the lock's ss and ff corners sit at their
+# own supply and temperature, so the calibration moves them here
+TRIM_POINT = {"vdd": "1.2", "vddd": "1.2", "temp": "27"}
+
+
+def calibration_command(process, setting, out):
+    """signoff sim on the trimcal bench at `process`, the trim point and `setting`."""
+    command = ["signoff", "sim", "trim/calibration.toml", "trimcal", "--corner", process]
+    for name, value in TRIM_POINT.items():
+        command += ["--at", f"{name}={value}"]
+    command += ["--at", f"otrim={setting.otrim}", "--at", f"gtrim={setting.gtrim}", "--out", str(out)]
+    return command
+
+
 def convert_pair(process, setting, out):
     """Codes at LOW_PF and HIGH_PF at `setting`, from the trimcal bench through signoff sim."""
-    done = subprocess.run(
-        ["signoff", "sim", "trim/calibration.toml", "trimcal", "--corner", process,
-         "--at", f"otrim={setting.otrim}", "--at", f"gtrim={setting.gtrim}", "--out", str(out)],
-        cwd=ROOT, capture_output=True, text=True)
+    done = subprocess.run(calibration_command(process, setting, out), cwd=ROOT, capture_output=True, text=True)
     log = done.stdout + done.stderr
     Path(f"{out}.log").write_text(log)
     if done.returncode != 0:

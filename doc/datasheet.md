@@ -114,6 +114,32 @@ Production trim, at each die, at 1.2 V and 27 C (`make trim`, tools/trim.py):
 
 (extracted; `make trim` in CI, which rebuilt trim/codes.csv unchanged.)
 
+Each calibration point in production is the mean of 16 conversions. One conversion carries
+about 0.45 count rms of noise (the noise row's 0.9 fF against 2 fF a count), which would leave
+about 0.45 count rms in the offset trim and 0.3 % rms in the gain (0.64 count over the 200-count
+span); the mean of 16 brings these to 0.11 count and 0.08 %, below the solve's integer rounding.
+At 5.2 and 5.6 pF a conversion is 200 to 400 clocks, so the 64 conversions of the two passes take
+about 2 ms a die. `make trim` takes one conversion a point, since the transistors are silent in
+a transient simulation.
+
+### Bias, reference and clock
+
+The trim removes IREF, VREF and fclk as they are at the trim point. Their drift after it moves
+the code by (code + 24) times the relative change of f Vref / IREF, so 0.1 % is one count at
+7.0 pF and 0.3 count at 5.6 pF. The gain trim spans -5.8 to +5.4 % of the sink current, the
+process corners use GTRIM 14 to 17 of it, and the sink's own mismatch takes up to 3 % (3 sigma),
+which sets the absolute accuracy below.
+
+| quantity | at the trim point (1.2 V, 27 C) | drift from the trim point over 1.08 to 1.32 V and 0 to 60 C |
+|---|---|---|
+| IREF | 1 uA within 2 % | within 0.3 %, about 90 ppm/K over the 33 K from 27 C to either end, for one count at 5.6 pF; within 0.1 % (30 ppm/K) for one count at 7.0 pF |
+| VREF | 0.8 V within 2 % | as IREF, and in the same sense: the code follows VREF / IREF |
+| fclk | 13.56 MHz within 2 % | as IREF (a crystal clock meets it) |
+
+The trimmed rows are simulated with ideal IREF, VREF and fclk, so none of this drift is in their
+figures. A reading ratiometric to an on-chip reference capacitor would cancel f Vref / IREF; it
+is not built in this macro.
+
 ## 5. Results
 
 Corners: tt 1.2 V 27 C; ss 1.08 V 0 C with wcs passives; ff 1.32 V 60 C with bcs passives. The

@@ -322,3 +322,15 @@ single-run wrapper; later ones with `signoff sim` unless an entry says otherwise
   at ff.
 - `>` in an ngspice control section is a redirect, and .param values are not vectors there:
   found on a small deck; the bench uses gt and .csparam.
+
+## trim (tools/trim.py)
+
+- The calibration conversions at ss and ff ran at the lock's corner supply and temperature
+  (1.08 V and 0 C, 1.32 V and 60 C), since `signoff sim --corner` brings the corner's own, while
+  the specification trims at 1.2 V and 27 C at every process corner. The trimmed rows at ff then
+  held the trim point itself among their four extremes. Fix: the calibration passes vdd 1.2,
+  vddd 1.2 and temp 27 (tools/trim.py, TRIM_POINT; the decks' header lines now read "run at ss,
+  1.2 V, 27 C" and "run at ff, 1.2 V, 27 C"). The table moved from ss 338/15 and ff 728/18 to
+  338/14 and 728/17 (tt 516/14 unchanged), and the trimmed rows then read 99 to 101 and 298 to
+  301 at ss and 99 to 100 and 299 to 301 at ff (`signoff sim signoff/ditcap.toml trimmed
+  --corner ss,ff`, extracted blocks, on the circuit of commit ad05361).

@@ -24,7 +24,7 @@ proc via {layer x y} { rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x
 # leave no room for the metal1 minimum area.
 set rows {
   {
-    {ncap nmos 4 8 10 VSSA {VSSA VSSA VSSA VSSA VSSA} {X1 X2 X2 X1}}
+    {ncap nmos 4 10 10 VSSA {VSSA VSSA VSSA VSSA VSSA} {X1 X2 X2 X1}}
   }
   {
     {nin nmos 14 10 0.7 VSSA

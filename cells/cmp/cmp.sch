@@ -53,12 +53,13 @@ T {tails off
 in pd} -290 360 0 0 0.25 0.25 {}
 N -440 300 -400 300 {}
 C {devices/lab_pin.sym} -400 300 0 1 {name=l4 sig_type=std_logic lab=NB}
-C {sg13g2_pr/rppd.sym} -140 -300 0 1 {name=R1 w=0.5u l=39u model=rppd body=VSSA spiceprefix=X b=9 m=1 value=203.9k}
-C {sg13g2_pr/rppd.sym} 140 -300 0 0 {name=R2 w=0.5u l=39u model=rppd body=VSSA spiceprefix=X b=9 m=1 value=203.9k}
+C {sg13g2_pr/rppd.sym} -140 -300 0 1 {name=R1 w=0.5u l=32u model=rppd body=VSSA spiceprefix=X b=9 m=1 value=167.3k}
+C {sg13g2_pr/rppd.sym} 140 -300 0 0 {name=R2 w=0.5u l=32u model=rppd body=VSSA spiceprefix=X b=9 m=1 value=167.3k}
 N -140 -400 -140 -330 {}
 N 140 -400 140 -330 {}
-T {0.36 V drop, low noise: a pmos load
-lost the 0.8 V input at 1.08 V, ss, 0 C} -380 -460 0 0 0.25 0.25 {}
+T {0.3 V drop, low noise: a pmos load
+lost the 0.8 V input at 1.08 V, ss, 0 C;
+0.36 V left the pair in triode at 1.08 V, ff, 60 C} -380 -460 0 0 0.25 0.25 {}
 N -140 -270 -140 90 {}
 N 140 -270 140 90 {}
 C {devices/lab_pin.sym} -140 -120 0 0 {name=l5 sig_type=std_logic lab=X1}
@@ -78,11 +79,11 @@ C {devices/lab_pin.sym} -40 -60 0 0 {name=l12 sig_type=std_logic lab=VSSA}
 T {clamp: past 0.1 V of overdrive X2 feeds X1, so M1
 stays out of triode and its gate current low;
 drain on X2, as a tail drain leaked into INP} -380 -580 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -240 0 0 1 {name=MC1 l=10u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -240 0 0 1 {name=MC1 l=10u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -220 0 -140 0 {}
 N -260 -30 -260 60 {}
 C {devices/lab_pin.sym} -260 60 0 0 {name=l13 sig_type=std_logic lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 0 0 0 {name=MC2 l=10u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 0 0 0 {name=MC2 l=10u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 220 0 140 0 {}
 N 260 -30 260 60 {}
 C {devices/lab_pin.sym} 260 60 0 1 {name=l14 sig_type=std_logic lab=VSSA}

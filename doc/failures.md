@@ -64,6 +64,22 @@ single-run wrapper; later ones with `signoff sim` unless an entry says otherwise
   but pushed the balance current to -2.8 to -5 pA and the noise to 27.9 uV at ff. Rejected.
   Open: 13 pA at 1.05 V against the 5 pA sense-node line; the tail node rises to about 0.82 V at
   ff and leaves the input device 24 mV of drain-source voltage.
+- A die's offset moved between the trim point (1.2 V, 27 C) and 1.08 V, 60 C by up to 1.2 mV at
+  ff (sigma 0.50 mV over 30 seeds, benches/cmp_drift.spice on the schematic), about 9 counts,
+  which the frozen trim cannot follow. At 0.8 V common mode the pair's tail sits near 0.65 V at
+  ff, 60 C, while the 0.36 V load drop put X1 and X2 at 0.72 V at 1.08 V: the input pair ran at
+  72 mV of drain-source voltage against 122 mV of saturation voltage, in triode, where the load
+  resistors' mismatch sets its current. With the supply at 1.2 V alone the drift was 0.04 mV
+  sigma, with 60 C alone 0.03 mV. Fix: load resistors 32 um in place of 39 um (0.3 V drop), so
+  the pair keeps 127 mV and the second-stage input pair 182 mV there (165 mV at ss, 1.08 V,
+  0 C), and the gate capacitors 20 um wide in place of 16 um, so that the first stage's pole
+  stays near 0.5 MHz. Drift sigma 0.096 mV on the schematic and 0.124 mV extracted, mean +-
+  3 sigma -0.36 to +0.38 mV (row cmp_offset_drift, ff, 30 seeds). Wider second-stage PMOS
+  loads (8u and 16u) with 30 um resistors gave 0.062 mV on the schematic and were not taken,
+  to keep the drawn rows. The extracted delay rose from 511 to 542 ns at tt (about 0.4 count of
+  latency, which the offset trim takes up). The sense-node current at ff, 1.32 V, 60 C went
+  from 13.7 to 10.6 pA at 1.05 V and from -1.0 to -3.6 pA at balance on the schematic (9.8 and
+  -2.2 pA extracted).
 
 ### cmp layout (layout/cmp.tcl)
 

@@ -4,11 +4,13 @@ Ditcap: input-referred noise at 6.0 pF, an estimate from .noise of buf, cmp and 
 * estimate: each block's noise from .noise in its own fixture, referred to the sensor as
 * capacitance, added in power with the kT/C of the sense node when S_ref opens.
 *   voltage on the sense node:  dC = v * Ctot / vref
-*   charge removed by the sink: dC = sqrt(S_I * T / 2) / vref, T the discharge at 6.0 pF
+*   charge removed by the sink: dC = q / vref, q the sink's current noise integrated over the
+*   discharge window T at the frozen trim, 1/f part included (tools/noise_bench.py)
 * The buffer counts twice: sampled on the sense node through the reset switch (heavy load, to
-* 100 MHz, which includes that switch's own kT/C on its 17 pF) and again at the comparator's
-* reference input at the trip (light load, to the comparator's 1 MHz). Nothing is credited for
-* the correlation between the two, so the sum is on the high side.
+* 100 MHz) and again at the comparator's reference input at the trip (light load, to the
+* comparator's 1 MHz). Nothing is credited for the correlation between the two, so the sum is on
+* the high side. The reset switch's own noise is the kT/C term, so tools/noise_bench.py takes it
+* out of the sampled buffer term. Run through tools/noise_bench.py, which sets the frozen codes.
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param cs=6p cpar=1.9p wiretop=150f
@@ -32,18 +34,33 @@ vrefb_a refb_a 0 0.8
 vlow low 0 0
 xarr vdda 0 top refb_a low low low low low low low low low low low low refarr
 
-* Cr at OTRIM 512: the charge that the selected bottoms move, driven from the driver's VSSA
+* Cr at the frozen OTRIM: the charge that the selected bottoms move, driven from the driver's VSSA
 vtopr topr 0 0.8
 vrefb_r refb_r 0 0.8
 vdriver drvss 0 dc 0 ac 1
 vhigh high 0 {vdd}
-xarrr vdda drvss topr refb_r high high high low low low low low low low low low refarr
+vo9 o9 0 {vdd * (floor(otrim_frozen / 512) - 2 * floor(otrim_frozen / 1024))}
+vo8 o8 0 {vdd * (floor(otrim_frozen / 256) - 2 * floor(otrim_frozen / 512))}
+vo7 o7 0 {vdd * (floor(otrim_frozen / 128) - 2 * floor(otrim_frozen / 256))}
+vo6 o6 0 {vdd * (floor(otrim_frozen / 64) - 2 * floor(otrim_frozen / 128))}
+vo5 o5 0 {vdd * (floor(otrim_frozen / 32) - 2 * floor(otrim_frozen / 64))}
+vo4 o4 0 {vdd * (floor(otrim_frozen / 16) - 2 * floor(otrim_frozen / 32))}
+vo3 o3 0 {vdd * (floor(otrim_frozen / 8) - 2 * floor(otrim_frozen / 16))}
+vo2 o2 0 {vdd * (floor(otrim_frozen / 4) - 2 * floor(otrim_frozen / 8))}
+vo1 o1 0 {vdd * (floor(otrim_frozen / 2) - 2 * floor(otrim_frozen / 4))}
+vo0 o0 0 {vdd * (otrim_frozen - 2 * floor(otrim_frozen / 2))}
+xarrr vdda drvss topr refb_r high high o9 o8 o7 o6 o5 o4 o3 o2 o1 o0 refarr
 
-* bias as in the macro: buf and cmp from the legs of a sink at mid-code, so that the bias
-* chain's noise is counted; the light buffer from a second sink
+* bias as in the macro: buf and cmp from the legs of a sink at the frozen GTRIM, so that the
+* bias chain's noise is counted; the light buffer from a second sink
 iref vdda iref dc 1u
 rref vdda iref 100meg
-xsink vdda 0 iref sout ibh ibc vdda low low low low pd pdb sink
+vg4 g4 0 {vdd * (floor(gtrim_frozen / 16) - 2 * floor(gtrim_frozen / 32))}
+vg3 g3 0 {vdd * (floor(gtrim_frozen / 8) - 2 * floor(gtrim_frozen / 16))}
+vg2 g2 0 {vdd * (floor(gtrim_frozen / 4) - 2 * floor(gtrim_frozen / 8))}
+vg1 g1 0 {vdd * (floor(gtrim_frozen / 2) - 2 * floor(gtrim_frozen / 4))}
+vg0 g0 0 {vdd * (gtrim_frozen - 2 * floor(gtrim_frozen / 2))}
+xsink vdda 0 iref sout ibh ibc g4 g3 g2 g1 g0 pd pdb sink
 iref2 vdda iref2 dc 1u
 rref2 vdda iref2 100meg
 xsink2 vdda 0 iref2 sout2 ibl sib2 vdda low low low low pd pdb sink
@@ -103,42 +120,44 @@ set cmp_gain = "$&cmp_gain"
 noise v(sh) vbr dec 20 1k 100meg 1
 let total = onoise_total
 set buf_sample = "$&total"
+print all > buf_sample_noise.txt
 noise v(xl) vbr dec 20 1k 1meg 1
 let total = onoise_total
 set buf_compare = "$&total"
 noise v(xcmp.x2,xcmp.x1) vinp dec 20 1 1g 1
 let total = onoise_total
 set cmp_total = "$&total"
-noise v(isense) vinp lin 2 100k 101k
-let total = onoise_total
-set sink_band = "$&total"
+* the sink's spectrum from 1 Hz, about one reading a second, for the windowed integral
+noise v(isense) vinp dec 50 1 100meg
+setplot previous
+wrdata sink_spectrum.txt onoise_spectrum
 noise v(nkt) vinp lin 2 1k 2k
 let total = onoise_total
 set kt_band = "$&total"
 
-* the discharge at 6.0 pF from the transfer, N = f vref (Cs - Cr) / I
+* the discharge at 6.0 pF from the transfer at the frozen codes, N = f vref (Cs - Cr) / I
 let ctot = cs_v + cpar_v + $c_array
 let tdis_v = vref_v * (cs_v - $c_ref) / $i_sink
 let discharge_counts = tdis_v * fclk_v
-let per_uv = 1e-6 * ctot / vref_v * 1e15
-let buf_sample_ff = $buf_sample * 1e6 * per_uv
-let buf_compare_ff = $buf_compare * 1e6 * per_uv
-let cmp_ff = $cmp_total / $cmp_gain * 1e6 * per_uv
-let sink_density = $sink_band / sqrt(1e3)
-let sink_ff = sqrt(sink_density^2 * tdis_v / 2) / vref_v * 1e15
+let tdis_us = tdis_v * 1e6
+let fF_per_uv = 1e-6 * ctot / vref_v * 1e15
+let buf_sample_uv = $buf_sample * 1e6
+let buf_compare_ff = $buf_compare * 1e6 * fF_per_uv
+let cmp_ff = $cmp_total / $cmp_gain * 1e6 * fF_per_uv
 let kt = $kt_band^2 / 1e3 / (4 * 1e3)
 let ktc_ff = sqrt(kt * ctot) / vref_v * 1e15
-let in_ff = sqrt(buf_sample_ff^2 + buf_compare_ff^2 + cmp_ff^2 + sink_ff^2 + ktc_ff^2)
 let ctot_pf = ctot * 1e12
 let kt_zj = kt * 1e21
+let i_sink_na = $i_sink * 1e9
 print kt_zj
 print ctot_pf
+print i_sink_na
 print discharge_counts
-print buf_sample_ff
+print tdis_us
+print fF_per_uv
+print buf_sample_uv
 print buf_compare_ff
 print cmp_ff
-print sink_ff
 print ktc_ff
-print in_ff
 .endc
 .end

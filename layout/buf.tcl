@@ -45,13 +45,13 @@ set A {net7 FB}
 set B {net8 VREF}
 set pair [paired M12 nmos 5 4 net9 [list $A $B $B $A $A $B $B $A]]
 # PMOS loads: sources on RA and RB, so the two cannot share diffusion; cells of A 2, B 4, A 4,
-# B 4, A 2 fingers (A B B A in pairs again), each closed by its own shorted dummies
+# B 4, A 4, B 4, A 2 fingers (A B B A in pairs again), each closed by its own shorted dummies
 set loads {}
-foreach {dev src d n} {MP2a net5 net7 1 MP3a net6 net8 2 MP2b net5 net7 2 MP3b net6 net8 2 MP2c net5 net7 1} {
+foreach {dev src d n} {MP2a net5 net7 1 MP3a net6 net8 2 MP2b net5 net7 2 MP3b net6 net8 2 MP2c net5 net7 2 MP3c net6 net8 2 MP2d net5 net7 1} {
   lappend loads [paired $dev pmos 5 1 $src [lrepeat $n [list $d net7]]]
 }
-# tail and its diode on shared diffusion: the 2-unit diode MN0 among the 18 units of MN1
-set tail [paired MN10 nmos 1 4 VSSA [concat [lrepeat 4 {net10 nb}] {{nb nb}} [lrepeat 5 {net10 nb}]]]
+# tail and its diode on shared diffusion: the 2-unit diode MN0 among the 26 units of MN1
+set tail [paired MN10 nmos 1 4 VSSA [concat [lrepeat 6 {net10 nb}] {{nb nb}} [lrepeat 7 {net10 nb}]]]
 # output sink: 16 units on R2; its bias diode MN3 (2 units) on R3
 set sink [paired MN2 nmos 1 4 net13 [lrepeat 8 {VREFB nbo}]]
 set sinkd [paired MN3 nmos 1 4 net3 {{net2 net2}}]
@@ -87,8 +87,8 @@ set rows [list \
     [mos MS0 pmos 1 2 0.3 VDDA {IBIAS net1} {PD}]] \
   [concat $rhigh [list [res RZ buf_rppd_56 57.22 1.4 {{0.33 0.7 net8 U} {56.89 0.7 net12 U}}]]] \
   [concat $loads [list \
-    [res RA buf_rppd_58 59.22 1.4 {{0.33 0.7 net4 U} {58.89 0.7 net5 U}}] \
-    [res RB buf_rppd_58 59.22 1.4 {{0.33 0.7 net4 U} {58.89 0.7 net6 U}}]]] \
+    [res RA buf_rppd_40 41.42 1.4 {{0.33 0.7 net4 U} {41.09 0.7 net5 U}}] \
+    [res RB buf_rppd_40 41.42 1.4 {{0.33 0.7 net4 U} {41.09 0.7 net6 U}}]]] \
 ]
 
 # generator geometry: finger pitch, ring half sizes (checked after drawing)
@@ -139,8 +139,8 @@ foreach row $rows {
   incr r
 }
 
-# the capacitors across the top, no device under a plate: CF on the left, CC's two squares on
-# the right, above RZ and the output stage; the squares share one bottom plate (VREFB) and
+# the capacitors across the top, no device under a plate: CF on the left, CC's three squares
+# on the right, above RZ and the output stage; the squares share one bottom plate (VREFB) and
 # have their top plates (net12) joined. each plate net takes its trunk up into the strip under
 # its capacitor, so no trunk runs under a plate of another net.
 set capw 69.77
@@ -151,8 +151,8 @@ set xcc [expr {$xcf + $cfw + 1.5}]
 array set capnet [list \
   nbo [list [expr {$xcf + 3}] [expr {$xcf + $cfw / 2 - 2}]] \
   VSSA [list [expr {$xcf + $cfw / 2 + 2}] [expr {$xcf + $cfw - 3}]] \
-  net12 [list [expr {$xcc + 3}] [expr {$xcc + 2 * $capw - 3}]] \
-  VREFB [list [expr {$xcc + 3}] [expr {$xcc + 2 * $capw - 3}]]]
+  net12 [list [expr {$xcc + 3}] [expr {$xcc + 3 * $capw - 3}]] \
+  VREFB [list [expr {$xcc + 3}] [expr {$xcc + 3 * $capw - 3}]]]
 
 # one metal4 trunk a net, at the median of its taps (inside its range for a plate net), so
 # the slow nodes carry short tracks
@@ -168,6 +168,11 @@ foreach net [array names xs] {
   if {[info exists capnet($net)]} {
     lassign $capnet($net) lo hi
     set xw [expr {min(max($xw, $lo), $hi)}]
+    # a top-plate tab clear of the gaps between the squares
+    foreach k {1 2} {
+      set gapx [expr {$xcc + $k * $capw}]
+      if {abs($xw - $gapx) < 4.0} { set xw [expr {$xw < $gapx ? $gapx - 4.0 : $gapx + 4.0}] }
+    }
   }
   lappend wanted [list $net $xw]
 }
@@ -331,13 +336,16 @@ foreach {net plate} {net12 top VREFB bottom nbo top VSSA bottom} {
     rect via5 [expr {$xt - 0.31}] [expr {$ycap - 2.31}] [expr {$xt + 0.31}] [expr {$ycap - 1.69}]
   }
 }
-foreach {name cell x} [list CF buf_cmim_cf $xcf CC1 buf_cmim_cc $xcc CC2 buf_cmim_cc [expr {$xcc + $capw}]] {
+foreach {name cell x} [list CF buf_cmim_cf $xcf CC1 buf_cmim_cc $xcc CC2 buf_cmim_cc [expr {$xcc + $capw}] \
+    CC3 buf_cmim_cc [expr {$xcc + 2 * $capw}]] {
   box [um $x] [um $ycap] [um $x] [um $ycap]
   getcell $cell child 0 0
   identify $name
 }
-# CC's top plates joined across the gap between the two squares
-rect metal6 [expr {$xcc + $capw - 2.0}] [expr {$ycap + 30}] [expr {$xcc + $capw + 2.0}] [expr {$ycap + 40}]
+# CC's top plates joined across the gaps between the squares
+foreach k {1 2} {
+  rect metal6 [expr {$xcc + $k * $capw - 2.0}] [expr {$ycap + 30}] [expr {$xcc + $k * $capw + 2.0}] [expr {$ycap + 40}]
+}
 
 foreach net [array names span] {
   set ys [lsort -real $span($net)]

@@ -24,10 +24,10 @@ def cell(name, pcell, params, rotate=False):
 cell("buf_rhigh_unit", "rhigh", {"w": "1u", "l": "13.2u", "b": "9"})
 # RF: rhigh 0.5 x 7 um, straight, heads at bottom and top
 cell("buf_rhigh_rf", "rhigh", {"w": "0.5u", "l": "7u", "b": "0"})
-# RA, RB: rppd 1 x 58 um; RZ: rppd 1 x 56 um; straight, along x
-cell("buf_rppd_58", "rppd", {"w": "1u", "l": "58u", "b": "0"}, rotate=True)
+# RA, RB: rppd 1 x 40.2 um; RZ: rppd 1 x 56 um; straight, along x
+cell("buf_rppd_40", "rppd", {"w": "1u", "l": "40.2u", "b": "0"}, rotate=True)
 cell("buf_rppd_56", "rppd", {"w": "1u", "l": "56u", "b": "0"}, rotate=True)
-# CC: two 68.57 um squares, since one MIM may not exceed 5,625 um2 (MIM.g); CF: 41 um square
+# CC: three 68.57 um squares, since one MIM may not exceed 5,625 um2 (MIM.g); CF: 41 um square
 cell("buf_cmim_cc", "cmim", {"w": "68.57u", "l": "68.57u"})
 cell("buf_cmim_cf", "cmim", {"w": "41u", "l": "41u"})
 

@@ -24,7 +24,9 @@ proc via {layer x y} { rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x
 # leave no room for the metal1 minimum area.
 set rows {
   {
-    {ncap nmos 4 10 10 VSSA {VSSA VSSA VSSA VSSA VSSA} {X1 X2 X2 X1}}
+    {ncap nmos 30 10 2 VSSA
+      {VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA}
+      {X1 X2 X2 X1 X1 X2 X2 X1 X1 X2 X2 X1 X1 X2 X2 X1 X1 X2 X2 X1 X1 X2 X2 X1 X1 X2 X2 X1 X1 X2}}
   }
   {
     {nin nmos 14 10 0.7 VSSA
@@ -40,7 +42,7 @@ set rows {
     {nmir nmos 2 4 4 VSSA {net5 VSSA Y} {net5 net5}}
   }
   {
-    {ntail nmos 7 1 4 VSSA {VSSA net1 VSSA net1 VSSA net1 VSSA net1} {NB NB NB NB NB NB NB}}
+    {ntail nmos 12 1 4 VSSA {VSSA net1 VSSA net1 VSSA net1 VSSA net1 VSSA net1 VSSA net1 VSSA} {NB NB NB NB NB NB NB NB NB NB NB NB}}
     {nyc nmos 1 0.5 0.5 VSSA {Y net5} {Y}}
     {n3 nmos 1 1 2 VSSA {Z VSSA} {Y}}
     {npd nmos 1 0.5 0.13 VSSA {NB VSSA} {PD}}

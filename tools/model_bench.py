@@ -15,6 +15,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import noise_bench  # noqa: E402
 import trim  # noqa: E402
 
 ROOT = trim.ROOT
@@ -251,7 +252,14 @@ def block_parameters(corner, setting, noise_run=True):
     node = block_figures(run_deck("benches/model_node.spice", "node", setting, corner, node_params), NODE,
                          "model_node")
     if noise_run:
-        noise = block_figures(run_deck("benches/noise.spice", "noise", setting, corner), NOISE, "noise")
+        folder = corner["dir"] / "noise"
+        folder.mkdir(parents=True, exist_ok=True)
+        try:
+            values = noise_bench.run(folder, setting, corner["header"], corner["netlist"], corner["process"],
+                                     corner["kit"], corner["vref"])
+        except noise_bench.NoiseError as error:
+            raise ModelError(f"noise: {error}") from None
+        noise = block_figures("".join(f"{name} = {value}\n" for name, value in values.items()), NOISE, "noise")
         note = ""
     else:
         # the gain run converts with noise off, so the noise bench is not run for it

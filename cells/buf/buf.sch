@@ -100,16 +100,16 @@ N 0 -460 0 -440 {}
 N -100 -440 100 -440 {}
 T {stage 1 cut;
 drop as MS2} -200 -470 0 1 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} -100 -390 0 1 {name=RA w=1e-6 l=58e-6 b=0 m=1 value=15.06k model=rppd body=VSSA spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 100 -390 0 0 {name=RB w=1e-6 l=58e-6 b=0 m=1 value=15.06k model=rppd body=VSSA spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -100 -390 0 1 {name=RA w=1e-6 l=40.2e-6 b=0 m=1 value=10.5k model=rppd body=VSSA spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 100 -390 0 0 {name=RB w=1e-6 l=40.2e-6 b=0 m=1 value=10.5k model=rppd body=VSSA spiceprefix=X}
 N -100 -440 -100 -420 {}
 N 100 -440 100 -420 {}
-T {15 k, 70 mV each: cuts the
+T {10.5 k, 70 mV each: cuts the
 loads' 1/f and thermal noise} -440 -420 0 0 0.25 0.25 {}
 N -100 -360 -100 -250 {}
 N 100 -360 100 -250 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -80 -220 0 1 {name=MP2 w=40u l=1u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 80 -220 0 0 {name=MP3 w=40u l=1u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -80 -220 0 1 {name=MP2 w=60u l=1u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 80 -220 0 0 {name=MP3 w=60u l=1u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -100 -220 -180 -220 {}
 C {devices/lab_pin.sym} -180 -220 0 0 {name=l13 sig_type=std_logic lab=VDDA}
 N 100 -220 180 -220 {}
@@ -117,7 +117,7 @@ C {devices/lab_pin.sym} 180 -220 0 1 {name=l14 sig_type=std_logic lab=VDDA}
 N -60 -220 60 -220 {}
 N -60 -220 -60 -160 {}
 N -60 -160 -100 -160 {}
-T {loads 40 um2,
+T {loads 60 um2,
 wide for a
 low vsg} -440 -250 0 0 0.25 0.25 {}
 N -100 -190 -100 90 {}
@@ -143,11 +143,12 @@ C {devices/lab_pin.sym} 80 300 0 1 {name=l19 sig_type=std_logic lab=VSSA}
 T {tail cut: stops the
 pd leakage of MN1} -440 280 0 0 0.25 0.25 {}
 N 0 330 0 460 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 490 0 0 {name=MN1 w=1u l=4u ng=1 m=18 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 490 0 0 {name=MN1 w=1u l=4u ng=1 m=26 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -40 490 0 0 {name=l20 sig_type=std_logic lab=nb}
 N 0 490 0 520 {}
-T {tail, 18 units: 9 uA
-for the pair's gm} -440 420 0 0 0.25 0.25 {}
+T {tail, 26 units: 13 uA,
+so that the 21 pF miller
+keeps its ugf} -440 420 0 0 0.25 0.25 {}
 N 100 -40 300 -40 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 280 -490 0 0 {name=MPU2 w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 260 -490 0 0 {name=l22 sig_type=std_logic lab=PDB}
@@ -171,13 +172,13 @@ systematic offset} 640 -340 0 0 0.25 0.25 {}
 N 560 -350 560 280 {}
 C {sg13g2_pr/rppd.sym} 360 -200 3 0 {name=RZ w=1e-6 l=56e-6 b=0 m=1 value=14.54k model=rppd body=VSSA spiceprefix=X}
 N 300 -200 330 -200 {}
-C {sg13g2_pr/cap_cmim.sym} 480 -200 3 0 {name=CC model=cap_cmim w=68.57e-6 l=68.57e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 480 -200 3 0 {name=CC model=cap_cmim w=68.57e-6 l=68.57e-6 m=3 spiceprefix=X}
 N 390 -200 450 -200 {}
 N 510 -200 560 -200 {}
 T {15 k: left-half-plane
 zero, heavy-load pm} 310 -140 0 0 0.25 0.25 {}
-T {14 pF miller: 1 MHz
-ugf, low kT/C noise; two
+T {21 pF miller: 1 MHz
+ugf, low kT/C noise; three
 squares, since one MIM is
 at most 5,625 um2} 310 -80 0 0 0.25 0.25 {}
 N 560 0 960 0 {}

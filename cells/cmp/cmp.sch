@@ -53,8 +53,8 @@ T {tails off
 in pd} -290 360 0 0 0.25 0.25 {}
 N -440 300 -400 300 {}
 C {devices/lab_pin.sym} -400 300 0 1 {name=l4 sig_type=std_logic lab=NB}
-C {sg13g2_pr/rppd.sym} -140 -300 0 1 {name=R1 w=0.5u l=32u model=rppd body=VSSA spiceprefix=X b=9 m=1 value=167.3k}
-C {sg13g2_pr/rppd.sym} 140 -300 0 0 {name=R2 w=0.5u l=32u model=rppd body=VSSA spiceprefix=X b=9 m=1 value=167.3k}
+C {sg13g2_pr/rppd.sym} -140 -300 0 1 {name=R1 w=0.5u l=22u model=rppd body=VSSA spiceprefix=X b=9 m=1 value=115k}
+C {sg13g2_pr/rppd.sym} 140 -300 0 0 {name=R2 w=0.5u l=22u model=rppd body=VSSA spiceprefix=X b=9 m=1 value=115k}
 N -140 -400 -140 -330 {}
 N 140 -400 140 -330 {}
 T {0.3 V drop, low noise: a pmos load
@@ -79,16 +79,18 @@ C {devices/lab_pin.sym} -40 -60 0 0 {name=l12 sig_type=std_logic lab=VSSA}
 T {clamp: past 0.1 V of overdrive X2 feeds X1, so M1
 stays out of triode and its gate current low;
 drain on X2, as a tail drain leaked into INP} -380 -580 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -240 0 0 1 {name=MC1 l=10u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -240 0 0 1 {name=MC1 l=2u w=150u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -220 0 -140 0 {}
 N -260 -30 -260 60 {}
 C {devices/lab_pin.sym} -260 60 0 0 {name=l13 sig_type=std_logic lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 0 0 0 {name=MC2 l=10u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 0 0 0 {name=MC2 l=2u w=150u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 220 0 140 0 {}
 N 260 -30 260 60 {}
 C {devices/lab_pin.sym} 260 60 0 1 {name=l14 sig_type=std_logic lab=VSSA}
 T {gate caps: rc pole 0.5 MHz,
-no wider than the ramp needs} -400 -120 0 0 0.25 0.25 {}
+no wider than the ramp needs;
+2 um fingers, whose channels
+add little gate noise} -400 -120 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -160 120 0 0 {name=M1 l=0.7u w=60u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 120 0 1 {name=M2 l=0.7u w=60u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -140 120 140 120 {}
@@ -103,11 +105,11 @@ N -140 150 -140 180 {}
 N 140 150 140 180 {}
 N -140 180 140 180 {}
 N 0 180 0 460 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 490 0 0 {name=M0 l=4u w=1u ng=1 m=11 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 490 0 0 {name=M0 l=4u w=1u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -40 490 0 0 {name=l18 sig_type=std_logic lab=NB}
 N 0 490 0 520 {}
-T {tail, 11 units: 3.5 uA
-(12 ran 12 % high at ff)} 20 360 0 0 0.25 0.25 {}
+T {tail, 16 units: 5 uA;
+less noise at the same drop} 20 360 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 -370 0 1 {name=PBM l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 440 -370 440 -400 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 540 -370 0 0 {name=PB l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -38,6 +38,24 @@ single-run wrapper; later ones with `signoff sim` unless an entry says otherwise
 - The systematic offset now spreads from -0.35 to +1.87 mV over the corners (about 0.1 V of
   drain-source voltage on the pair at ss). It enters as a gain term, which the trim removes.
 
+- The noise estimate at ff read 0.965 fF with the sink's windowed term (see sink), against the
+  0.9 fF project line; the buffer's sampled term was 0.643 fF against its 0.3 fF share. Part of it
+  was counted twice: the sampled term's fixture puts the reset switch's own thermal noise (its
+  2 kOhm on the sense-node capacitance) into the buffer's figure, and the kT/C term counts the
+  same switch again when S_ref opens. tools/noise_bench.py now takes the switch's sources out of
+  the sampled term (10.7 uV of 37.8 uV at the sense node, ff), 0.617 fF left. Of the rest the
+  output stage (MP4 and RZ, above the loop's bandwidth) made a third, the input pair a quarter.
+  Tried first, on the schematic at ff: 5 and 10 pF at VREFB (sampled term 0.594 and 0.577 fF,
+  but the comparator-side term rose from 0.396 to 0.411 and 0.427 fF and the heavy-load phase
+  margin fell to 61 and 56 deg); RZ at 7.5 kOhm (39 deg, 0.75 fF); RZ at 22.5 kOhm (0.60 fF, the
+  drive-plate step then settled in 5.2 us). Fix: the integrated noise goes as kT over the Miller
+  capacitance at a given unity-gain frequency, so CC is 21 pF (three squares) with the tail at
+  26 units (13 uA), the loads 60 um wide on 10.5 kOhm (the same 70 mV drop). Extracted, the
+  sampled term is 0.567 fF and the comparator-side term 0.370 fF at ff; the buffer draws
+  27.5 uA at tt (22.9 before), the heavy-load margin is 73.7 deg at ff, the drive-plate step
+  settles in 2.16 us at ss (1.78 us before, DISTRIBUTION is 2.36 us) and the wake-up settling
+  takes 9.0 us at ss (8.3 before).
+
 ## cmp
 
 - A PMOS-mirror first stage could not hold a 0.8 V input common mode at 1.08 V, ss, 0 C, and its
@@ -80,6 +98,17 @@ single-run wrapper; later ones with `signoff sim` unless an entry says otherwise
   latency, which the offset trim takes up). The sense-node current at ff, 1.32 V, 60 C went
   from 13.7 to 10.6 pA at 1.05 V and from -1.0 to -3.6 pA at balance on the schematic (9.8 and
   -2.2 pA extracted).
+
+- The comparator's term was 0.425 fF at ff. Its gate capacitors MC1 and MC2 (10 um long) made
+  11 % of it through their channels' induced gate noise, and the input pair's channel noise
+  40 %. Fix: the capacitors as 2 um fingers of the same area (0.407 fF on the schematic), and a
+  tail of 16 units (5 uA) with the load resistors 22 um long, the same 0.3 V drop, and the gate
+  capacitors 150 um wide, so the first stage's pole stays near 0.5 MHz: 0.359 fF at ff
+  extracted. The comparator draws 8.9 uA at tt (7.2 before); its delay is 567 ns at tt (542
+  before), 553 to 570 ns over the corners. The larger tail pulls the input device's drain lower
+  at large overdrive, so the sense-node current at 1.05 V at ff went back from 9.8 to 12.8 pA
+  (-1.6 pA at balance, extracted); the offset drift row reads -0.33 to +0.30 mV (sigma
+  0.105 mV).
 
 ### cmp layout (layout/cmp.tcl)
 
@@ -133,6 +162,7 @@ single-run wrapper; later ones with `signoff sim` unless an entry says otherwise
 - The wiring is 4.44 pF, 1.73 pF of it on nref (estimated at 15 fF): every unit gate has its own
   riser to a track in each array channel. Its effect on wake-up is in the wake row.
 
+
 ## sink
 
 - Off trim switches leaked into the sum: about 0.9 nA at ff, 60 C, 17 % of the smallest leg.
@@ -170,6 +200,13 @@ single-run wrapper; later ones with `signoff sim` unless an entry says otherwise
   named a net that the bus itself already carried. The netlist was right (netgen matched it with
   the intended circuit). Fix: the taps became plain net labels at the same points; the netlist
   is the same line for line.
+
+- The noise estimate took the sink's density at 100 kHz times T/2 at mid-code (OTRIM 512, a
+  767-count discharge at ff), which leaves out its 1/f part (corner near 500 Hz). Fix: the sink's
+  spectrum from 1 Hz, about one reading a second, weighted by the discharge window
+  |sin(pi f T)/(pi f)|^2, T the discharge at 6.0 pF at the frozen trim (531 counts at ff):
+  0.342 fF at ff with the extracted sink, against 0.323 fF from the density alone
+  (tools/noise_bench.py, noise bench).
 
 ## refarr
 

@@ -100,7 +100,8 @@ lappend small [dev MC nmos 1 1 2 VSSA {outs OUT} {vcas}]
 
 # the 0.25 um stacks are drawn a finger a cell: at that width the gate and column contacts of
 # shared-diffusion fingers leave no room for a via. MN1 (15 in series, 7 fingers each) takes six
-# rows, three each side of MOUT's row, so that the two share a centroid in y.
+# rows, three each side of MOUT's row, and every row of the 7:1 mirror is centred on one x, so
+# that MN1 and MOUT share a centroid in x and y.
 proc stack {prefix count nets gate} {
   set out {}
   for {set i 0} {$i < $count} {incr i} {
@@ -130,16 +131,18 @@ set mb [stack MB 15 $nets vcas]
 set pmos {}
 set cols [list pbs - - - - - - - vcas]
 lappend pmos [dev MPB pmos 8 4 10 VDDA $cols [repeat 8 psum]]
-lappend pmos [dev MP2 pmos 2 4 10 VDDA {p2s - p2d} {psum psum}]
 lappend pmos [dev MPC2 pmos 2 4 1 VDDA {p2d ni p2d} {psum psum}]
 lappend pmos [dev MSP1 pmos 9 0.5 0.5 VDDA [alternate VDDA p1s 9] [repeat 9 PD]]
 lappend pmos [dev MSP2 pmos 1 0.5 0.5 VDDA {p2s VDDA} {PD}]
 lappend pmos [dev MSPB pmos 1 0.5 0.5 VDDA {pbs VDDA} {PD}]
 lappend pmos [dev MSPD pmos 1 0.3 0.5 VDDA {dump VDDA} {PD}]
 foreach b {4 3 2 1 0} { lappend pmos [dev MDU$b pmos 1 0.15 1 VDDA [list o$b dump] [list GTRIM$b]] }
-# MP1[1] then MP1[0], nine 4 um fingers each, chained on shared columns
-set cols [concat [alternate p1s p1m 9] [lrange [alternate p1m psum 9] 1 end]]
-set mp1 [list [dev MP1 pmos 18 4 10 VDDA $cols [repeat 18 psum]]]
+# the 9:1 step-down in common centroid: MP2's two fingers between MP1[1] and MP1[0], nine 4 um
+# fingers each, so that both stacks are centred on the row and each takes its two levels from
+# either side of the centre
+set mp1 [list [dev MP1a pmos 9 4 10 VDDA [alternate p1s p1m 9] [repeat 9 psum]] \
+  [dev MP2 pmos 2 4 10 VDDA {p2s - p2d} {psum psum}] \
+  [dev MP1b pmos 9 4 10 VDDA [alternate p1m psum 9] [repeat 9 psum]]]
 
 # rows from the bottom
 set rows [list $small $mb [lrange $mn1 0 17] [lrange $mn1 18 35] [lrange $mn1 36 52] $mout \
@@ -161,10 +164,25 @@ proc halfy {type w l} {
 set pitchrow 0.5
 set gap 1.2
 set nrows [llength $rows]
+
+# the rows of the 7:1 mirror (2 to 8) and of the step-down (the last) centred on one x
+proc rowwidth {row} {
+  global gap
+  set width [expr {-$gap}]
+  foreach d $row {
+    lassign $d name type nf w l
+    set width [expr {$width + 0.92 + 2 * [halfx $nf $w $l] + $gap}]
+  }
+  return $width
+}
+set centred [concat {2 3 4 5 6 7 8} [expr {$nrows - 1}]]
+set xmid 0
+foreach r $centred { set xmid [expr {max($xmid, 0.5 + [rowwidth [lindex $rows $r]] / 2.0)}] }
 set taps {}
 set r 0
 foreach row $rows {
   set x 0.5
+  if {[lsearch -exact $centred $r] >= 0} { set x [expr {$xmid - [rowwidth $row] / 2.0}] }
   set height 0
   foreach d $row {
     lassign $d name type nf w l ring cols gates

@@ -162,6 +162,12 @@ single-run wrapper; later ones with `signoff sim` unless an entry says otherwise
 - The wiring is 4.44 pF, 1.73 pF of it on nref (estimated at 15 fF): every unit gate has its own
   riser to a track in each array channel. Its effect on wake-up is in the wake row.
 
+- The 9:1 PMOS step-down and the 7:1 output mirror were drawn without a common centroid: MP2
+  sat in the PMOS row beside the switches, away from MP1's row, and the mirror's rows started
+  at the left edge, so MOUT's 15 fingers and MN1's 105 had centroids about 17 um apart in x. Fix: MP2's two
+  fingers between MP1[1] and MP1[0] (nine fingers each) in one row, and every row of the 7:1
+  mirror centred on one x, with MN1's rows three below and three above MOUT's (53 and 52
+  units). DRC clean, LVS matched (signoff run signoff/sink.toml).
 
 ## sink
 

@@ -30,8 +30,8 @@ xcload cq cout vddd 0 sg13g2_buf_1
 set num_threads=1
 option noopiter
 
-* a failed meas keeps the value before it, so each starts from 1 V and a trip outside the
-* sweep prints no figure
+* every meas has a name of its own, so a trip that is not found leaves no earlier value
+* behind and the run fails on the missing vector; a trip at the sweep's edge prints no figure
 set found = 1
 
 * trim point
@@ -39,17 +39,17 @@ alter vvdda dc=$&vtrim
 alter vvddd dc=$&vtrim
 alter vpdin dc=$&vtrim
 option temp=$&ttrim
-let vhalf = vtrim / 2
-let trip_coarse = 1
+let half = vtrim / 2
+set vhalf = "$&half"
 dc vdiff -5m 5m 250u
-meas dc trip_coarse when v(cout)=$&vhalf cross=1
-let lo = trip_coarse - 300u
-let hi = trip_coarse + 300u
-let trip = 1
+meas dc coarse_trim when v(cout)=$vhalf cross=1
+set coarse = "$&coarse_trim"
+let lo = coarse_trim - 300u
+let hi = coarse_trim + 300u
 dc vdiff $&lo $&hi 5u
-meas dc trip when v(cout)=$&vhalf cross=1
-set vos_trim = "$&trip"
-if abs(trip_coarse) > 5m or abs(trip - trip_coarse) > 300u
+meas dc trip_trim when v(cout)=$vhalf cross=1
+set vos_trim = "$&trip_trim"
+if abs($coarse) > 4.75m or abs($vos_trim - $coarse) > 295u
   set found = 0
 end
 
@@ -58,17 +58,17 @@ alter vvdda dc=$&vlow
 alter vvddd dc=$&vlow
 alter vpdin dc=$&vlow
 option temp=$&thot
-let vhalf = vlow / 2
-let trip_coarse = 1
+let half = vlow / 2
+set vhalf = "$&half"
 dc vdiff -5m 5m 250u
-meas dc trip_coarse when v(cout)=$&vhalf cross=1
-let lo = trip_coarse - 300u
-let hi = trip_coarse + 300u
-let trip = 1
+meas dc coarse_hot when v(cout)=$vhalf cross=1
+set coarse = "$&coarse_hot"
+let lo = coarse_hot - 300u
+let hi = coarse_hot + 300u
 dc vdiff $&lo $&hi 5u
-meas dc trip when v(cout)=$&vhalf cross=1
-set vos_hot = "$&trip"
-if abs(trip_coarse) > 5m or abs(trip - trip_coarse) > 300u
+meas dc trip_hot when v(cout)=$vhalf cross=1
+set vos_hot = "$&trip_hot"
+if abs($coarse) > 4.75m or abs($vos_hot - $coarse) > 295u
   set found = 0
 end
 

@@ -109,6 +109,21 @@ single-run wrapper; later ones with `signoff sim` unless an entry says otherwise
   at large overdrive, so the sense-node current at 1.05 V at ff went back from 9.8 to 12.8 pA
   (-1.6 pA at balance, extracted); the offset drift row reads -0.33 to +0.30 mV (sigma
   0.105 mV).
+- Offset margin, recorded attempts on the schematic (30 seeds at tt unless stated):
+  (1) the input pair twice as wide (120u/0.7u): comparator offset sigma 0.855 to 0.622 mV, but
+  the sense-node current at ff, 1.32 V, 60 C rose from 13.7 to 21.3 pA at 1.05 V and from -2.9
+  to -4.5 pA at balance, and the drift row's sigma from 0.083 to 0.099 mV. Not taken, as the
+  sense-node line is already unmet.
+  (2) the clamp pair MQ1, MQ2 twice as wide, to hold the input device's drain up at overdrive:
+  11.9 pA at 1.05 V but -5.8 pA at balance, over the 5 pA line. Not taken.
+  (3) the sink's output mirror as 20 units in series in place of 15 (see sink).
+  The offset row reads 8.37 counts (30 seeds at tt, blocks extracted, offset_margin met), but on
+  the same draw the comparator's sigma is 0.93 mV (8.2 counts) and the sink's 0.86 % (4.5
+  counts), which add in power to 9.4 counts: the margin comes from this draw's correlation
+  between the two, not from the design. The comparator's offset is unchanged by this work
+  (0.855 mV before and 0.859 mV after the load change, schematic, 30 seeds), and each change of
+  a drawn block's extraction draws every sample anew (10.89 counts before the comparator's
+  first change, 8.75 after it, with the comparator's schematic offset the same).
 
 ### cmp layout (layout/cmp.tcl)
 
@@ -213,6 +228,11 @@ single-run wrapper; later ones with `signoff sim` unless an entry says otherwise
   |sin(pi f T)/(pi f)|^2, T the discharge at 6.0 pF at the frozen trim (531 counts at ff):
   0.342 fF at ff with the extracted sink, against 0.323 fF from the density alone
   (tools/noise_bench.py, noise bench).
+- The third attempt for the offset margin: MOUT and MN1 as 20 units in series in place of 15.
+  The sink's sigma(I)/I fell from 1.02 to 0.78 % and its windowed noise from 0.330 to 0.311 fF
+  at ff (schematic), but at ff the output stack's drain sits at 0.39 V under its 0.46 V gate:
+  the current fell 2.3 % (0.2 % at tt and ss) and the change over 0.75 to 1.05 V rose from 0.019
+  to 0.040 % against the 0.05 % line. It needs the cascode bias redesigned with it; not taken.
 
 ## refarr
 

@@ -38,6 +38,24 @@ single-run wrapper; later ones with `signoff sim` unless an entry says otherwise
 - The systematic offset now spreads from -0.35 to +1.87 mV over the corners (about 0.1 V of
   drain-source voltage on the pair at ss). It enters as a gain term, which the trim removes.
 
+- The noise estimate at ff read 0.965 fF with the sink's windowed term (see sink), against the
+  0.9 fF project line; the buffer's sampled term was 0.643 fF against its 0.3 fF share. Part of it
+  was counted twice: the sampled term's fixture puts the reset switch's own thermal noise (its
+  2 kOhm on the sense-node capacitance) into the buffer's figure, and the kT/C term counts the
+  same switch again when S_ref opens. tools/noise_bench.py now takes the switch's sources out of
+  the sampled term (10.7 uV of 37.8 uV at the sense node, ff), 0.617 fF left. Of the rest the
+  output stage (MP4 and RZ, above the loop's bandwidth) made a third, the input pair a quarter.
+  Tried first, on the schematic at ff: 5 and 10 pF at VREFB (sampled term 0.594 and 0.577 fF,
+  but the comparator-side term rose from 0.396 to 0.411 and 0.427 fF and the heavy-load phase
+  margin fell to 61 and 56 deg); RZ at 7.5 kOhm (39 deg, 0.75 fF); RZ at 22.5 kOhm (0.60 fF, the
+  drive-plate step then settled in 5.2 us). Fix: the integrated noise goes as kT over the Miller
+  capacitance at a given unity-gain frequency, so CC is 21 pF (three squares) with the tail at
+  26 units (13 uA), the loads 60 um wide on 10.5 kOhm (the same 70 mV drop). Extracted, the
+  sampled term is 0.567 fF and the comparator-side term 0.370 fF at ff; the buffer draws
+  27.5 uA at tt (22.9 before), the heavy-load margin is 73.7 deg at ff, the drive-plate step
+  settles in 2.16 us at ss (1.78 us before, DISTRIBUTION is 2.36 us) and the wake-up settling
+  takes 9.0 us at ss (8.3 before).
+
 ## cmp
 
 - A PMOS-mirror first stage could not hold a 0.8 V input common mode at 1.08 V, ss, 0 C, and its
@@ -64,6 +82,48 @@ single-run wrapper; later ones with `signoff sim` unless an entry says otherwise
   but pushed the balance current to -2.8 to -5 pA and the noise to 27.9 uV at ff. Rejected.
   Open: 13 pA at 1.05 V against the 5 pA sense-node line; the tail node rises to about 0.82 V at
   ff and leaves the input device 24 mV of drain-source voltage.
+- A die's offset moved between the trim point (1.2 V, 27 C) and 1.08 V, 60 C by up to 1.2 mV at
+  ff (sigma 0.50 mV over 30 seeds, benches/cmp_drift.spice on the schematic), about 9 counts,
+  which the frozen trim cannot follow. At 0.8 V common mode the pair's tail sits near 0.65 V at
+  ff, 60 C, while the 0.36 V load drop put X1 and X2 at 0.72 V at 1.08 V: the input pair ran at
+  72 mV of drain-source voltage against 122 mV of saturation voltage, in triode, where the load
+  resistors' mismatch sets its current. With the supply at 1.2 V alone the drift was 0.04 mV
+  sigma, with 60 C alone 0.03 mV. Fix: load resistors 32 um in place of 39 um (0.3 V drop), so
+  the pair keeps 127 mV and the second-stage input pair 182 mV there (165 mV at ss, 1.08 V,
+  0 C), and the gate capacitors 20 um wide in place of 16 um, so that the first stage's pole
+  stays near 0.5 MHz. Drift sigma 0.096 mV on the schematic and 0.124 mV extracted, mean +-
+  3 sigma -0.36 to +0.38 mV (row cmp_offset_drift, ff, 30 seeds). Wider second-stage PMOS
+  loads (8u and 16u) with 30 um resistors gave 0.062 mV on the schematic and were not taken,
+  to keep the drawn rows. The extracted delay rose from 511 to 542 ns at tt (about 0.4 count of
+  latency, which the offset trim takes up). The sense-node current at ff, 1.32 V, 60 C went
+  from 13.7 to 10.6 pA at 1.05 V and from -1.0 to -3.6 pA at balance on the schematic (9.8 and
+  -2.2 pA extracted).
+
+- The comparator's term was 0.425 fF at ff. Its gate capacitors MC1 and MC2 (10 um long) made
+  11 % of it through their channels' induced gate noise, and the input pair's channel noise
+  40 %. Fix: the capacitors as 2 um fingers of the same area (0.407 fF on the schematic), and a
+  tail of 16 units (5 uA) with the load resistors 22 um long, the same 0.3 V drop, and the gate
+  capacitors 150 um wide, so the first stage's pole stays near 0.5 MHz: 0.359 fF at ff
+  extracted. The comparator draws 8.9 uA at tt (7.2 before); its delay is 567 ns at tt (542
+  before), 553 to 570 ns over the corners. The larger tail pulls the input device's drain lower
+  at large overdrive, so the sense-node current at 1.05 V at ff went back from 9.8 to 12.8 pA
+  (-1.6 pA at balance, extracted); the offset drift row reads -0.33 to +0.30 mV (sigma
+  0.105 mV).
+- Offset margin, recorded attempts on the schematic (30 seeds at tt unless stated):
+  (1) the input pair twice as wide (120u/0.7u): comparator offset sigma 0.855 to 0.622 mV, but
+  the sense-node current at ff, 1.32 V, 60 C rose from 13.7 to 21.3 pA at 1.05 V and from -2.9
+  to -4.5 pA at balance, and the drift row's sigma from 0.083 to 0.099 mV. Not taken, as the
+  sense-node line is already unmet.
+  (2) the clamp pair MQ1, MQ2 twice as wide, to hold the input device's drain up at overdrive:
+  11.9 pA at 1.05 V but -5.8 pA at balance, over the 5 pA line. Not taken.
+  (3) the sink's output mirror as 20 units in series in place of 15 (see sink).
+  The offset row reads 8.37 counts (30 seeds at tt, blocks extracted, offset_margin met), but on
+  the same draw the comparator's sigma is 0.93 mV (8.2 counts) and the sink's 0.86 % (4.5
+  counts), which add in power to 9.4 counts: the margin comes from this draw's correlation
+  between the two, not from the design. The comparator's offset is unchanged by this work
+  (0.855 mV before and 0.859 mV after the load change, schematic, 30 seeds), and each change of
+  a drawn block's extraction draws every sample anew (10.89 counts before the comparator's
+  first change, 8.75 after it, with the comparator's schematic offset the same).
 
 ### cmp layout (layout/cmp.tcl)
 
@@ -117,6 +177,13 @@ single-run wrapper; later ones with `signoff sim` unless an entry says otherwise
 - The wiring is 4.44 pF, 1.73 pF of it on nref (estimated at 15 fF): every unit gate has its own
   riser to a track in each array channel. Its effect on wake-up is in the wake row.
 
+- The 9:1 PMOS step-down and the 7:1 output mirror were drawn without a common centroid: MP2
+  sat in the PMOS row beside the switches, away from MP1's row, and the mirror's rows started
+  at the left edge, so MOUT's 15 fingers and MN1's 105 had centroids about 17 um apart in x. Fix: MP2's two
+  fingers between MP1[1] and MP1[0] (nine fingers each) in one row, and every row of the 7:1
+  mirror centred on one x, with MN1's rows three below and three above MOUT's (53 and 52
+  units). DRC clean, LVS matched (signoff run signoff/sink.toml).
+
 ## sink
 
 - Off trim switches leaked into the sum: about 0.9 nA at ff, 60 C, 17 % of the smallest leg.
@@ -154,6 +221,18 @@ single-run wrapper; later ones with `signoff sim` unless an entry says otherwise
   named a net that the bus itself already carried. The netlist was right (netgen matched it with
   the intended circuit). Fix: the taps became plain net labels at the same points; the netlist
   is the same line for line.
+
+- The noise estimate took the sink's density at 100 kHz times T/2 at mid-code (OTRIM 512, a
+  767-count discharge at ff), which leaves out its 1/f part (corner near 500 Hz). Fix: the sink's
+  spectrum from 1 Hz, about one reading a second, weighted by the discharge window
+  |sin(pi f T)/(pi f)|^2, T the discharge at 6.0 pF at the frozen trim (531 counts at ff):
+  0.342 fF at ff with the extracted sink, against 0.323 fF from the density alone
+  (tools/noise_bench.py, noise bench).
+- The third attempt for the offset margin: MOUT and MN1 as 20 units in series in place of 15.
+  The sink's sigma(I)/I fell from 1.02 to 0.78 % and its windowed noise from 0.330 to 0.311 fF
+  at ff (schematic), but at ff the output stack's drain sits at 0.39 V under its 0.46 V gate:
+  the current fell 2.3 % (0.2 % at tt and ss) and the change over 0.75 to 1.05 V rose from 0.019
+  to 0.040 % against the 0.05 % line. It needs the cascode bias redesigned with it; not taken.
 
 ## refarr
 

@@ -5,9 +5,10 @@
 * before is done (START = READY and not BUSY). When conversion i is done, its code is read and
 * the sensor's membrane and the trim pins step to conversion i+1's values, as a pressure step and
 * a write of the trim register between two conversions would; conversion i+1's RESET phase comes
-* next. With $audit, the first conversion also gives the charge audit from the deck's block
-* fixtures; with $waves, the first conversion's waveforms are written for the datasheet. Each
-* code is also kept in the variable of its figure's name.
+* next. Each conversion's ramp, from the SINK edge to SNS back at VREFB, is printed in clock
+* periods as ramp_NAME. With $audit, the first conversion also gives the charge audit from the
+* deck's block fixtures; with $waves, the first conversion's waveforms are written for the
+* datasheet. Each code is also kept in the variable of its figure's name.
 
 .include $ROOT/benches/harness.spice
 
@@ -51,6 +52,18 @@ foreach i $runs
   let {$name} = code
   print {$name}
   set $name = "$&code"
+
+  * the ramp in clock periods, fractional: SINK edge to SNS back at VREFB, printed as
+  * ramp_NAME; a failed crossing would keep the last conversion's time, so it is checked
+  meas tran t_sink when v(sink)=$&vhalf rise=$i
+  let t_cross = 0
+  meas tran t_cross when v(cx_sns)=v(xdut.vrefb) fall=1 td=$&t_sink
+  if t_cross le t_sink
+    echo "Error: conversion $i: SNS does not come back to VREFB after the SINK edge"
+  end
+  set ramp_name = "ramp_$name"
+  let {$ramp_name} = (t_cross - t_sink) * fclk_v
+  print {$ramp_name}
 
   if $i = 1
     * cost of the wake-up and the first conversion, and the supply current converting

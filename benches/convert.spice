@@ -1,4 +1,4 @@
-Ditcap: whole-circuit conversions at 6.0 pF, mid-scale and frozen trims, with a charge audit
+Ditcap: whole-circuit conversions at 6.0 pF at mid-scale and frozen trims, a charge audit and the linearity points
 
 .param cs=6p otrim={otrim_frozen} gtrim={gtrim_frozen}
 .csparam otrim_f={otrim_frozen}
@@ -33,16 +33,17 @@ rqtop qtop 0 1e12
 .save i(vtopf) i(vsoutf) v(qtop)
 
 .control
-* the frozen trim at every corner, and at the typical process then mid-scale trims, which only
+* the frozen trim at every corner, then 5.05 and 6.95 pF at the frozen trim for the transfer's
+* linearity (tools/linearity.py), and at the typical process mid-scale trims, which only
 * function_typical judges; the first conversion carries the charge audit and the waveforms
-set runs = ( 1 2 )
+set runs = ( 1 2 3 4 )
 if process_typical_v = 0
-  set runs = ( 1 )
+  set runs = ( 1 2 3 )
 end
-set names = ( code_6p0_trim code_6p0_mid )
-set caps = ( 6p 6p )
-set otrims = ( $&otrim_f 512 )
-set gtrims = ( $&gtrim_f 16 )
+set names = ( code_6p0_trim code_5p05 code_6p95 code_6p0_mid )
+set caps = ( 6p 5.05p 6.95p 6p )
+set otrims = ( $&otrim_f $&otrim_f $&otrim_f 512 )
+set gtrims = ( $&gtrim_f $&gtrim_f $&gtrim_f 16 )
 set audit
 set waves
 .endc

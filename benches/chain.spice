@@ -52,6 +52,8 @@ foreach i $runs
   let {$name} = code
   print {$name}
   set $name = "$&code"
+  * the run's processor time so far, for the cost of each conversion
+  rusage time
 
   * the ramp in clock periods, fractional: SINK edge to SNS back at VREFB, printed as
   * ramp_NAME; a failed crossing would keep the last conversion's time, so it is checked

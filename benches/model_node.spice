@@ -1,20 +1,22 @@
-Ditcap model parameters: sense-node capacitance and the charge the switches leave on it
+Ditcap model parameters: sense-node capacitance and the ramps that give the charge the transfer leaves out
 
 * The macro and its sensor with the phase lines driven as the sequencer drives them (kit buffers
 * on VDDD, one clock apart as in a conversion), without the clock or the counter:
 *   transient: CHARGE, then S_ref opens, DRV and BOT step (DISTRIBUTION) and after 32 clocks
-*   the sink connects; the time for SNS to come back to VREFB gives the charge that the
-*   transfer VREFB (Cs - Cr) leaves out, q = I t - VREFB (Cs - Cr), with I and Cr from the
-*   sink and array runs. The sensor is 20 fF above Cr, so the ramp lasts about 10 clocks.
-*   ac: the node's capacitance in DISCHARGE at the same sensor, probed at 10 kHz, 20 mV above VREFB.
-* The deck that includes this sets otrim_frozen, gtrim_frozen, cr_frozen (F) and i_sink (A).
+*   the sink connects; the time for SNS to come back to VREFB is printed for a sensor 20 fF,
+*   1.0 pF and 2.0 pF above Cr (ramps of about 10, 500 and 1,000 clocks). Against the sink and
+*   array runs these give the charge that the transfer VREFB (Cs - Cr) leaves out, as a
+*   quadratic in the shared charge (tools/model_bench.py).
+*   ac: the node's capacitance in DISCHARGE with the 20 fF sensor, probed at 10 kHz, 20 mV above
+*   VREFB.
+* The deck that includes this sets otrim_frozen, gtrim_frozen and cr_frozen (F).
 .include $ROOT/netlist/ditcap.spice
 .include $ROOT/benches/sensor.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param tclk={1 / fclk} tref=0.3u tedge=100p
 .param tdist={tref + tclk} tsink={tref + 33 * tclk}
-.param cs={cr_frozen + 20f}
+.param cs={cr_frozen + 20f} cs_large={cr_frozen + 1p} cs_full={cr_frozen + 2p}
 .func bit(code, n) {floor(code / 2^n) - 2 * floor(code / 2^(n + 1))}
 
 vvdda vdda_s 0 {vdd}
@@ -86,9 +88,12 @@ rprobe probe cx_sns 1e15
 .csparam vhalf={vddd / 2}
 .csparam tsink_v={tsink}
 .csparam tstop={tsink + 1.5u}
+.csparam tstop_large={tsink + 45u}
+.csparam cs_large_v={cs_large}
+.csparam tstop_full={tsink + 85u}
+.csparam cs_full_v={cs_full}
 .csparam cs_v={cs}
 .csparam cr_v={cr_frozen}
-.csparam i_v={i_sink}
 .csparam vddd_v={vddd}
 
 .options method=gear reltol=1e-3 abstol=1e-15 chgtol=1e-18
@@ -100,10 +105,37 @@ meas tran t_edge when v(sink_l)=$&vhalf rise=1
 meas tran t_back when v(cx_sns)=v(xdut.vrefb) fall=1 td=$&tsink_v
 meas tran vrefb_ramp avg v(xdut.vrefb) from=$&t_edge to=$&t_back
 let t_ramp = t_back - t_edge
-let q_inj = i_v * t_ramp - vrefb_ramp * (cs_v - cr_v)
-set q_inj = "$&q_inj"
 set t_ramp = "$&t_ramp"
 set vrefb_ramp = "$&vrefb_ramp"
+
+* the larger sensors: the same phases, ramps as long as conversions at 6.0 and 7.0 pF; the
+* ramp is smooth, so the step is held to 200 ns
+alter @c.xsensor.cm[capacitance] = $&cs_large_v
+tran 2n $&tstop_large 0 200n
+let t_back = 0
+meas tran t_edge when v(sink_l)=$&vhalf rise=1
+meas tran t_back when v(cx_sns)=v(xdut.vrefb) fall=1 td=$&tsink_v
+if t_back le t_edge
+  echo "Error: SNS does not come back to VREFB with the 1 pF signal"
+end
+meas tran vrefb_large avg v(xdut.vrefb) from=$&t_edge to=$&t_back
+let t_large = t_back - t_edge
+set t_large = "$&t_large"
+set vrefb_large = "$&vrefb_large"
+
+alter @c.xsensor.cm[capacitance] = $&cs_full_v
+tran 2n $&tstop_full 0 200n
+let t_back = 0
+meas tran t_edge when v(sink_l)=$&vhalf rise=1
+meas tran t_back when v(cx_sns)=v(xdut.vrefb) fall=1 td=$&tsink_v
+if t_back le t_edge
+  echo "Error: SNS does not come back to VREFB with the 2 pF signal"
+end
+meas tran vrefb_full avg v(xdut.vrefb) from=$&t_edge to=$&t_back
+let t_full = t_back - t_edge
+set t_full = "$&t_full"
+set vrefb_full = "$&vrefb_full"
+alter @c.xsensor.cm[capacitance] = $&cs_v
 
 * DISCHARGE held still for the capacitance
 alter @vref[pwl] = [ 0 0 1 0 ]
@@ -116,8 +148,6 @@ let ctot = mag(vprobe#branch) / (2 * pi * 10e3)
 let ctot_pf = ctot * 1e12
 let c_fixed_pf = (ctot - cs_v) * 1e12
 let cs_pf = cs_v * 1e12
-let q_inj_fc = $q_inj * 1e15
-let q_inj_counts = $q_inj / ($vrefb_ramp * 2e-15)
 let t_ramp_ns = $t_ramp * 1e9
 let vrefb_mv = $vrefb_ramp * 1e3
 echo "cs_node_pf = $&cs_pf"
@@ -125,8 +155,18 @@ echo "ctot_pf = $&ctot_pf"
 echo "c_fixed_pf = $&c_fixed_pf"
 echo "t_ramp_ns = $&t_ramp_ns"
 echo "vrefb_node_mv = $&vrefb_mv"
-echo "q_inj_fc = $&q_inj_fc"
-echo "q_inj_counts = $&q_inj_counts"
+let cs_large_pf = cs_large_v * 1e12
+let cs_full_pf = cs_full_v * 1e12
+let t_large_us = $t_large * 1e6
+let t_full_us = $t_full * 1e6
+let vrefb_large_mv = $vrefb_large * 1e3
+let vrefb_full_mv = $vrefb_full * 1e3
+echo "cs_large_pf = $&cs_large_pf"
+echo "t_large_us = $&t_large_us"
+echo "vrefb_large_mv = $&vrefb_large_mv"
+echo "cs_full_pf = $&cs_full_pf"
+echo "t_full_us = $&t_full_us"
+echo "vrefb_full_mv = $&vrefb_full_mv"
 rusage all
 .endc
 .end

@@ -1,4 +1,4 @@
-Ditcap model parameters: sink current of each GTRIM leg, at the frozen GTRIM, and against its output voltage
+Ditcap model parameters: sink current at every GTRIM code, and against its output voltage at the frozen code
 
 * the sink_dc fixture: reference current from the supply, static controls behind resistors, the
 * buffer and comparator bias legs into diode loads, the output held through the dump switch's
@@ -42,18 +42,16 @@ set num_threads=1
 setplot new
 set resplot = $curplot
 
-* codes 0, 1, 2, 4, 8, 16 and the frozen code
-let codes = vector(7)
-let codes[1] = 1
-let codes[2] = 2
-let codes[3] = 4
-let codes[4] = 8
-let codes[5] = 16
-let codes[6] = gtrim_v
-let icode = vector(7)
+* the current at every GTRIM code, each from its own operating point; the frozen code last, so
+* that it stays set for the sweep below
+let icode = vector(33)
 let n = 0
-while n < 7
-  let rest = codes[n]
+while n < 33
+  let code = n
+  if n = 32
+    let code = gtrim_v
+  end
+  let rest = code
   let bit = 4
   while bit >= 0
     let weight = 2 ^ bit
@@ -86,21 +84,16 @@ let slope = mean((vo - vmean) * (iout - imean)) / mean((vo - vmean) ^ 2)
 let i_at_0v8 = imean + slope * (0.8 - vmean)
 let lambda = slope / i_at_0v8
 
-let i_g0_na = icode[0] * 1e9
-let i_leg0_na = (icode[1] - icode[0]) * 1e9
-let i_leg1_na = (icode[2] - icode[0]) * 1e9
-let i_leg2_na = (icode[3] - icode[0]) * 1e9
-let i_leg3_na = (icode[4] - icode[0]) * 1e9
-let i_leg4_na = (icode[5] - icode[0]) * 1e9
-let i_frozen_na = icode[6] * 1e9
+let i_frozen_na = icode[32] * 1e9
 let i_frozen_0v8_na = i_at_0v8 * 1e9
 let sink_lambda_per_v = lambda
-echo "i_g0_na = $&i_g0_na"
-echo "i_leg0_na = $&i_leg0_na"
-echo "i_leg1_na = $&i_leg1_na"
-echo "i_leg2_na = $&i_leg2_na"
-echo "i_leg3_na = $&i_leg3_na"
-echo "i_leg4_na = $&i_leg4_na"
+set unit = _na
+let n = 0
+while n < 32
+  let i_na = icode[n] * 1e9
+  echo "i_gtrim$&n$unit = $&i_na"
+  let n = n + 1
+end
 echo "i_frozen_na = $&i_frozen_na"
 echo "i_frozen_0v8_na = $&i_frozen_0v8_na"
 echo "sink_lambda_per_v = $&sink_lambda_per_v"

@@ -18,7 +18,8 @@ module ditcap_model (
     output logic [9:0] code
 );
 
-  localparam int PARAMETERS = 21;
+  localparam int GTRIM_CODES = 32;
+  localparam int PARAMETERS = 17 + GTRIM_CODES;
 
   // typical values: the model bench's block runs at tt, 1.2 V, 27 C, frozen OTRIM 516 and
   // GTRIM 14 (buf, cmp, sw and sink extracted, refarr schematic), each from the deck named
@@ -28,20 +29,29 @@ module ditcap_model (
   real cu = 2.352e-15;  // unit cell, F, benches/model_array.spice
   real base_units = 1591.997;  // array at OTRIM 0 in unit cells, benches/model_array.spice
   real c_fixed = 8.010e-12;  // sense-node capacitance besides the sensor, F, benches/model_node.spice
-  real i_base = 20.5239e-9;  // sink current with every GTRIM leg off, A, benches/model_sink.spice
-  real i_leg0 = 0.0764259e-9;  // each GTRIM leg alone, A, benches/model_sink.spice
-  real i_leg1 = 0.154070e-9;
-  real i_leg2 = 0.311726e-9;
-  real i_leg3 = 0.630110e-9;
-  real i_leg4 = 1.26616e-9;
+  // sink current at each GTRIM code, A, benches/model_sink.spice
+  real i_gtrim[GTRIM_CODES] = '{
+      20.5158e-9, 20.5923e-9, 20.6699e-9, 20.7478e-9,
+      20.8276e-9, 20.9051e-9, 20.9842e-9, 21.0632e-9,
+      21.1459e-9, 21.2231e-9, 21.3016e-9, 21.3802e-9,
+      21.4615e-9, 21.5397e-9, 21.6198e-9, 21.6995e-9,
+      21.7820e-9, 21.8584e-9, 21.9360e-9, 22.0139e-9,
+      22.0937e-9, 22.1712e-9, 22.2503e-9, 22.3293e-9,
+      22.4120e-9, 22.4891e-9, 22.5676e-9, 22.6462e-9,
+      22.7275e-9, 22.8058e-9, 22.8858e-9, 22.9655e-9
+  };
   real sink_lambda = 0.5256e-3;  // (dI/dV) / I over 0.75 to 1.05 V, 1/V, benches/model_sink.spice
-  real sink_v = 0.8;  // output level where the legs are taken, V, benches/model_sink.spice
+  real sink_v = 0.8;  // output level where the currents are taken, V, benches/model_sink.spice
   real cmp_offset = 0.0351e-3;  // SNS - VREFB where CMP crosses mid-supply, V, benches/model_cmp.spice
   real cmp_slope_low = 1367.2;  // ramp slopes of the delay table, V/s, benches/model_cmp.spice
   real cmp_slope_high = 2136.25;
   real cmp_delay_low = 535.697e-9;  // static trip level to CMP falling, s, benches/model_cmp.spice
   real cmp_delay_high = 520.171e-9;
-  real q_inj = -0.0122e-15;  // left on SNS by S_ref opening and S_sink closing, C, benches/model_node.spice
+  // the charge that the transfer leaves out, q_inj + q_gain Q + q_bend Q^2 for a shared charge
+  // Q = VREFB (Cs - Cr), from the node's ramps at three signals, benches/model_node.spice
+  real q_inj = -0.0019e-15;  // C
+  real q_gain = -637.1e-6;
+  real q_bend = -1.305e+08;  // 1/C
   real noise_ff = 0.8874;  // input-referred noise at 6.0 pF, fF rms, benches/noise.spice
 
   // noise
@@ -103,8 +113,11 @@ module ditcap_model (
     return text.substr(first, last);
   endfunction
 
-  // the parameter's index, or -1 for an unknown name
+  // the parameter's index, or -1 for an unknown name; i_gtrimN for N of 0 to 31 comes after
+  // the scalars
   task automatic set_parameter(string name, real value, output int index);
+    int code;
+    string digits;
     index = -1;
     if (name == "vref") begin
       vref = value;
@@ -130,67 +143,69 @@ module ditcap_model (
       c_fixed = value;
       index = 5;
     end
-    else if (name == "i_base") begin
-      i_base = value;
-      index = 6;
-    end
-    else if (name == "i_leg0") begin
-      i_leg0 = value;
-      index = 7;
-    end
-    else if (name == "i_leg1") begin
-      i_leg1 = value;
-      index = 8;
-    end
-    else if (name == "i_leg2") begin
-      i_leg2 = value;
-      index = 9;
-    end
-    else if (name == "i_leg3") begin
-      i_leg3 = value;
-      index = 10;
-    end
-    else if (name == "i_leg4") begin
-      i_leg4 = value;
-      index = 11;
-    end
     else if (name == "sink_lambda") begin
       sink_lambda = value;
-      index = 12;
+      index = 6;
     end
     else if (name == "sink_v") begin
       sink_v = value;
-      index = 13;
+      index = 7;
     end
     else if (name == "cmp_offset") begin
       cmp_offset = value;
-      index = 14;
+      index = 8;
     end
     else if (name == "cmp_slope_low") begin
       cmp_slope_low = value;
-      index = 15;
+      index = 9;
     end
     else if (name == "cmp_slope_high") begin
       cmp_slope_high = value;
-      index = 16;
+      index = 10;
     end
     else if (name == "cmp_delay_low") begin
       cmp_delay_low = value;
-      index = 17;
+      index = 11;
     end
     else if (name == "cmp_delay_high") begin
       cmp_delay_high = value;
-      index = 18;
+      index = 12;
     end
     else if (name == "q_inj") begin
       q_inj = value;
-      index = 19;
+      index = 13;
+    end
+    else if (name == "q_gain") begin
+      q_gain = value;
+      index = 14;
     end
     else if (name == "noise_ff") begin
       noise_ff = value;
-      index = 20;
+      index = 15;
+    end
+    else if (name == "q_bend") begin
+      q_bend = value;
+      index = 16;
+    end
+    else if (name.len() > 7 && name.substr(0, 6) == "i_gtrim") begin
+      digits = name.substr(7, name.len() - 1);
+      if (is_code(digits)) begin
+        code = digits.atoi();
+        if (code < GTRIM_CODES) begin
+          i_gtrim[code] = value;
+          index = 17 + code;
+        end
+      end
     end
   endtask
+
+  // one to two decimal digits, without a leading zero
+  function automatic bit is_code(string text);
+    if (text.len() == 0 || text.len() > 2) return 0;
+    if (text.len() == 2 && text[0] == "0") return 0;
+    for (int i = 0; i < text.len(); i++) if (!is_digit(text[i])) return 0;
+    return 1;
+  endfunction
 
   task automatic read_parameters(string path);
     int file;
@@ -274,8 +289,9 @@ module ditcap_model (
     if ($value$plusargs("ditcap_params=%s", path)) read_parameters(path);
     if (!$value$plusargs("ditcap_seed=%d", seed)) seed = 1;
     if ($value$plusargs("ditcap_noise=%d", flag)) noise_on = flag != 0;
-    if (c_fixed <= 0 || cu <= 0 || i_base <= 0 || cmp_slope_low <= 0 || cmp_slope_high <= cmp_slope_low)
+    if (c_fixed <= 0 || cu <= 0 || cmp_slope_low <= 0 || cmp_slope_high <= cmp_slope_low)
       $fatal(1, "ditcap_model: parameters out of range");
+    foreach (i_gtrim[n]) if (i_gtrim[n] <= 0) $fatal(1, "ditcap_model: sink current at GTRIM %0d is not positive", n);
   end
 
   // transfer terms
@@ -290,10 +306,9 @@ module ditcap_model (
     return cs + c_fixed;
   endfunction
 
-  // sink current at GTRIM: the sum of its legs
+  // sink current at GTRIM, as the sink's block run measured it at that code
   function automatic real i_trim();
-    return i_base + gtrim[0] * i_leg0 + gtrim[1] * i_leg1 + gtrim[2] * i_leg2 + gtrim[3] * i_leg3
-        + gtrim[4] * i_leg4;
+    return i_gtrim[gtrim];
   endfunction
 
   // comparator delay against the ramp's slope, linear in log(slope) through the two points
@@ -338,7 +353,7 @@ module ditcap_model (
 
   // every phase-line change voids a pending trip, moves the plates and sets CMP
   always @(pda or ref_on or drv or bot or sink) begin
-    real v_drv_new, v_bot_new, v_trip, c_node, t_trip, slope, q_noise;
+    real v_drv_new, v_bot_new, v_trip, c_node, t_trip, slope, q_noise, q_shared;
 
     ticket = ticket + 1;
     c_node = c_total();
@@ -370,9 +385,10 @@ module ditcap_model (
 
     cmp = static_cmp();
     if (sink && !sink_before && !pda && !ref_on) begin
-      // DISCHARGE: the switches' injection lands as the sink connects; the ramp runs to the
-      // comparator's trip level and CMP falls one delay later
-      v_sns = v_sns + q_inj / c_node;
+      // DISCHARGE: the charge that the transfer leaves out lands as the sink connects; the ramp
+      // runs to the comparator's trip level and CMP falls one delay later
+      q_shared = (v_sns - vrefb) * c_node;
+      v_sns = v_sns + (q_inj + q_gain * q_shared + q_bend * q_shared * q_shared) / c_node;
       cmp = static_cmp();
       ramping = 1'b1;
       ramp_start = $realtime;

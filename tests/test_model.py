@@ -1,3 +1,4 @@
+import math
 import shutil
 import sys
 from pathlib import Path
@@ -85,31 +86,85 @@ def test_missing_gain_code_fails():
 
 # block figures and the parameters made from them
 
-SINK = {"i_g0_na": 90.0, "i_leg0_na": 1.0, "i_leg1_na": 2.0, "i_leg2_na": 4.0, "i_leg3_na": 8.0,
-        "i_leg4_na": 16.0, "i_frozen_na": 100.0, "sink_lambda_per_v": 1e-3}
+SINK = {**{f"i_gtrim{code}_na": 90.0 + code for code in range(32)}, "i_frozen_na": 95.0,
+        "sink_lambda_per_v": 1e-3}
 ARRAY = {"cr_0_ff": 3744.0, "cr_1023_ff": 6150.0, "cr_frozen_ff": 4958.0, "cu_ff": 2.0}
 BUFFER = {"buf_gain": 1.002, "buf_offset_mv": 0.4, "vrefb_mv": 801.0}
 COMPARATOR = {"cmp_offset_mv": 0.5, "slope_low_v_per_s": 1400.0, "slope_high_v_per_s": 2100.0,
               "delay_low_ns": 530.0, "delay_high_ns": 520.0}
-NODE = {"ctot_pf": 13.0, "c_fixed_pf": 8.0, "q_inj_fc": -0.5}
+# the node's three ramps with 95 nA and no output conductance: 0.5 fC and 0.2 % of the shared
+# charge left out, nothing quadratic, against Cr = 4958 fF and VREFB 0.8 V
+NODE = {"ctot_pf": 13.0, "c_fixed_pf": 8.0, "cs_node_pf": 4.978, "vrefb_node_mv": 800.0,
+        "t_ramp_ns": (0.016e-12 * 0.998 - 0.5e-15) / 95e-9 * 1e9,
+        "cs_large_pf": 5.958, "vrefb_large_mv": 800.0, "t_large_us": (0.8e-12 * 0.998 - 0.5e-15) / 95e-9 * 1e6,
+        "cs_full_pf": 6.958, "vrefb_full_mv": 800.0, "t_full_us": (1.6e-12 * 0.998 - 0.5e-15) / 95e-9 * 1e6}
+SINK_FLAT = {**SINK, "sink_lambda_per_v": 0.0}
 NOISE = {"in_ff": 0.9}
 
 
 def test_parameters_from_block_figures():
     values = bench.parameters(SINK, ARRAY, BUFFER, COMPARATOR, NODE, NOISE, Setting(479, 5), 0.8)
-    # GTRIM 5 switches legs 0 and 2 on: the base is what the frozen current leaves of them
-    assert values["i_base"] == pytest.approx(95e-9)
+    # the sink's current at each code as the block run gave it
+    assert values["i_gtrim0"] == pytest.approx(90e-9)
+    assert values["i_gtrim5"] == pytest.approx(95e-9)
+    assert values["i_gtrim31"] == pytest.approx(121e-9)
+    assert values["c_fixed"] == pytest.approx(8e-12)
     # 4958 fF of 2 fF units at OTRIM 479
     assert values["base_units"] == pytest.approx(2000.0)
     assert values["buf_offset"] == pytest.approx(0.801 - 1.002 * 0.8)
     assert values["cmp_delay_low"] == pytest.approx(530e-9)
-    assert values["q_inj"] == pytest.approx(-0.5e-15)
-    assert values["c_fixed"] == pytest.approx(8e-12)
+
+
+def test_missing_charge_from_the_node_runs():
+    values = bench.parameters(SINK_FLAT, ARRAY, BUFFER, COMPARATOR, NODE, NOISE, Setting(479, 5), 0.8)
+    assert values["q_inj"] == pytest.approx(-0.5e-15, rel=1e-6)
+    assert values["q_gain"] == pytest.approx(-2e-3, rel=1e-6)
+    assert values["q_bend"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_quadratic_through_three_points_in_either_order():
+    # q = 1 - 2 Q + 3 Q^2, at Q = 0.5, 1.5 and 3
+    points = [(0.5, 0.75), (1.5, 4.75), (3.0, 22.0)]
+    for order in (points, points[::-1]):
+        q0, gain, bend = bench.missing_charge(order)
+        assert (q0, gain, bend) == pytest.approx((1.0, -2.0, 3.0))
+
+
+def test_repeated_or_missing_node_run_fails():
+    with pytest.raises(bench.ModelError, match="three different"):
+        bench.missing_charge([(0.5, 1.0), (0.5, 1.2), (3.0, 2.0)])
+    with pytest.raises(bench.ModelError, match="not 3"):
+        bench.missing_charge([(0.5, 1.0), (3.0, 2.0)])
+
+
+def test_left_out_charge_follows_the_models_sink():
+    # a sink 5 %/V steeper ends the ramp early: read with that slope the charge is the shared one,
+    # read with none it shows as charge left out
+    current, c_node, vrefb, shared, lam = 20e-9, 13e-12, 0.8, 0.8e-12, 0.05
+    u_start = 1 + lam * (vrefb + shared / c_node - 0.8)
+    t_ramp = c_node / (lam * current) * math.log(u_start / (1 + lam * (vrefb - 0.8)))
+    assert bench.left_out(t_ramp, vrefb, shared, c_node, current, lam) == pytest.approx(0.0, abs=1e-22)
+    flat = bench.left_out(t_ramp, vrefb, shared, c_node, current, 0.0)
+    assert flat == pytest.approx(current * t_ramp - shared)
+    assert flat < -1e-17
+
+
+def test_garbled_node_figure_fails():
+    with pytest.raises(bench.ModelError, match="not a number"):
+        bench.left_out(float("nan"), 0.8, 0.8e-12, 13e-12, 20e-9, 0.0)
+    with pytest.raises(bench.ModelError, match="node run"):
+        bench.left_out(-1e-6, 0.8, 0.8e-12, 13e-12, 20e-9, 0.0)
+
+
+def test_frozen_current_off_the_table_fails():
+    # the table's GTRIM 5 and the frozen run disagree: the two runs were not of one circuit
+    with pytest.raises(bench.ModelError, match="frozen GTRIM"):
+        bench.parameters({**SINK, "i_frozen_na": 96.0}, ARRAY, BUFFER, COMPARATOR, NODE, NOISE, Setting(479, 5), 0.8)
 
 
 def test_missing_block_figure_fails():
-    log = "i_g0_na = 20.5\ni_leg0_na = 0.07\n"
-    with pytest.raises(bench.ModelError, match="printed no i_leg1_na"):
+    log = "i_gtrim0_na = 20.5\ni_gtrim1_na = 20.58\n"
+    with pytest.raises(bench.ModelError, match="printed no i_gtrim2_na"):
         bench.block_figures(log, bench.SINK, "model_sink")
 
 
@@ -140,7 +195,8 @@ def test_model_converts_with_a_parameter_file(model):
     assert bench.single_code(points, 5600.0) == 300
 
 
-@pytest.mark.parametrize("name", ["model_params_garbled.txt", "model_params_unknown.txt"])
+@pytest.mark.parametrize("name", ["model_params_garbled.txt", "model_params_unknown.txt",
+                                  "model_params_short_table.txt", "model_params_code32.txt"])
 def test_model_refuses_a_bad_parameter_file(model, name):
     with pytest.raises(bench.ModelError, match="(?i)fatal"):
         bench.run_model(model, CASES / name, Setting(516, 14), "single", 5600.0)
@@ -150,3 +206,23 @@ def test_model_recovers_from_a_power_down_abort(model):
     text = bench.run_model(model, CASES / "model_params_good.txt", Setting(516, 14), "abort", 5600.0)
     points = bench.read_run(text)[0]
     assert [code for _, code in points] == [300, 300]
+
+
+def test_missing_charge_grows_with_the_shared_charge(model):
+    # 1 % of the shared charge left out at 5.6 pF, about 321 counts of ramp: 3 counts fewer
+    text = bench.run_model(model, CASES / "model_params_qgain.txt", Setting(516, 14), "single", 5600.0)
+    assert bench.single_code(bench.read_run(text)[0], 5600.0) == 297
+
+
+def test_sink_current_is_the_tables_entry_at_the_code(model):
+    # 1 % more current at GTRIM 14 shortens the ramp by about 3 counts; at GTRIM 13 it is not used
+    high = bench.run_model(model, CASES / "model_params_gtrim14_high.txt", Setting(516, 14), "single", 5600.0)
+    other = bench.run_model(model, CASES / "model_params_gtrim13_high.txt", Setting(516, 14), "single", 5600.0)
+    assert bench.single_code(bench.read_run(high)[0], 5600.0) == 297
+    assert bench.single_code(bench.read_run(other)[0], 5600.0) == 300
+
+
+def test_missing_charge_bends_with_the_square_of_the_shared_charge(model):
+    # 0.51 pC shared at 5.6 pF: -1.82e10 / C of it squared is 4.8 fC, 3 counts fewer
+    text = bench.run_model(model, CASES / "model_params_qbend.txt", Setting(516, 14), "single", 5600.0)
+    assert bench.single_code(bench.read_run(text)[0], 5600.0) == 297

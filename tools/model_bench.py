@@ -3,7 +3,8 @@
 
 Block runs at the corner give the real-number model's parameters; the model then sweeps the
 sensor over 5.0 to 7.0 pF at the corner's frozen trim codes (INL, DNL), converts 6.8 pF at every
-GTRIM (the gain trim's smallest step), and converts 5.6 pF against one transistor conversion.
+GTRIM (the gain trim's smallest step), and converts 5.6 and 6.9 pF against transistor conversions.
+The gain variant skips the noise bench and the transistor conversions.
 """
 
 import argparse
@@ -21,6 +22,7 @@ ROOT = trim.ROOT
 
 LOW_FF, HIGH_FF = 5000.0, 7000.0
 AGREEMENT_FF = 5600.0
+AGREEMENT_HIGH_FF = 6900.0
 GAIN_FF = 6800.0
 GTRIM_CODES = 32
 
@@ -30,12 +32,12 @@ RESOLUTION = 0.1
 MODEL_SOURCES = ("rtl/seq.sv", "model/ditcap_model.sv", "tb/ditcap_sweep.sv")
 
 # figures that each block run must print
-SINK = ("i_g0_na", "i_leg0_na", "i_leg1_na", "i_leg2_na", "i_leg3_na", "i_leg4_na", "i_frozen_na",
-        "sink_lambda_per_v")
+SINK = tuple(f"i_gtrim{code}_na" for code in range(GTRIM_CODES)) + ("i_frozen_na", "sink_lambda_per_v")
 ARRAY = ("cr_0_ff", "cr_1023_ff", "cr_frozen_ff", "cu_ff")
 BUFFER = ("buf_gain", "buf_offset_mv", "vrefb_mv")
 COMPARATOR = ("cmp_offset_mv", "slope_low_v_per_s", "slope_high_v_per_s", "delay_low_ns", "delay_high_ns")
-NODE = ("ctot_pf", "c_fixed_pf", "q_inj_fc")
+NODE = ("ctot_pf", "c_fixed_pf", "cs_node_pf", "t_ramp_ns", "vrefb_node_mv", "cs_large_pf", "t_large_us",
+        "vrefb_large_mv", "cs_full_pf", "t_full_us", "vrefb_full_mv")
 NOISE = ("in_ff",)
 
 
@@ -73,18 +75,62 @@ def run_deck(deck, name, setting, corner, params=""):
     return trim.run_ngspice(folder, f"{title}\n{params}\n{body}", corner["kit"], deck)
 
 
-def bits(code, width):
-    return [(code >> n) & 1 for n in range(width)]
+def left_out(t_ramp, vrefb, shared, c_node, current, sink_lambda, sink_v=0.8):
+    """The charge that a ramp of t_ramp from the shared charge back to VREFB shows beyond it, read
+    through the model's own sink, I (1 + lambda (V - sink_v)): the model, started at VREFB plus
+    (shared + q) / c_node, takes exactly t_ramp to come back."""
+    if not all(math.isfinite(x) for x in (t_ramp, vrefb, shared, c_node, current, sink_lambda)):
+        raise ModelError("a node-run figure is not a number")
+    if t_ramp <= 0 or c_node <= 0 or current <= 0:
+        raise ModelError(f"node run: ramp {t_ramp} s, node {c_node} F, current {current} A")
+    if abs(sink_lambda) < 1e-9:
+        return current * t_ramp - shared
+    u_end = 1.0 + sink_lambda * (vrefb - sink_v)
+    u_start = u_end * math.exp(sink_lambda * current * t_ramp / c_node)
+    v_start = sink_v + (u_start - 1.0) / sink_lambda
+    return (v_start - vrefb) * c_node - shared
+
+
+def missing_charge(points):
+    """(q0, gain, bend) of the quadratic q = q0 + gain Q + bend Q^2 through three (Q, q) points."""
+    if len(points) != 3:
+        raise ModelError(f"{len(points)} node runs, not 3")
+    (x0, y0), (x1, y1), (x2, y2) = sorted(points)
+    if not (x0 < x1 < x2):
+        raise ModelError("the node runs do not share three different charges")
+    first = (y1 - y0) / (x1 - x0)
+    bend = ((y2 - y1) / (x2 - x1) - first) / (x2 - x0)
+    gain = first - bend * (x0 + x1)
+    return y0 - gain * x0 - bend * x0 * x0, gain, bend
+
+
+def node_charges(node, cr, current, sink_lambda):
+    """(Q, q) of the node's three runs: the shared charge and what the ramp shows beyond it."""
+    c_fixed = node["c_fixed_pf"] * 1e-12
+    runs = [("cs_node_pf", "t_ramp_ns", 1e-9, "vrefb_node_mv"), ("cs_large_pf", "t_large_us", 1e-6, "vrefb_large_mv"),
+            ("cs_full_pf", "t_full_us", 1e-6, "vrefb_full_mv")]
+    points = []
+    for cs_name, t_name, t_unit, v_name in runs:
+        cs, vrefb = node[cs_name] * 1e-12, node[v_name] * 1e-3
+        shared = vrefb * (cs - cr)
+        points.append((shared, left_out(node[t_name] * t_unit, vrefb, shared, cs + c_fixed, current, sink_lambda)))
+    return points
 
 
 def parameters(sink, array, buffer, comparator, node, noise, setting, vref):
     """The model's parameters, in its units (V, F, A, s), from the block runs' figures."""
-    legs = [sink[f"i_leg{n}_na"] * 1e-9 for n in range(5)]
-    # the legs' sum is anchored at the frozen code, where the current is measured directly
-    frozen_legs = sum(leg * bit for leg, bit in zip(legs, bits(setting.gtrim, 5)))
+    currents = [sink[f"i_gtrim{code}_na"] * 1e-9 for code in range(GTRIM_CODES)]
+    if min(currents) <= 0:
+        raise ModelError(f"the sink current at GTRIM {currents.index(min(currents))} is {min(currents)} A")
+    # the frozen code's current is taken twice, once in the table and once for the node run
+    frozen = sink["i_frozen_na"] * 1e-9
+    if abs(currents[setting.gtrim] - frozen) > 1e-6 * frozen:
+        raise ModelError(f"the sink run gives {currents[setting.gtrim]} A and {frozen} A at the frozen GTRIM")
     cu = array["cu_ff"] * 1e-15
     if cu <= 0:
         raise ModelError(f"the array's unit cell is {array['cu_ff']} fF")
+    q_inj, q_gain, q_bend = missing_charge(node_charges(node, array["cr_frozen_ff"] * 1e-15, frozen,
+                                                        sink["sink_lambda_per_v"]))
     values = {
         "vref": vref,
         "buf_gain": buffer["buf_gain"],
@@ -92,9 +138,8 @@ def parameters(sink, array, buffer, comparator, node, noise, setting, vref):
         "cu": cu,
         "base_units": array["cr_frozen_ff"] * 1e-15 / cu - setting.otrim,
         "c_fixed": node["c_fixed_pf"] * 1e-12,
-        "i_base": sink["i_frozen_na"] * 1e-9 - frozen_legs,
     }
-    values.update({f"i_leg{n}": leg for n, leg in enumerate(legs)})
+    values.update({f"i_gtrim{code}": current for code, current in enumerate(currents)})
     values.update({
         "sink_lambda": sink["sink_lambda_per_v"],
         "sink_v": 0.8,
@@ -103,7 +148,9 @@ def parameters(sink, array, buffer, comparator, node, noise, setting, vref):
         "cmp_slope_high": comparator["slope_high_v_per_s"],
         "cmp_delay_low": comparator["delay_low_ns"] * 1e-9,
         "cmp_delay_high": comparator["delay_high_ns"] * 1e-9,
-        "q_inj": node["q_inj_fc"] * 1e-15,
+        "q_inj": q_inj,
+        "q_gain": q_gain,
+        "q_bend": q_bend,
         "noise_ff": noise["in_ff"],
     })
     return values
@@ -112,6 +159,12 @@ def parameters(sink, array, buffer, comparator, node, noise, setting, vref):
 def write_parameters(path, values, note):
     lines = [f"# {note}"] + [f"{name} = {value:.9g}" for name, value in values.items()]
     Path(path).write_text("\n".join(lines) + "\n")
+
+
+def q_bend_counts(values):
+    """The quadratic part of the missing charge at 1 pF of signal, in counts."""
+    shared = values["vref"] * 1e-12
+    return values["q_bend"] * shared * shared / (2e-15 * values["vref"])
 
 
 # model runs
@@ -247,7 +300,7 @@ def block_parameters(corner, setting, noise_run=True):
     buffer = block_figures(run_deck("benches/model_buf.spice", "buf", setting, corner), BUFFER, "model_buf")
     comparator = block_figures(run_deck("benches/model_cmp.spice", "cmp", setting, corner), COMPARATOR,
                                "model_cmp")
-    node_params = f".param cr_frozen={array['cr_frozen_ff']:.9g}f i_sink={sink['i_frozen_na']:.9g}n"
+    node_params = f".param cr_frozen={array['cr_frozen_ff']:.9g}f"
     node = block_figures(run_deck("benches/model_node.spice", "node", setting, corner, node_params), NODE,
                          "model_node")
     if noise_run:
@@ -271,41 +324,55 @@ def bench(gain_only):
     binary = compile_model(corner["dir"])
     gains = read_run(run_model(binary, params, setting, "gain", GAIN_FF))[1]
     step = gain_step_min(gains)
+    points = read_run(run_model(binary, params, setting, "sweep"))[0]
+    inl, dnl = linearity(points)
     if gain_only:
+        print(f"q_gain_ppm = {values['q_gain'] * 1e6:.4g}")
+        print(f"q_bend_counts_per_pf2 = {q_bend_counts(values):.4g}")
+        print(f"sink_lambda_per_v = {values['sink_lambda']:.4g}")
+        print(f"inl_counts = {inl:.4f}")
+        print(f"dnl_min_counts = {dnl:.4f}")
         print(f"gain_trim_step_min_counts = {step}")
         return
 
-    # model: transfer and the conversion at 5.6 pF
-    points = read_run(run_model(binary, params, setting, "sweep"))[0]
-    inl, dnl = linearity(points)
+    # model: transfer and the conversions at 5.6 and 6.9 pF
     # the swept transfer, for the datasheet's INL and DNL curves (tools/plot_linearity.py)
     (corner["dir"] / "transfer.txt").write_text("".join(f"{cs:.6f} {code}\n" for cs, code in sorted(points)))
     model_code = single_code(read_run(run_model(binary, params, setting, "single", AGREEMENT_FF))[0],
                              AGREEMENT_FF)
+    model_high = single_code(read_run(run_model(binary, params, setting, "single", AGREEMENT_HIGH_FF))[0],
+                             AGREEMENT_HIGH_FF)
 
-    # one transistor conversion at 5.6 pF
+    # transistor conversions at 5.6 and 6.9 pF, chained from one wake-up
     log = run_deck("benches/model_convert.spice", "convert", setting, corner)
-    code = block_figures(log, ("code_5p6_transistor",), "model_convert")["code_5p6_transistor"]
-    if code != int(code):
-        raise ModelError(f"the transistor code {code} is not whole")
+    found = block_figures(log, ("code_5p6_transistor", "code_6p9_transistor"), "model_convert")
+    for name, value in found.items():
+        if value != int(value):
+            raise ModelError(f"the transistor {name} = {value} is not whole")
+    code, code_high = int(found["code_5p6_transistor"]), int(found["code_6p9_transistor"])
 
     print(f"ctot_6p0_pf = {(6.0e-12 + values['c_fixed']) * 1e12:.6g}")
     print(f"i_sink_frozen_na = {sink['i_frozen_na']:.6g}")
     print(f"cmp_delay_ns = {comparator['delay_low_ns']:.6g}")
     print(f"q_inj_counts = {values['q_inj'] / (2e-15 * values['vref']):.4g}")
+    print(f"q_gain_ppm = {values['q_gain'] * 1e6:.4g}")
+    print(f"q_bend_counts_per_pf2 = {q_bend_counts(values):.4g}")
     print(f"inl_counts = {inl:.4f}")
     print(f"dnl_min_counts = {dnl:.4f}")
     print(f"gain_trim_step_min_counts = {step}")
     print(f"code_5p6_model = {model_code}")
     print(f"code_5p6_transistor = {int(code)}")
     print(f"code_err_5p6 = {abs(model_code - int(code))}")
+    print(f"code_6p9_model = {model_high}")
+    print(f"code_6p9_transistor = {code_high}")
+    print(f"code_err_6p9 = {abs(model_high - code_high)}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("what", nargs="?", choices=("all", "gain"), default="all",
-                        help="all: every figure; gain: the gain trim's step alone, without the noise "
-                             "bench and the transistor conversion")
+                        help="all: every figure; gain: the gain trim's step and the transfer's INL "
+                             "and DNL, without the noise bench and the transistor conversions")
     args = parser.parse_args(argv)
     try:
         bench(args.what == "gain")

@@ -267,6 +267,17 @@ single-run wrapper; later ones with `signoff sim` unless an entry says otherwise
   at time points, and steps longer than half a period lose clock edges. Rejected: the step stays
   at 20 ns (tstep), about 3.7 time points a period, and the cost stays as it was.
 
+- The transistor transfer bows: its fractional ramps at 5.05, 6.0 and 6.95 pF at the frozen
+  trim (convert bench, buf, cmp, sw and sink extracted, refarr schematic) lie 0.576 count off
+  the line through the ends at ff, 0.365 at tt and 0.288 at ss, against the 0.5-count line. The
+  node's own ramps from a block run (benches/model_node.spice, the macro without the clock) leave
+  out -0.05, -1.09 and -2.48 counts at 0.02, 1.0 and 2.0 pF of signal at ff, read through the
+  sink's measured output conductance; their bend is 0.17 count, which the model now carries. The
+  rest is not explained yet. Read against the transfer slope of the 6.0 pF audit, the 5.05 pF
+  conversion, which follows the 6.0 pF one in the chain, is about 0.75 count short where the node
+  run leaves out 0.14. Open at ff, not yet tried: the same conversions in another order, and at
+  reltol 1e-4.
+
 ## buf layout (layout/buf.tcl)
 
 - The schematic's Miller capacitor, one 97 x 97 um MIM (9,409 um2), cannot be drawn: the kit's
@@ -298,6 +309,30 @@ single-run wrapper; later ones with `signoff sim` unless an entry says otherwise
   benches/noise.spice takes 60: its eight operating points each go through gmin stepping (about
   6.3 s each). noopiter, itl1=20 and gminsteps=5 gave 19.4, 20.0 and 15.2 s against 20.6 s on a
   three-analysis cut; none was taken.
+
+- The model's transfer was linear by construction, its only bend the sink's output conductance,
+  and its gain was 0.2 to 0.3 % high at ff: 952 at 6.9 pF where the transistors read 950. The
+  charge audit's missing charge had no place in it. Fix: the node's block run ramps at 0.02, 1.0
+  and 2.0 pF of signal, and the charge that each ramp shows beyond the shared charge, read
+  through the model's own sink (its current and output conductance from the sink run), gives a
+  quadratic q_inj + q_gain Q + q_bend Q^2 that the model adds as the sink connects. At ff:
+  q_gain -1,779 ppm and a bend of -0.17 count at 1 pF; the model then reads 300 and 950 at 5.6
+  and 6.9 pF, as the transistors do (model bench, ff).
+- The model summed the sink's GTRIM legs independently, so its 15-to-16 step was 0.43 % where
+  the sink bench gives at most 0.38 %. Fix: the sink's block run measures the current at all 32
+  codes and the model takes the one at its code.
+- The node run with 10 ns steps took 6,486 timepoints and 327 s at ff for a 37 us ramp. Fix: the
+  two long ramps at 200 ns steps, which give the same ramp to 0.1 ns (36.892 us); the three ramps
+  then take 3,179 timepoints and 98 to 109 s at ff.
+- A circuit slip that moves the model's INL or DNL past its line was not found. The sink's
+  output cascode with its gate on PDB (tests/faults/sink_cascode_wired_out.patch, schematic and
+  layout alike) raises the sink's output conductance 40 times (0.0242 against 0.00061 per V at
+  ff), and the model's INL goes from 0.18 to 0.53 count at ff (model_gain in the faulty copy,
+  extracted sink), against 1.0. With the faulty sink's conductance alone put into the ff
+  parameters the model reads 0.48, so by extrapolation INL reaches 1 count only near 0.07 per V.
+  DNL stays at -0.005: the model's transfer is smooth (charge sharing, the sink's current against
+  its output voltage, the comparator's delay against the slope), and only the sequencer's counter
+  can skip a code. Both faults stay as listed misses on the short inl and dnl rows.
 
 ## seq: flow and transistor-level current (flow/, benches/seq_current.spice)
 

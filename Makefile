@@ -4,7 +4,7 @@ CORNER ?= tt
 ROOT := $(CURDIR)
 SIM := signoff sim signoff/ditcap.toml
 
-.PHONY: all cells cosim layout merged convert test trim signoff leakage cmp-delay convergence crossings seq-reset seq-tb model wake flow seq-current schematic-pngs clean
+.PHONY: all cells cosim layout merged convert test trim signoff leakage cmp-delay convergence crossings seq-reset seq-tb model wake flow seq-current schematic-pngs trim-dice clean
 
 all: cells cosim layout merged
 
@@ -147,3 +147,9 @@ doc/wake_tt.png: tools/plot_wake.py
 # PNGs of the leaf schematics, exported by xschem
 schematic-pngs:
 	tools/schematic_png buf cmp sw ls nol sink refarr
+
+# the production trim on mismatched dice (8 seeds at tt, ss and ff), each die then converted at
+# 1.08 and 1.32 V, 0 and 60 C (tools/trim_dice.py): about 144 chained runs of 90 to 150
+# CPU-seconds, three at a time, so it is not in CI; the record is build/dice/dice.md
+trim-dice: all
+	python3 tools/trim_dice.py run -j 3

@@ -38,79 +38,112 @@ module seq #(
   localparam int CODE_MAX = 1023;
 
   phase_t phase;
+  logic asleep;
   logic [1:0] pd_sync;
   logic [1:0] cmp_sync;
+  logic [1:0] start_sync;
   logic start_q;
   logic start_edge;
   logic [8:0] wake_count;
   logic [5:0] phase_count;
   logic signed [11:0] count;
   logic awake;
+  logic gate_enable;
+  logic gclk;
+  logic pda_q, ref_on_q, drv_q, bot_q, sink_q;
+  logic ready_q, busy_q, done_q;
 
-  // power-down request: asserted at once, released through two flops. Reset and PD meet in one
-  // active-low set, since a flop has one asynchronous control and synthesis takes no more.
+  // Power-down entry is the only unclocked path. pd_set_n (reset and PD in one active-low set,
+  // since a flop takes one asynchronous control) sets asleep at once, and asleep forces the
+  // outputs to their power-down state with no clock edge. asleep clears on the free-running clock
+  // only after PD has fallen and the registers behind the outputs hold the power-down state too,
+  // so a PD pulse while CLK is stopped still ends in an abort and a full wake-up count.
   logic pd_set_n;
   assign pd_set_n = rst_n && !pd;
 
   always_ff @(posedge clk or negedge pd_set_n) begin
-    if (!pd_set_n) pd_sync <= 2'b11;
-    else pd_sync <= {pd_sync[0], 1'b0};
+    if (!pd_set_n) asleep <= 1'b1;
+    else asleep <= asleep && !(pd_sync[1] && pda_q);
   end
+
+  // the state machine and the clock gate see asleep only through these two flops
+  always_ff @(posedge clk) pd_sync <= {pd_sync[0], asleep};
 
   assign awake = !pd_sync[1];
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  // clock gate: open while awake, and for the one edge that stores the abort
+  assign gate_enable = awake || !pda_q;
+
+`ifdef SYNTHESIS
+  sg13g2_lgcp_1 clock_gate (
+      .CLK (clk),
+      .GATE(gate_enable),
+      .GCLK(gclk)
+  );
+`else
+  // the kit cell's function: a latch open while CLK is low, then an AND
+  logic gate_latched;
+  always_latch if (!clk) gate_latched = gate_enable;
+  assign gclk = clk && gate_latched;
+`endif
+
+  always_ff @(posedge gclk or negedge rst_n) begin
     if (!rst_n) cmp_sync <= 2'b00;
     else cmp_sync <= {cmp_sync[0], cmp};
   end
 
-  // start is a rising-edge request, taken only while ready and not busy
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) start_q <= 1'b0;
-    else start_q <= start;
+  // start: two-flop synchroniser, then a rising-edge request taken only while ready and not busy
+  always_ff @(posedge gclk or negedge rst_n) begin
+    if (!rst_n) begin
+      start_sync <= 2'b00;
+      start_q <= 1'b0;
+    end else begin
+      start_sync <= {start_sync[0], start};
+      start_q <= start_sync[1];
+    end
   end
 
-  assign start_edge = start && !start_q;
+  assign start_edge = start_sync[1] && !start_q;
 
   // wake-up count
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge gclk or negedge rst_n) begin
     if (!rst_n) begin
       wake_count <= '0;
-      ready <= 1'b0;
+      ready_q <= 1'b0;
     end else if (!awake) begin
       wake_count <= '0;
-      ready <= 1'b0;
-    end else if (!ready) begin
-      if (wake_count == 9'(WAKE_CYCLES - 1)) ready <= 1'b1;
+      ready_q <= 1'b0;
+    end else if (!ready_q) begin
+      if (wake_count == 9'(WAKE_CYCLES - 1)) ready_q <= 1'b1;
       else wake_count <= wake_count + 1'b1;
     end
   end
 
   // conversion
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge gclk or negedge rst_n) begin
     if (!rst_n) begin
       phase <= IDLE;
       phase_count <= '0;
       count <= '0;
-      busy <= 1'b0;
-      done <= 1'b0;
+      busy_q <= 1'b0;
+      done_q <= 1'b0;
       code <= '0;
       ovf <= 1'b0;
     end else if (!awake) begin
       // a conversion under way is dropped and the last result kept
       phase <= IDLE;
       phase_count <= '0;
-      busy <= 1'b0;
-      done <= 1'b0;
+      busy_q <= 1'b0;
+      done_q <= 1'b0;
     end else begin
       phase_count <= phase_count + 1'b1;
       case (phase)
         IDLE: begin
           phase_count <= '0;
-          if (start_edge && ready && !busy) begin
+          if (start_edge && ready_q && !busy_q) begin
             phase <= RESET;
-            busy <= 1'b1;
-            done <= 1'b0;
+            busy_q <= 1'b1;
+            done_q <= 1'b0;
           end
         end
         RESET:
@@ -146,8 +179,8 @@ module seq #(
         // done follows the code by one clock, so the code is settled when done rises
         FINISH: begin
           phase <= IDLE;
-          busy <= 1'b0;
-          done <= 1'b1;
+          busy_q <= 1'b0;
+          done_q <= 1'b1;
         end
         default: phase <= IDLE;
       endcase
@@ -155,20 +188,30 @@ module seq #(
   end
 
   // phase lines, from flops; every line lags the phase by the same one clock
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge gclk or negedge rst_n) begin
     if (!rst_n) begin
-      pda <= 1'b1;
-      ref_on <= 1'b1;
-      drv <= 1'b1;
-      bot <= 1'b0;
-      sink <= 1'b0;
+      pda_q <= 1'b1;
+      ref_on_q <= 1'b1;
+      drv_q <= 1'b1;
+      bot_q <= 1'b0;
+      sink_q <= 1'b0;
     end else begin
-      pda <= !awake;
-      ref_on <= !awake || phase == IDLE || phase == RESET || phase == CHARGE || phase == FINISH;
-      drv <= !awake || !(phase == CHARGE || phase == GAP);
-      bot <= awake && (phase == DISTRIBUTION || phase == DISCHARGE);
-      sink <= awake && phase == DISCHARGE;
+      pda_q <= !awake;
+      ref_on_q <= !awake || phase == IDLE || phase == RESET || phase == CHARGE || phase == FINISH;
+      drv_q <= !awake || !(phase == CHARGE || phase == GAP);
+      bot_q <= awake && (phase == DISTRIBUTION || phase == DISCHARGE);
+      sink_q <= awake && phase == DISCHARGE;
     end
   end
+
+  // outputs: the registers, forced to the power-down state while asleep
+  assign pda = pda_q || asleep;
+  assign ref_on = ref_on_q || asleep;
+  assign drv = drv_q || asleep;
+  assign bot = bot_q && !asleep;
+  assign sink = sink_q && !asleep;
+  assign ready = ready_q && !asleep;
+  assign busy = busy_q && !asleep;
+  assign done = done_q && !asleep;
 
 endmodule

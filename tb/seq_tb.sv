@@ -14,6 +14,8 @@ module seq_tb;
   localparam int PEDESTAL = 32;
   localparam int CODE_MAX = 1023;
   localparam int DISCHARGE_MAX = 1080;
+  // START passes two flops before its edge is taken: BUSY rises at the third rising edge
+  localparam int START_LATENCY = 3;
   // the specification's window for trimmed codes, applied at every capacitance here
   localparam int CODE_TOLERANCE = 8;
   localparam int CONVERSION_BOUND = 1200;
@@ -21,6 +23,8 @@ module seq_tb;
   localparam int HOLD_CYCLES = 20;
   localparam int WATCHDOG_CYCLES = 100000;
   localparam int MAX_RUNS = 16;
+  // with CLK stopped: how long the outputs are watched, ns
+  localparam real STOPPED_NS = 10.0e3;
 
   // phase lines as {pda, ref_on, drv, bot, sink}
   localparam logic [4:0] OFF = 5'b11100;
@@ -31,6 +35,7 @@ module seq_tb;
   localparam logic [4:0] DISCHARGE = 5'b00111;
 
   logic clk = 1'b0;
+  bit clock_on = 1'b1;
   logic rst_n = 1'b0;
   logic pd = 1'b1;
   logic start = 1'b0;
@@ -46,7 +51,12 @@ module seq_tb;
 
   ditcap_model dut (.*);
 
-  always #(PERIOD / 2.0) clk = !clk;
+  // the clock stops where it stands when clock_on falls, and resumes half a period after it rises
+  always begin
+    #(PERIOD / 2.0);
+    if (clock_on) clk = !clk;
+    else wait (clock_on);
+  end
 
   always @(posedge busy) conversions++;
 
@@ -181,12 +191,18 @@ module seq_tb;
         run_length[runs] = 1;
         runs++;
       end
-      if (sample == 1) begin
-        check(busy, $sformatf("%s.busy_at_start", name), "BUSY low one clock after START");
-        check(!done, $sformatf("%s.done_cleared_by_start", name), "DONE high one clock after START");
+      if (sample < START_LATENCY) begin
+        check(!busy, $sformatf("%s.start_synchronised", name),
+              $sformatf("BUSY high %0d clocks after START, before the synchroniser passed it", sample));
       end
-      if (done) done_at = sample;
-      else if (!busy && busy_low_at == 0) busy_low_at = sample;
+      if (sample == START_LATENCY) begin
+        check(busy, $sformatf("%s.busy_at_start", name),
+              $sformatf("BUSY low %0d clocks after START", START_LATENCY));
+        check(!done, $sformatf("%s.done_cleared_by_start", name),
+              $sformatf("DONE high %0d clocks after START", START_LATENCY));
+      end
+      if (done && sample >= START_LATENCY) done_at = sample;
+      else if (!busy && busy_low_at == 0 && sample >= START_LATENCY) busy_low_at = sample;
       if (code !== previous_code || ovf !== previous_ovf) begin
         changes++;
         change_at = sample;
@@ -218,8 +234,8 @@ module seq_tb;
     check(ordered, $sformatf("%s.phase_order", name), order);
 
     // every phase line lags the phase by one clock, and BUSY does not
-    check(ordered && run_length[0] - 1 == RESET_CYCLES, $sformatf("%s.reset_length", name),
-          pick(ordered, $sformatf("RESET %0d clocks", run_length[0] - 1), broken));
+    check(ordered && run_length[0] - START_LATENCY == RESET_CYCLES, $sformatf("%s.reset_length", name),
+          pick(ordered, $sformatf("RESET %0d clocks", run_length[0] - START_LATENCY), broken));
     check(ordered && run_length[1] == CHARGE_CYCLES, $sformatf("%s.charge_length", name),
           pick(ordered, $sformatf("CHARGE %0d clocks", run_length[1]), broken));
     check(ordered && run_length[2] == GAP_CYCLES, $sformatf("%s.gap_length", name),
@@ -259,24 +275,85 @@ module seq_tb;
                                       moved, cycles));
   endtask
 
-  // PD raised at a falling edge: the analog is off at the next rising edge, and the result,
-  // DONE and READY follow; PD is held, then released
-  task automatic power_down(input string name, input logic [9:0] kept_code, input logic kept_ovf);
-    int moved = 0;
-    pd = 1'b1;
-    @(negedge clk);
-    check(dut.u_seq.pda === 1'b1, $sformatf("%s.pda_at_once", name),
-          $sformatf("PDA %b one clock after PD", dut.u_seq.pda));
+  // clock edges, and edges of the sequencer's gated clock
+  int clk_edges = 0;
+  int gated_edges = 0;
+  always @(clk) clk_edges++;
+  always @(posedge dut.u_seq.gclk) gated_edges++;
+
+  // the outputs just after PD rose, with no clock edge since
+  task automatic entry_checks(input string name, input int edges_before);
+    check(clk_edges == edges_before, $sformatf("%s.no_edge", name),
+          $sformatf("%0d clock edges while the entry was checked", clk_edges - edges_before));
+    check(dut.u_seq.pda === 1'b1 && dut.u_seq.sink === 1'b0, $sformatf("%s.pda_at_once", name),
+          $sformatf("PDA %b SINK %b with no clock edge after PD", dut.u_seq.pda, dut.u_seq.sink));
     check(lines() == OFF, $sformatf("%s.lines_off", name),
-          $sformatf("phase lines %s one clock after PD", line_name(lines())));
+          $sformatf("phase lines %s with no clock edge after PD", line_name(lines())));
     check(!busy && !done && !ready, $sformatf("%s.busy_done_ready_low", name),
-          $sformatf("BUSY %b DONE %b READY %b one clock after PD", busy, done, ready));
-    repeat (HOLD_CYCLES) begin
+          $sformatf("BUSY %b DONE %b READY %b with no clock edge after PD", busy, done, ready));
+  endtask
+
+  // PD raised 2 ns after a falling edge, or with CLK stopped (low or high) for 1 us before; the
+  // outputs are off at once, the result is kept, and the sequencer's own clock stops. PD is held,
+  // then released for the wake-up; with pulse it falls again before CLK restarts.
+  typedef enum int {
+    RUNNING,
+    STOPPED_LOW,
+    STOPPED_HIGH
+  } clock_t;
+
+  task automatic power_down(input string name, input logic [9:0] kept_code, input logic kept_ovf,
+                            input clock_t clock, input bit pulse);
+    int moved = 0;
+    int edges, gated;
+    if (clock == STOPPED_HIGH) @(posedge clk);
+    if (clock != RUNNING) begin
+      #1 clock_on = 1'b0;
+      #1000;
+    end
+    #1 edges = clk_edges;
+    #1 pd = 1'b1;
+    #2 entry_checks(name, edges);
+
+    if (clock != RUNNING) begin
+      repeat (int'(STOPPED_NS / 100.0)) begin
+        #100;
+        if (busy || done || ready || lines() != OFF || code !== kept_code || ovf !== kept_ovf) moved++;
+      end
+      if (pulse) begin
+        pd = 1'b0;
+        repeat (10) begin
+          #100;
+          if (busy || done || ready || lines() != OFF || code !== kept_code || ovf !== kept_ovf) moved++;
+        end
+      end
+      check(clk_edges == edges, $sformatf("%s.clock_stopped", name),
+            $sformatf("%0d clock edges while CLK was to be stopped", clk_edges - edges));
+      check(moved == 0, $sformatf("%s.held_stopped", name),
+            $sformatf("BUSY, DONE, READY, the phase lines or the result moved at %0d of %0d looks with CLK stopped",
+                      moved, int'(STOPPED_NS / 100.0) + (pulse ? 10 : 0)));
+      clock_on = 1'b1;
+      moved = 0;
+      if (pulse) begin
+        wake($sformatf("%s.wake", name));
+        check(code === kept_code && ovf === kept_ovf && !done, $sformatf("%s.code_kept_after_wake", name),
+              $sformatf("CODE %0d OVF %b DONE %b after the wake-up", code, ovf, done));
+        return;
+      end
       @(negedge clk);
+    end
+
+    // PD held with CLK running: after the abort only the synchronisers and the gate's latch see CLK
+    gated = 0;
+    for (int cycle = 1; cycle <= HOLD_CYCLES; cycle++) begin
+      @(negedge clk);
+      if (cycle == 4) gated = gated_edges;
       if (busy || done || ready || lines() != OFF || code !== kept_code || ovf !== kept_ovf) moved++;
     end
     check(moved == 0, $sformatf("%s.held", name),
           $sformatf("BUSY, DONE, READY, the phase lines or the result moved in %0d clocks of PD", moved));
+    check(gated_edges == gated, $sformatf("%s.clock_gated", name),
+          $sformatf("%0d edges of the gated clock in %0d clocks of PD", gated_edges - gated, HOLD_CYCLES - 4));
     check(code === kept_code && ovf === kept_ovf, $sformatf("%s.code_kept", name),
           $sformatf("CODE %0d OVF %b after PD, last complete result %0d and %b", code, ovf, kept_code,
                     kept_ovf));
@@ -287,7 +364,8 @@ module seq_tb;
 
   // a conversion at 6.4 pF cut by PD, raised a few clocks after the phase lines first show the
   // phase, or at a given clock after START
-  task automatic abort(input string name, input logic [4:0] phase, input int later, input int at_clock);
+  task automatic abort(input string name, input logic [4:0] phase, input int later, input int at_clock,
+                       input clock_t clock, input bit pulse);
     logic [9:0] kept_code;
     logic kept_ovf;
     int sample = 0;
@@ -297,7 +375,7 @@ module seq_tb;
     kept_ovf = ovf;
     cs = 6.4e-12;
     start = 1'b1;
-    while (reached == 0 && sample < CONVERSION_BOUND && !(sample > 0 && done)) begin
+    while (reached == 0 && sample < CONVERSION_BOUND && !(sample >= START_LATENCY && done)) begin
       @(negedge clk);
       sample++;
       if (sample == 2) start = 1'b0;
@@ -307,7 +385,7 @@ module seq_tb;
     check(reached != 0 && busy && !done, $sformatf("%s.reached", name),
           $sformatf("phase lines %s, BUSY %b DONE %b when PD was to rise", line_name(lines()), busy, done));
     start = 1'b0;
-    power_down(name, kept_code, kept_ovf);
+    power_down(name, kept_code, kept_ovf, clock, pulse);
   endtask
 
   initial begin
@@ -369,13 +447,29 @@ module seq_tb;
 
     // power-down
     stay("pd_while_done.before", 10);
-    power_down("pd_while_done", code, ovf);
-    abort("pd_in_reset", IDLE, 0, 4);
-    abort("pd_in_charge", CHARGE, 10, 0);
-    abort("pd_in_gap_sequencer", IDLE, 0, RESET_CYCLES + CHARGE_CYCLES + 1);
-    abort("pd_in_gap_lines", GAP, 0, 0);
-    abort("pd_in_distribution", DISTRIBUTION, 10, 0);
-    abort("pd_in_discharge", DISCHARGE, 100, 0);
+    power_down("pd_while_done", code, ovf, RUNNING, 1'b0);
+    abort("pd_in_reset", IDLE, 0, START_LATENCY + 3, RUNNING, 1'b0);
+    abort("pd_in_charge", CHARGE, 10, 0, RUNNING, 1'b0);
+    abort("pd_in_gap_sequencer", IDLE, 0, START_LATENCY + RESET_CYCLES + CHARGE_CYCLES, RUNNING, 1'b0);
+    abort("pd_in_gap_lines", GAP, 0, 0, RUNNING, 1'b0);
+    abort("pd_in_distribution", DISTRIBUTION, 10, 0, RUNNING, 1'b0);
+    abort("pd_in_discharge", DISCHARGE, 100, 0, RUNNING, 1'b0);
+
+    // power-down with CLK stopped before PD rises
+    convert("stopped_while_done.conversion", 5.4e-12, 200, 1'b0, 1'b0, 0, 0);
+    stay("stopped_while_done.before", 10);
+    power_down("stopped_while_done", code, ovf, STOPPED_LOW, 1'b0);
+    abort("stopped_in_reset", IDLE, 0, START_LATENCY + 3, STOPPED_LOW, 1'b0);
+    abort("stopped_in_charge", CHARGE, 10, 0, STOPPED_HIGH, 1'b0);
+    abort("stopped_in_gap_sequencer", IDLE, 0, START_LATENCY + RESET_CYCLES + CHARGE_CYCLES, STOPPED_LOW, 1'b0);
+    abort("stopped_in_gap_lines", GAP, 0, 0, STOPPED_HIGH, 1'b0);
+    abort("stopped_in_distribution", DISTRIBUTION, 10, 0, STOPPED_LOW, 1'b0);
+    abort("stopped_in_discharge", DISCHARGE, 100, 0, STOPPED_LOW, 1'b0);
+    abort("stopped_in_discharge_high", DISCHARGE, 100, 0, STOPPED_HIGH, 1'b0);
+    abort("stopped_pulse_in_discharge", DISCHARGE, 100, 0, STOPPED_LOW, 1'b1);
+    convert("stopped_pulse_while_done.conversion", 6.6e-12, 800, 1'b0, 1'b0, 0, 0);
+    stay("stopped_pulse_while_done.before", 10);
+    power_down("stopped_pulse_while_done", code, ovf, STOPPED_HIGH, 1'b1);
     convert("after_power_down", 5.6e-12, 300, 1'b0, 1'b0, 0, 0);
 
     // reset during a conversion

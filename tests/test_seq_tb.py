@@ -8,7 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 MODEL = ROOT / "model/ditcap_model.sv"
-CHECKS = 324
+CHECKS = 666
 
 
 def icarus(folder, *sources, plusargs=()):
@@ -52,6 +52,21 @@ def test_bench_sees_start_honoured_while_busy(tmp_path):
     assert figures(out)["checks"] == CHECKS
     assert "start_while_busy.phase_order" in added, out
     assert all(name.startswith("start_while_busy.") for name in added), out
+
+
+def test_bench_sees_power_down_entry_wait_for_a_clock_edge(tmp_path):
+    shutil.copytree(ROOT / "rtl", tmp_path / "rtl")
+    subprocess.run(["patch", "-p1", "-s", "-i", str(ROOT / "tests/faults/pd_entry_clocked.patch")], check=True,
+                   cwd=tmp_path)
+    out = bench(tmp_path, rtl=tmp_path / "rtl/seq.sv")
+    names = set(failed(out))
+    assert figures(out)["checks"] == CHECKS
+    # with CLK stopped, PD never reaches the outputs: in every phase, and for a PD pulse
+    for case in ("stopped_while_done", "stopped_in_reset", "stopped_in_charge", "stopped_in_gap_lines",
+                 "stopped_in_distribution", "stopped_in_discharge", "stopped_in_discharge_high"):
+        assert f"{case}.pda_at_once" in names, out
+        assert f"{case}.held_stopped" in names, out
+    assert "stopped_pulse_in_discharge.pda_at_once" in names, out
 
 
 def test_reset_test_misses_start_honoured_while_busy(tmp_path):

@@ -4,9 +4,9 @@ CORNER ?= tt
 ROOT := $(CURDIR)
 SIM := signoff sim signoff/ditcap.toml
 
-.PHONY: all cells cosim layout merged convert test trim signoff leakage cmp-delay convergence crossings seq-reset seq-tb model wake flow seq-current schematic-pngs clean
+.PHONY: all cells cosim layout merged convert test trim signoff leakage cmp-delay convergence crossings seq-reset seq-tb model wake flow seq-pd seq-current schematic-pngs clean
 
-all: cells cosim layout merged
+all: cells cosim layout merged flow
 
 cells:
 	tools/netlist
@@ -109,8 +109,9 @@ doc/convert_tt.png: tools/plot_convert.py
 	$(MAKE) convert CORNER=tt
 	python3 tools/plot_convert.py build/convert_tt/spec/convert/tt/convert_waves.txt $@
 
-# the sequencer through the stock OpenROAD flow (one thread, about 1.6 CPU-minutes): its figures,
-# the routed gate netlist build/flow/seq_routed.v and that netlist as a SPICE subcircuit
+# the sequencer through the stock OpenROAD flow (one thread, about 1.5 CPU-minutes, part of
+# make all): its figures, the routed gate netlist build/flow/seq_routed.v and that netlist as a
+# SPICE subcircuit, which the gate-level current benches read
 SEQ_PINS = clk rst_n pd start cmp pda ref_on drv bot sink ready busy done ovf code
 FLOW_SOURCES = rtl/seq.sv flow/run flow/config.mk flow/seq.sdc flow/post_cts.tcl flow/make_tracks.tcl flow/fastroute.tcl flow/pre_route_fill.tcl flow/figures.tcl
 flow: build/flow/seq_gates.spice
@@ -121,9 +122,18 @@ build/flow/seq_routed.v: $(FLOW_SOURCES)
 build/flow/seq_gates.spice: build/flow/seq_routed.v tools/gates_to_spice.py
 	python3 tools/gates_to_spice.py $< $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice $@ --pins "$(SEQ_PINS)"
 
-# the sequencer's supply current at transistor level at ff from its routed gates: 56 clock
-# periods at about 15 CPU-seconds each, so it is not in CI
-seq-current: all flow
+# the sequencer's VDDD current in power-down at transistor level at ff from its routed gates,
+# with the clock running and stopped (CI's bench seq_pd, about 2 CPU-minutes)
+seq-pd: all
+	$(SIM) seq_pd --corner ff --out build/seq_pd
+
+# the same gates through a short conversion at ff, from the registers' state after the wake-up
+# count: the charge per clock while converting (130 clock periods), so it is not in CI
+SEQ_AWAKE = asleep=0 pd_sync=0 pda_q=0 ref_on_q=1 drv_q=1 bot_q=0 sink_q=0 ready_q=1 busy_q=0 done_q=0 phase=1 count=0 code=0 ovf=0 cmp_sync=3 start_sync=0 start_q=0
+build/flow/seq_awake.ic: build/flow/seq_gates.spice tools/seq_state.py
+	python3 tools/seq_state.py $< $@ --state "$(SEQ_AWAKE)"
+
+seq-current: all build/flow/seq_awake.ic
 	signoff sim benches/design.toml seq_current --corner ff --out build/seq_current
 
 # the real-number model against its block runs at one corner (tools/model_bench.py)

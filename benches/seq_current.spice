@@ -1,54 +1,50 @@
-Ditcap: the sequencer's supply current at transistor level, from its routed gate netlist
+Ditcap: the sequencer's supply current at transistor level through a conversion, from its routed gates
 
-* The routed sequencer (make flow: build/flow/seq_gates.spice, kit standard cells) on its own
-* VDDD branch, so that its current is read apart from the cells around it. Figures:
-*   ivddd_pd_nA    power-down (PD high after reset), clock running: mean over 10 clock periods
-*   ivddd_wake_uA  awake while the wake-up count runs (a counter stepping every clock, as the
-*                  discharge counter does in a conversion): mean over 35 clock periods
-* The run ends at 56 periods: longer runs, through a conversion, stopped on a too small time
-* step (doc/failures.md), so the current over a whole conversion is not measured here.
+* The routed sequencer (make all: build/flow/seq_gates.spice, kit standard cells) on its own
+* VDDD branch through one short conversion whose comparator input trips 8 counts into the
+* discharge. The run starts with the registers where the wake-up count leaves them (awake, READY
+* high, idle), set on each flop's latches by build/flow/seq_awake.ic (tools/seq_state.py): the
+* 200 clocks of the wake-up at transistor level would cost hours. Figures:
+*   qclk_convert_pc    charge per clock while converting, from BUSY rising to DONE rising, pC
+*   ivddd_convert_ua   that charge per clock at fclk (13.56 MHz), uA
+*   convert_clocks     clock periods from BUSY rising to DONE rising
+*   code_read          CODE when DONE rose
+*   ready_start        READY before START (1: the registers started awake)
 * The sequencer's supply source feeds it alone; the bench's buffers have their own on VDDD.
 
 .include $ROOT/build/flow/seq_gates.spice
+.include $ROOT/build/flow/seq_awake.ic
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param tclk={1/fclk}
 .csparam tc={1/fclk}
 .csparam vhalf={vddd/2}
-* control times in clock periods; rising clock edges fall on whole periods, inputs move a
-* quarter period after an edge. Reset ends at 0.2 us (2.7 periods); PD falls after 16 periods and
-* the synchroniser releases at edge 18, so the wake-up count runs from edge 19 to the end. START
-* and CMP stay where a conversion would take them (START at edge 221), after the run's end.
-.param tpd={16.25 * tclk} tstart={220.25 * tclk} tcmp={594.25 * tclk} tstop={56 * tclk}
-* one run is 56 clock periods of 3,400 PSP transistors, and its cost is in the device loads:
-* about 65 accepted timepoints and 600 Newton iterations a period, about 15 CPU-seconds a period
-* (rusage below). The time step is held to 5 ns: with 20 ns the Newton iteration stopped on a too
-* small time step at edge 48, with 2 ns at the falling edge after 27 periods (doc/failures.md).
-* KLU factors the 12,000 equations faster than the default solver. The run starts from zero node
-* voltages with the supplies on (uic): reset holds every register.
+.csparam tstart_look={2 * tclk}
+* control times in clock periods: the clock stays low for the first period while the gates
+* settle, then rises on whole periods; inputs move a quarter period after an edge. START rises
+* at 2.25 and is held 4 periods; BUSY follows at edge 5, the discharge begins 73 periods after
+* that, and CMP falls 40 periods into it (8 counts past the pedestal of 32).
+.param tstart={2.25 * tclk} tcmp={118.25 * tclk} tstop={130 * tclk}
 .options method=gear reltol=1e-3 klu
 
-* supplies on from the start (a ramp from zero stopped on a too small time step). The sequencer's
-* own branch has no series resistance: through 1 Ohm, with or without 0.5 pF beside it, the
-* Newton iteration stopped on a too small time step at node vddd_seq at the clock edge where the
-* wake-up count starts (doc/failures.md). The bench's input and phase-line buffers sit behind
-* the chip's supply network (1 Ohm).
+* an operating point with the registers held at their initial conditions, then the transient. The
+* sequencer's own branch is fed from its source, the bench's buffers behind 1 Ohm.
 vvseq vddd_seq 0 {vddd}
 vvddd vddd_s 0 {vddd}
 rvddd vddd_s vddd 1
 vvssd vssd 0 0
 
-* the clock: 13.56 MHz behind 50 Ohm, 1 ns edges
-vclk clk_s vssd pulse(0 {vddd} 0 1n 1n {tclk / 2 - 1n} {tclk})
+* the clock: 13.56 MHz behind 50 Ohm, 1 ns edges, first rising after one period
+vclk clk_s vssd pulse(0 {vddd} {tclk} 1n 1n {tclk / 2 - 1n} {tclk})
 rclk clk_s clk 50
 
 * controls through their source impedance with real edges, then kit buffers on VDDD, each
 * loaded by its flop input and an estimated 5 fF of wire
-vrst rst_s vssd pwl(0 0 200n 0 202n {vddd})
+vrst rst_s vssd {vddd}
 rrst rst_s rst_b 1k
-vpd pd_s vssd pwl(0 {vddd} {tpd} {vddd} {tpd + 2n} 0)
+vpd pd_s vssd 0
 rpd pd_s pd_b 1k
-vstart start_s vssd pwl(0 0 {tstart} 0 {tstart + 2n} {vddd} {tstart + 3 * tclk} {vddd} {tstart + 3 * tclk + 2n} 0)
+vstart start_s vssd pwl(0 0 {tstart} 0 {tstart + 2n} {vddd} {tstart + 4 * tclk} {vddd} {tstart + 4 * tclk + 2n} 0)
 rstart start_s start_b 1k
 * CMP high from the start (the sense node above the reference) until the trip
 vcmp cmp_s vssd pwl(0 {vddd} {tcmp} {vddd} {tcmp + 2n} 0)
@@ -96,25 +92,37 @@ xlc2 code2 vssd cparasitic c=15f
 xlc1 code1 vssd cparasitic c=15f
 xlc0 code0 vssd cparasitic c=15f
 
-.tran 5n {tstop} uic
-.save i(vvseq) v(done) v(ready) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3)
-+ v(code2) v(code1) v(code0)
+.tran 5n {tstop}
+.save i(vvseq) v(ready) v(busy) v(done) v(ovf) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4)
++ v(code3) v(code2) v(code1) v(code0) v(sinko)
 
 .control
 set num_threads=1
 run
-* power-down: PD high, reset released at 0.2 us, 10 periods before PD falls
-let pd_from = 6 * tc
-let pd_to = 16 * tc
-meas tran i_pd avg i(vvseq) from=$&pd_from to=$&pd_to
-* while the wake-up count runs (edges 21 to 55)
-let wake_from = 20.75 * tc
-let wake_to = 55.75 * tc
-meas tran i_wake avg i(vvseq) from=$&wake_from to=$&wake_to
-let ivddd_wake_ua = -i_wake * 1e6
-print ivddd_wake_ua
-let ivddd_pd_na = -i_pd * 1e9
-print ivddd_pd_na
+* the conversion: BUSY and DONE crossings, the charge between them over whole clock periods
+meas tran ready_at find v(ready) at=$&tstart_look
+meas tran t_busy when v(busy)=$&vhalf rise=1
+meas tran t_done when v(done)=$&vhalf rise=1
+meas tran q_convert integ i(vvseq) from=$&t_busy to=$&t_done
+let convert_clocks = floor((t_done - t_busy) / tc + 0.5)
+let qclk_convert_pc = -q_convert / convert_clocks * 1e12
+let ivddd_convert_ua = qclk_convert_pc * 1e-12 / tc * 1e6
+let ready_start = ready_at gt vhalf
+let look = t_done + 10n
+meas tran b9 find v(code9) at=$&look
+meas tran b8 find v(code8) at=$&look
+meas tran b7 find v(code7) at=$&look
+meas tran b6 find v(code6) at=$&look
+meas tran b5 find v(code5) at=$&look
+meas tran b4 find v(code4) at=$&look
+meas tran b3 find v(code3) at=$&look
+meas tran b2 find v(code2) at=$&look
+meas tran b1 find v(code1) at=$&look
+meas tran b0 find v(code0) at=$&look
+let code_read = 512 * (b9 gt vhalf) + 256 * (b8 gt vhalf) + 128 * (b7 gt vhalf) + 64 * (b6 gt vhalf)
+let code_read = code_read + 32 * (b5 gt vhalf) + 16 * (b4 gt vhalf) + 8 * (b3 gt vhalf) + 4 * (b2 gt vhalf)
+let code_read = code_read + 2 * (b1 gt vhalf) + (b0 gt vhalf)
+print qclk_convert_pc ivddd_convert_ua convert_clocks code_read ready_start
 rusage all
 .endc
 .end

@@ -9,12 +9,13 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
   set_propagated_clock [all_clocks]
 }
 
-# Inputs. START comes from the chip's registers on the same clock; RST_N and PD are released by
-# the chip's reset and power controllers on that clock too; CMP is the comparator's output,
-# asynchronous, and enters through the two-flop synchroniser, so its timing only bounds the
-# first flop. Late: a register's clock-to-output and its wire on the chip side take at most 30 %
-# of the period. Early: 0 ns, no credit for the launching register's delay, so the flow repairs
-# every hold path from a port as if the data changed with the clock edge.
+# Inputs. CMP is the comparator's output, asynchronous; START may come from another clock domain
+# of the chip; PD and RST_N come from the chip's power and reset controllers. Each enters
+# through a two-flop synchroniser, so its timing only bounds the first flop. PD and RST_N also
+# reach the outputs with no clock edge (power-down entry), timed here as port-to-port paths.
+# Late: a register's clock-to-output and its wire on the chip side take at most 30 % of the
+# period. Early: 0 ns, no credit for the launching register's delay, so the flow repairs every
+# hold path from a port as if the data changed with the clock edge.
 set in_ports [get_ports {rst_n pd start cmp}]
 set_input_delay -max [expr {0.3 * $clk_period}] -clock clk $in_ports
 set_input_delay -min 0 -clock clk $in_ports

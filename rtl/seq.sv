@@ -44,8 +44,6 @@ module seq #(
   logic [1:0] start_sync;
   logic start_q;
   logic start_edge;
-  logic [8:0] wake_count;
-  logic [5:0] phase_count;
   logic signed [11:0] count;
   logic awake;
   logic gate_enable;
@@ -53,11 +51,10 @@ module seq #(
   logic pda_q, ref_on_q, drv_q, bot_q, sink_q;
   logic ready_q, busy_q, done_q;
 
-  // Power-down entry is the only unclocked path. pd_set_n (reset and PD in one active-low set,
-  // since a flop takes one asynchronous control) sets asleep at once, and asleep forces the
-  // outputs to their power-down state with no clock edge. asleep clears on the free-running clock
-  // only after PD has fallen and the registers behind the outputs hold the power-down state too,
-  // so a PD pulse while CLK is stopped still ends in an abort and a full wake-up count.
+  // Power-down entry is the only unclocked path: pd_set_n (reset and PD in one set, since a flop
+  // takes one asynchronous control) sets asleep, which forces the outputs with no clock edge.
+  // asleep clears only once PD is low and the registers behind the outputs show power-down, so a
+  // PD pulse while CLK is stopped still ends in an abort and a full wake-up count.
   logic pd_set_n;
   assign pd_set_n = rst_n && !pd;
 
@@ -105,26 +102,12 @@ module seq #(
 
   assign start_edge = start_sync[1] && !start_q;
 
-  // wake-up count
-  always_ff @(posedge gclk or negedge rst_n) begin
-    if (!rst_n) begin
-      wake_count <= '0;
-      ready_q <= 1'b0;
-    end else if (!awake) begin
-      wake_count <= '0;
-      ready_q <= 1'b0;
-    end else if (!ready_q) begin
-      if (wake_count == 9'(WAKE_CYCLES - 1)) ready_q <= 1'b1;
-      else wake_count <= wake_count + 1'b1;
-    end
-  end
-
-  // conversion
+  // one counter for the wake-up count, the phase lengths and the ramp
   always_ff @(posedge gclk or negedge rst_n) begin
     if (!rst_n) begin
       phase <= IDLE;
-      phase_count <= '0;
       count <= '0;
+      ready_q <= 1'b0;
       busy_q <= 1'b0;
       done_q <= 1'b0;
       code <= '0;
@@ -132,55 +115,60 @@ module seq #(
     end else if (!awake) begin
       // a conversion under way is dropped and the last result kept
       phase <= IDLE;
-      phase_count <= '0;
+      count <= '0;
+      ready_q <= 1'b0;
       busy_q <= 1'b0;
       done_q <= 1'b0;
     end else begin
-      phase_count <= phase_count + 1'b1;
+      count <= count + 1'b1;
       case (phase)
         IDLE: begin
-          phase_count <= '0;
-          if (start_edge && ready_q && !busy_q) begin
-            phase <= RESET;
-            busy_q <= 1'b1;
-            done_q <= 1'b0;
+          if (!ready_q) begin
+            if (count == 12'(WAKE_CYCLES - 1)) begin
+              ready_q <= 1'b1;
+              count <= '0;
+            end
+          end else begin
+            count <= '0;
+            if (start_edge && !busy_q) begin
+              phase <= RESET;
+              busy_q <= 1'b1;
+              done_q <= 1'b0;
+            end
           end
         end
         RESET:
-        if (phase_count == 6'(RESET_CYCLES - 1)) begin
+        if (count == 12'(RESET_CYCLES - 1)) begin
           phase <= CHARGE;
-          phase_count <= '0;
+          count <= '0;
         end
         CHARGE:
-        if (phase_count == 6'(CHARGE_CYCLES - 1)) begin
+        if (count == 12'(CHARGE_CYCLES - 1)) begin
           phase <= GAP;
-          phase_count <= '0;
+          count <= '0;
         end
         GAP: begin
           phase <= DISTRIBUTION;
-          phase_count <= '0;
+          count <= '0;
         end
         DISTRIBUTION:
-        if (phase_count == 6'(DISTRIBUTION_CYCLES - 1)) begin
+        if (count == 12'(DISTRIBUTION_CYCLES - 1)) begin
           phase <= DISCHARGE;
-          phase_count <= '0;
           count <= -12'(PEDESTAL);
         end
-        DISCHARGE: begin
-          phase_count <= '0;
-          if (!cmp_sync[1] || count == 12'(CODE_MAX)) begin
-            phase <= FINISH;
-            ovf <= cmp_sync[1];
-            code <= count < 0 ? '0 : count[9:0];
-          end else begin
-            count <= count + 1'b1;
-          end
+        DISCHARGE:
+        if (!cmp_sync[1] || count == 12'(CODE_MAX)) begin
+          phase <= FINISH;
+          ovf <= cmp_sync[1];
+          code <= count < 0 ? '0 : count[9:0];
+          count <= '0;
         end
         // done follows the code by one clock, so the code is settled when done rises
         FINISH: begin
           phase <= IDLE;
           busy_q <= 1'b0;
           done_q <= 1'b1;
+          count <= '0;
         end
         default: phase <= IDLE;
       endcase

@@ -50,6 +50,26 @@ def test_open_input_and_wrong_pin_fail():
         g2s.convert(NETLIST.replace(".A(d),", ".B(d),"), CELLS)
 
 
+# the kit's integrated clock gate between the clock port and the register, as the flow writes it
+GATED = NETLIST.replace(" wire net1;", " wire net1;\n wire gclk;").replace(
+    " sg13g2_dfrbp_1 \\count[1]$_DFF_PN0_  (.CLK(clk),",
+    " sg13g2_lgcp_1 clock_gate (.GATE(d),\n    .CLK(clk),\n    .GCLK(gclk));\n"
+    " sg13g2_dfrbp_1 \\count[1]$_DFF_PN0_  (.CLK(gclk),")
+
+
+def test_clock_gate():
+    text = g2s.convert(GATED, CELLS)
+    # pins in the kit's order GCLK CLK GATE, and the register on the gated clock
+    assert "xclock_gate n_gclk clk d VDDD VSSD sg13g2_lgcp_1" in text
+    assert "xcount_1___DFF_PN0_ n_count1 n_open_count_1___DFF_PN0__Q_N n_gclk n__000_ n_net1 VDDD VSSD sg13g2_dfrbp_1" in text
+    assert "sg13g2_lgcp_1 1" in text
+    # an unused gate output gets a node of its own; an open enable stops the conversion
+    open_output = g2s.convert(GATED.replace(".GCLK(gclk)", ".GCLK()"), CELLS)
+    assert "xclock_gate n_open_clock_gate_GCLK clk d VDDD VSSD sg13g2_lgcp_1" in open_output
+    with pytest.raises(g2s.ConvertError, match="input pin GATE of sg13g2_lgcp_1 is open"):
+        g2s.convert(GATED.replace(".GATE(d),", ""), CELLS)
+
+
 def test_kit_pin_orders():
     library = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
     assert library.is_file(), f"kit library missing: {library}"
@@ -58,6 +78,7 @@ def test_kit_pin_orders():
     assert cells["sg13g2_fill_1"] == ["VDD", "VSS"]
     assert cells["sg13g2_antennanp"] == ["A", "VDD", "VSS"]
     assert cells["sg13g2_tielo"] == ["L_LO", "VDD", "VSS"]
+    assert cells["sg13g2_lgcp_1"] == ["GCLK", "CLK", "GATE", "VDD", "VSS"]
     assert not [cell for cell in cells if "tap" in cell]
 
 

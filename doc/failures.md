@@ -322,3 +322,41 @@ single-run wrapper; later ones with `signoff sim` unless an entry says otherwise
   at ff.
 - `>` in an ngspice control section is a redirect, and .param values are not vectors there:
   found on a small deck; the bench uses gt and .csparam.
+
+### seq: sleep without a clock (rtl/seq.sv, benches/seq_pd_current.spice)
+
+- PD reached PDA, the phase lines, READY and BUSY only at the next CLK edge, so with CLK
+  stopped the analog stayed awake, and with CLK running the whole clock tree ran in power-down.
+  Fix: PD sets the flop asleep through pd_set_n, and asleep forces the outputs with no edge; the
+  abort and the kit's clock gate (sg13g2_lgcp_1) take PD through two flops without a set. The
+  sequencer bench's new stopped-clock cases fail on the clocked entry (the fault
+  pd_entry_clocked) and pass on the fix.
+- A PD pulse shorter than the synchroniser, or one that falls before a stopped CLK restarts,
+  would reach neither the state machine nor, after it fell, the outputs: the conversion went on
+  with the analog reset under it. Fix: asleep holds until the synchronised copy and the
+  registers behind the outputs show power-down, so every PD pulse ends in an abort and a full
+  wake-up count (bench cases stopped_pulse_in_discharge, stopped_pulse_while_done).
+- The stock clock tree put sg13g2_buf_4 roots and four delay buffers on the free-running clock
+  to match the gated clock's latency. Its gate-level run stopped at 74 ns on a too small time
+  step (node inside a NOR4 on the synchronised PD net) at reltol 1e-3, and passed at 1e-4 at
+  three times the cost. Fix: CTS_ARGS without insertion delay and dummy loads, with buf_1 and
+  buf_2 only; then the free-running net left to the port (-clk_nets gclk).
+- Power-down current at ff, 1.32 V, 60 C, routed gates at transistor level (CI bench seq_pd),
+  against the project rows 1 uA (CLK running) and 100 nA (CLK stopped). Three attempts:
+  small clock buffers and no delay buffers, 3.80 uA and 1,208 nA; the free-running net without
+  clock buffers, 3.39 uA and 1,183 nA; one counter for the wake-up count, the phase lengths and
+  the ramp (61 flops to 46), 3.11 uA and 909 nA, kept. Analysis: one sg13g2_dfrbpq_1 leaks
+  11.6 nA at ff, 60 C, and an inverter 0.6 to 1.9 nA (single-cell runs), so the eleven result
+  bits that power-down must keep leak 128 nA alone; a dfrbpq_1 clocked at 13.56 MHz draws 468 nA
+  with the bench's 1 ns clock edges and 258 nA with 0.2 ns, the clock gate 400 and 212 nA, so
+  the three synchroniser flops and the gate draw about 1 uA on top of the leakage even with
+  sharp edges. Neither row can be met by this logic in the kit's low-voltage cells; it needs the
+  sequencer's logic switched off in sleep with only CODE and OVF kept (a supply switch and
+  retention), which is a change of the architecture. Both rows stay unmet (signoff/pending).
+- Runs through a conversion from reset stopped on a too small time step at 0.885 us (uic) and
+  0.922 us (operating point first), both where the synchronised PD net switches after release
+  (trouble at that net and at a NOR4's stack node it drives); the wake-up count's 200 clocks
+  also cost 15 to 40 CPU-seconds a clock on this machine. Fix: the conversion run starts from the
+  registers' state after the wake-up count, held on each flop's latches by .ic
+  (tools/seq_state.py) through an operating point: 130 clocks, and PD does not switch. The same
+  run with uic stopped at its first time point (node vddd).

@@ -55,6 +55,12 @@ single-run wrapper; later ones with `signoff sim` unless an entry says otherwise
   27.5 uA at tt (22.9 before), the heavy-load margin is 73.7 deg at ff, the drive-plate step
   settles in 2.16 us at ss (1.78 us before, DISTRIBUTION is 2.36 us) and the wake-up settling
   takes 9.0 us at ss (8.3 before).
+- At the ss, 1.08 V, 60 C crossing that buffer settles the drive-plate step to 3e-5 in 2.45 us
+  (2.08 us before, schematic), beyond the 2.36 us of DISTRIBUTION, with 30 uV left at its end
+  (buf_dc, extracted), about 0.1 count. Likely cause: the 21 pF Miller capacitance with RZ kept at
+  15 kOhm puts the left-half-plane zero lower (0.5 against 0.76 MHz), nearer the unity-gain
+  frequency, and its doublet settles slowly. A lower RZ moves it back but lowers the phase margin
+  and raises the noise (7.5 kOhm gave 39 deg and 0.75 fF above). Open (signoff/pending).
 
 ## cmp
 

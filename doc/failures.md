@@ -60,7 +60,9 @@ single-run wrapper; later ones with `signoff sim` unless an entry says otherwise
   (buf_dc, extracted), about 0.1 count. Likely cause: the 21 pF Miller capacitance with RZ kept at
   15 kOhm puts the left-half-plane zero lower (0.5 against 0.76 MHz), nearer the unity-gain
   frequency, and its doublet settles slowly. A lower RZ moves it back but lowers the phase margin
-  and raises the noise (7.5 kOhm gave 39 deg and 0.75 fF above). Open (signoff/pending).
+  and raises the noise: RZ at 12.3 kOhm (46 um) settled in 2.12 us there, but the noise
+  estimate at ff rose to 0.921 fF (phase margin 63 deg at ff), over the 0.9 fF line (schematic).
+  Open (signoff/pending).
 
 ## cmp
 

@@ -1,5 +1,5 @@
 * Whole-circuit conversions back to back in one transient, from one wake-up. The deck that
-* includes this sets cs, otrim and gtrim to the first conversion's values and lists up to four
+* includes this sets cs, otrim and gtrim to the first conversion's values and lists up to five
 * conversions: for run i of $runs, $names[i] is the figure, $caps[i] the sensor, $otrims[i] and
 * $gtrims[i] the trim codes. The chip's controller starts each conversion as soon as the one
 * before is done (START = READY and not BUSY). When conversion i is done, its code is read and

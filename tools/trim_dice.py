@@ -163,11 +163,20 @@ def write_record(path, passes, frozen, extremes, missed, failed):
         lines.append(f"| {process} | {seed} | {first[1]} / {first[2]} | "
                      + (f"{second[0].otrim} / {second[0].gtrim} | {second[1]} / {second[2]} | " if second else "- | - | ")
                      + (f"{final.otrim} / {final.gtrim} |" if final else "- |"))
-    lines += ["", "| process | die | where | code 5.2 pF | code 5.6 pF |", "|---|---|---|---|---|"]
-    for (process, seed, where), codes in sorted(extremes.items()):
-        flag = ["" if WINDOWS[n][0] <= codes[n] <= WINDOWS[n][1] else " (miss)" for n in WINDOWS]
-        lines.append(f"| {process} | {seed} | {where.split('_', 1)[1]} | {codes['code_5p2']}{flag[0]} | "
-                     f"{codes['code_5p6']}{flag[1]} |")
+    # codes at the extremes, a column for each supply and temperature, 5.2 / 5.6 pF
+    places = sorted({where.split("_", 1)[1] for _, _, where in extremes})
+    lines += ["", "| process | die | " + " | ".join(places) + " |", "|---|---|" + "---|" * len(places)]
+    for process, seed in sorted({(p, s) for p, s, _ in extremes}):
+        cells = []
+        for place in places:
+            codes = extremes.get((process, seed, f"{process}_{place}"))
+            if codes is None:
+                cells.append("no run")
+                continue
+            text = f"{codes['code_5p2']} / {codes['code_5p6']}"
+            inside = all(WINDOWS[n][0] <= codes[n] <= WINDOWS[n][1] for n in WINDOWS)
+            cells.append(text if inside else f"**{text}** (miss)")
+        lines.append(f"| {process} | {seed} | " + " | ".join(cells) + " |")
     lines += ["", f"misses: {len(missed)}"] + [f"- {p} die {s} at {w.split('_', 1)[1]}: {n} = {c}"
                                                for p, s, w, n, c in missed]
     lines += ["", f"runs that failed: {len(failed)}"] + [f"- {item}" for item in failed]

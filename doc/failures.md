@@ -267,16 +267,16 @@ single-run wrapper; later ones with `signoff sim` unless an entry says otherwise
   at time points, and steps longer than half a period lose clock edges. Rejected: the step stays
   at 20 ns (tstep), about 3.7 time points a period, and the cost stays as it was.
 
-- The transistor transfer bows: its fractional ramps at 5.05, 6.0 and 6.95 pF at the frozen
-  trim (convert bench, buf, cmp, sw and sink extracted, refarr schematic) lie 0.576 count off
-  the line through the ends at ff, 0.365 at tt and 0.288 at ss, against the 0.5-count line. The
-  node's own ramps from a block run (benches/model_node.spice, the macro without the clock) leave
-  out -0.05, -1.09 and -2.48 counts at 0.02, 1.0 and 2.0 pF of signal at ff, read through the
-  sink's measured output conductance; their bend is 0.17 count, which the model now carries. The
-  rest is not explained yet. Read against the transfer slope of the 6.0 pF audit, the 5.05 pF
-  conversion, which follows the 6.0 pF one in the chain, is about 0.75 count short where the node
-  run leaves out 0.14. Open at ff, not yet tried: the same conversions in another order, and at
-  reltol 1e-4.
+- The transistor linearity row first read 0.576 count at ff against 0.5 (0.365 at tt, 0.288 at
+  ss): its 6.0 pF point was the convert chain's first conversion after wake-up. The same four
+  conversions in another order at ff (5.05, 6.0, 6.95, then 5.05 pF, frozen trim, buf, cmp, sw
+  and sink extracted) gave ramps of 47.156 and 46.854 clock periods for 5.05 pF first and last,
+  and 522.12 for 6.0 pF after 5.05 pF against 522.52 as the first conversion: the first
+  conversion after wake-up runs 0.3 to 0.4 count long, which the wake bench judges (first code
+  against the third). Fix: the row's 6.0 pF point is a second 6.0 pF conversion after the 5.05
+  and 6.95 pF ones; the row then reads 0.165 count at ff, close to the 0.17-count bend of the
+  node's own ramps (benches/model_node.spice), which the model now carries; 0.046 at tt and
+  0.020 at ss.
 
 ## buf layout (layout/buf.tcl)
 

@@ -25,7 +25,8 @@ Ditcap: the sequencer's supply current at transistor level through a conversion,
 * at 2.25 and is held 4 periods; BUSY follows at edge 5, the discharge begins 73 periods after
 * that, and CMP falls 40 periods into it (8 counts past the pedestal of 32).
 .param tstart={2.25 * tclk} tcmp={118.25 * tclk} tstop={130 * tclk}
-.options method=gear reltol=1e-3 klu
+* first-order gear: at second order the run stopped on a too small time step at a clock edge
+.options method=gear maxord=1 reltol=1e-3 klu
 
 * an operating point with the registers held at their initial conditions, then the transient. The
 * sequencer's own branch is fed from its source, the bench's buffers behind 1 Ohm.

@@ -30,12 +30,14 @@ export PLACE_DENSITY = 0.60
 # clock tree: the kit's fanout limit of 8 binds the leaves, and the root needs a buffer distance
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
-# In power-down only the free-running clock toggles, so its part of the tree must stay small:
-# no delay buffers to match it to the gated clock's latency, no dummy loads, and the smaller
-# clock buffers. The hold paths from the power-down synchroniser into the gated registers are
-# repaired on their data side instead.
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers 100 \
-  -sink_clustering_size 8 -buf_list {sg13g2_buf_1 sg13g2_buf_2} -no_insertion_delay -dont_use_dummy_load -clk_nets gclk
+# In power-down only the free-running clock toggles, so it gets no tree: the port drives the
+# clock gate and the three power-down flops, and CTS builds the gated clock's tree alone
+# (-clk_nets gclk), from buf_1 and buf_2, with no delay buffers to match the two latencies and no
+# dummy loads. The hold paths from the power-down flops into the gated registers are repaired on
+# their data side instead.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers $(CTS_BUF_DISTANCE) \
+  -sink_clustering_size $(CTS_CLUSTER_SIZE) -buf_list {sg13g2_buf_1 sg13g2_buf_2} -no_insertion_delay -dont_use_dummy_load \
+  -clk_nets gclk
 # timing repaired after the tree in our own hook, with the SDC sourced again
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DESIGN)/post_cts.tcl

@@ -354,9 +354,14 @@ single-run wrapper; later ones with `signoff sim` unless an entry says otherwise
   sequencer's logic switched off in sleep with only CODE and OVF kept (a supply switch and
   retention), which is a change of the architecture. Both rows stay unmet (signoff/pending).
 - Runs through a conversion from reset stopped on a too small time step at 0.885 us (uic) and
-  0.922 us (operating point first), both where the synchronised PD net switches after release
-  (trouble at that net and at a NOR4's stack node it drives); the wake-up count's 200 clocks
-  also cost 15 to 40 CPU-seconds a clock on this machine. Fix: the conversion run starts from the
-  registers' state after the wake-up count, held on each flop's latches by .ic
-  (tools/seq_state.py) through an operating point: 130 clocks, and PD does not switch. The same
-  run with uic stopped at its first time point (node vddd).
+  0.922 us (operating point first), where the synchronised PD net switches after release; the
+  wake-up count's 200 clocks also cost 15 to 40 CPU-seconds a clock on this machine. The
+  conversion run now starts from the registers' state after the wake-up count, held on each
+  flop's latches by .ic (tools/seq_state.py) through an operating point: 130 clocks, and PD
+  does not switch (with uic it stopped at its first time point, node vddd).
+- From that start it still stopped on a too small time step during clock edges: at 0.922 us
+  with second-order gear and reltol 1e-3, 0.553 us with trap, 0.295 us with reltol 1e-4,
+  0.591 us with rshunt 1e12, and 0.185 us with the clock through a kit buffer, each time at the
+  clock node or a NOR stack input. Fix: first-order gear (maxord=1), which passed the first 16
+  periods where all of these stopped; second-order gear with abstol 1e-10 and vntol 1e-5 passed
+  them as well and serves as the cross-check of the converged figure.

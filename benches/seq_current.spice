@@ -1,8 +1,8 @@
 Ditcap: the sequencer's supply current at transistor level through a conversion, from its routed gates
 
 * The routed sequencer (make all: build/flow/seq_gates.spice, kit standard cells) on its own
-* VDDD branch through one short conversion whose comparator input trips 8 counts into the
-* discharge. The run starts with the registers where the wake-up count leaves them (awake, READY
+* VDDD branch through one short conversion whose comparator input trips 10 counts past the
+* pedestal. The run starts with the registers where the wake-up count leaves them (awake, READY
 * high, idle), set on each flop's latches by build/flow/seq_awake.ic (tools/seq_state.py): the
 * 200 clocks of the wake-up at transistor level would cost hours. Figures:
 *   qclk_convert_pc    charge per clock while converting, from BUSY rising to DONE rising, pC
@@ -22,9 +22,9 @@ Ditcap: the sequencer's supply current at transistor level through a conversion,
 .csparam tstart_look={2 * tclk}
 * control times in clock periods: the clock stays low for the first period while the gates
 * settle, then rises on whole periods; inputs move a quarter period after an edge. START rises
-* at 2.25 and is held 4 periods; BUSY follows at edge 5, the discharge begins 73 periods after
-* that, and CMP falls 40 periods into it (8 counts past the pedestal of 32).
-.param tstart={2.25 * tclk} tcmp={118.25 * tclk} tstop={130 * tclk}
+* at 2.25 and is held 4 periods; BUSY follows at edge 5, SINK at edge 79, and CMP falls after
+* edge 118, so CODE is 10 by the RTL and the gate-level logic (Icarus); DONE rises at edge 122.
+.param tstart={2.25 * tclk} tcmp={118.6 * tclk} tstop={126 * tclk}
 * first-order gear: at second order the run stopped on a too small time step at a clock edge
 .options method=gear maxord=1 reltol=1e-3 klu
 

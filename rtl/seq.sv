@@ -161,7 +161,8 @@ module seq #(
           phase <= FINISH;
           ovf <= cmp_sync[1];
           code <= count < 0 ? '0 : count[9:0];
-          count <= '0;
+          // the count holds on the edge that stores it, so CODE's inputs do not move with its clock
+          count <= count;
         end
         // done follows the code by one clock, so the code is settled when done rises
         FINISH: begin

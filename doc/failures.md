@@ -345,7 +345,8 @@ single-run wrapper; later ones with `signoff sim` unless an entry says otherwise
   against the project rows 1 uA (CLK running) and 100 nA (CLK stopped). Three attempts:
   small clock buffers and no delay buffers, 3.80 uA and 1,208 nA; the free-running net without
   clock buffers, 3.39 uA and 1,183 nA; one counter for the wake-up count, the phase lengths and
-  the ramp (61 flops to 46), 3.11 uA and 909 nA, kept. Analysis: one sg13g2_dfrbpq_1 leaks
+  the ramp (61 flops to 46), 3.11 uA and 909 nA, kept (3.10 uA and 901 nA once the count holds
+  on the edge that stores CODE). Analysis: one sg13g2_dfrbpq_1 leaks
   11.6 nA at ff, 60 C, and an inverter 0.6 to 1.9 nA (single-cell runs), so the eleven result
   bits that power-down must keep leak 128 nA alone; a dfrbpq_1 clocked at 13.56 MHz draws 468 nA
   with the bench's 1 ns clock edges and 258 nA with 0.2 ns, the clock gate 400 and 212 nA, so
@@ -365,3 +366,12 @@ single-run wrapper; later ones with `signoff sim` unless an entry says otherwise
   clock node or a NOR stack input. Fix: first-order gear (maxord=1), which passed the first 16
   periods where all of these stopped; second-order gear with abstol 1e-10 and vntol 1e-5 passed
   them as well and serves as the cross-check of the converged figure.
+- First-order gear with the 5 ns step also stopped, at 8.92 us (edge 121, as the trip reaches
+  the state machine); with itl4 100 at the same time and node, and with a 2.5 ns step at 6.82 us.
+  With CMP falling 0.6 period after edge 118 instead of 0.25, the run completed (18,202
+  timepoints, 33 CPU-minutes): 1.660 pC a clock, 22.5 uA at 13.56 MHz over the 117 clocks from
+  BUSY to DONE. It read CODE 8 where the RTL and the routed gates in Icarus (kit cell models) give
+  10 for that trip time, with DONE at the right clock: the count was cleared on the same edge
+  that stored it in CODE, a hold race that the flow's timing passed by 0.12 ns without the wire
+  loads that the transistor netlist lacks. Fix: the count holds on that edge (the bench's
+  checks, reset test and flow unchanged).

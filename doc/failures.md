@@ -375,3 +375,5 @@ single-run wrapper; later ones with `signoff sim` unless an entry says otherwise
   that stored it in CODE, a hold race that the flow's timing passed by 0.12 ns without the wire
   loads that the transistor netlist lacks. Fix: the count holds on that edge (the bench's
   checks, reset test and flow unchanged).
+  The same deck on the final netlist stopped on a too small time step at 0.185 us (a clock
+  edge, node n__170_), so the converting charge is not yet measured on it (signoff/pending).

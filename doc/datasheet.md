@@ -54,21 +54,30 @@ GTRIM[4:0] legs), seq (SystemVerilog sequencer on VDDD). The block diagram is in
 
 All in clocks of CLK (73.75 ns).
 
-- RST_N low or PD high: the analog is powered down at once (PDA), READY = BUSY = 0. The clock
-  keeps running.
+- RST_N low or PD high: PDA, REF and DRV go high, BOT and SINK low, and READY, BUSY and DONE low
+  at once, with no clock edge (the analog sleeps). CLK may stop while PD is high, before or after
+  PD rises; in power-down only the two PD synchroniser flops, the flop that holds the sleep state
+  and the clock gate's latch see CLK, and every other register sits behind the kit's clock gate
+  (sg13g2_lgcp_1).
 - PD falls: the release passes a two-flop synchroniser, and READY rises WAKE_CYCLES (200) clocks
-  later: 202 clocks after PD falls in the sequencer bench (model), 14.90 us at tt, ss and ff in
-  the wake bench (extracted, CI).
-- START: taken on its rising edge while READY = 1 and BUSY = 0; ignored before READY and while
-  BUSY; a START held high gives one conversion (sequencer bench, model).
+  later: 203 clocks after PD falls with CLK running in the sequencer bench (model), 14.9 us in the
+  wake bench (extracted, CI). A PD pulse of any length, also one that ends while CLK is stopped,
+  aborts a conversion and is followed by a whole wake-up count once CLK runs (206 to 207 clocks
+  after CLK restarts in the sequencer bench).
+- START: passes a two-flop synchroniser on CLK, so the chip's controller may drive it from
+  another clock domain. It must stay high for at least 2 CLK periods and low for at least 2
+  periods before each rise. Its rise is taken while READY = 1 and BUSY = 0; it is ignored before
+  READY and while BUSY, and a START held high gives one conversion. BUSY rises at the third rising
+  CLK edge after START rises (sequencer bench, model).
 - Conversion: RESET 8, CHARGE 32, a one-clock gap, DISTRIBUTION 32, then DISCHARGE, where the
   counter runs from -32 until the synchronised comparator trip. The phase lines lag the phase by
   one clock. The discharge lasts code + 33 clocks (sequencer bench). CODE and OVF change together;
   DONE rises one clock after them and stays until the next START or PD.
-- Conversion time: 73 + 33 + code clocks, 44.9 us at 6.0 pF (code 501, extracted, CI), at most
-  1,130 clocks (83 us) at full scale.
-- PD during a conversion aborts it: no DONE, CODE keeps the last complete result; the macro wakes
-  again after WAKE_CYCLES. Checked in every phase by the sequencer bench (model).
+- Conversion time: START's synchroniser (2 clocks) and 73 + 33 + code clocks, about 45 us at
+  6.0 pF (code 501), at most 1,131 clocks (83.4 us) at full scale.
+- PD during a conversion aborts it: no DONE, CODE and OVF keep the last complete result, and the
+  macro wakes again after WAKE_CYCLES. Checked in every phase, with CLK running and with CLK
+  stopped, by the sequencer bench (model).
 
 ![Wake-up and the first conversion at 5.6 pF, tt](wake_tt.png)
 

@@ -1,7 +1,8 @@
 # Design review table
 
-Findings of the two design reviews (R1 to R10 on the plan, R11 to R21 on the first cut), the test
-or run that answers each, and its state. Figures are from runs with buf, cmp, sw and sink
+Findings of the design reviews (R1 to R10 on the plan, R11 to R21 on the first cut, R22 to R32 on
+the landed converter, and S4 of the review of sleep and the ratiometric input), the test or run
+that answers each, and its state. Figures are from runs with buf, cmp, sw and sink
 extracted from their layouts and refarr as its schematic, unless a line says otherwise; "model"
 marks a figure of the real-number model. "CI" is `signoff run signoff/ditcap.toml` in .ci/run on a
 clean clone of commit 7b82864; other runs are `signoff sim` on the named bench and corner, or the
@@ -30,3 +31,15 @@ named make target.
 | R19 ESD diodes left out of the SNS leakage | the sense pad's ESD diodes in benches/cmp_leak.spice | done; see R8 |
 | R20 buffer_ac loads that never occur | light load as in DISCHARGE at 5.0 pF (0.5 pF and 3 pF behind the DRV gate), heavy as in CHARGE (15 pF behind the S_ref devices) | met: 101.7 and 73.1 deg at tt, 108.2 and 80.3 at ss, 92.5 and 65.9 at ff (CI) |
 | R21 S_sink dummy half size | full-size dummies (PMOS 1u, NMOS 0.5u) in sw | built; its injection is inside the charge audit of R11; S_ref opening and S_sink closing together leave -0.008, -0.026 and -0.053 count at tt, ss and ff (benches/model_node.spice, model bench) |
+| R22 power-down needs a clock edge; the clock tree is the sleep current | PD sets the flop asleep through pd_set_n and asleep forces PDA, REF, DRV, BOT, SINK, READY, BUSY and DONE with no edge; the kit's clock gate sg13g2_lgcp_1 on every register but the three PD and asleep flops (rtl/seq.sv); seq_tb cases with CLK stopped (low and high) before PD in every phase, while DONE is high, and a PD pulse that ends before CLK restarts; the fault pd_entry_clocked; rows seq_pd_current and seq_pd_current_stopped (bench seq_pd, routed gates at transistor level, ff, 1.32 V, 60 C) | built: seq_tb 666 checks, 0 failures, and the fault is caught by its stopped-clock cases (CI); VDDD in power-down 3.10 uA with CLK running (29.6 uA before the gate) and 901 nA with CLK stopped, against 1 uA and 100 nA: both unmet after three recorded attempts, since one kit flop leaks 11.6 nA there and the eleven result bits alone 128 nA (signoff/pending, doc/failures.md, seq) |
+| R23 noise row reads the sink at the floor of its spectrum | noise bench as a command bench (tools/noise_bench.py) at the frozen trim: the sink's spectrum from 1 Hz weighted by the discharge window; buffer with 21 pF Miller capacitance and a 13 uA tail, comparator with a 5 uA tail; project row noise_margin (0.9 fF) | met: see the noise and noise_margin rows (CI); the reset switch's own noise is taken out of the buffer's sampled term, since kT/C at S_ref opening counts it (doc/failures.md, buf); the 0.8 fF stretch row is still missed |
+| R24 INL and DNL rows cannot fail; model gain high at ff | project rows linearity_transistors (fractional ramps at 5.05, 6.0 and 6.95 pF against the line through the ends, tools/linearity.py) and model_agreement_6p9; the model's missing charge as a quadratic in the shared charge from three node ramps (benches/model_node.spice); the faults sink_cascode_wired_out_inl and _dnl on rows inl_short and dnl_short | rows met (CI); both faults are listed misses: the cascode wired out raises the sink's output conductance 40 times but moves the model's INL only to 0.53 count and its DNL not at all at ff (signoff/pending, doc/failures.md, model) |
+| R25 START unsynchronised | two-flop synchroniser on START (rtl/seq.sv); seq_tb's START cases; datasheet section 3 gives START's minimum high and low times | built: BUSY rises at the third CLK edge after START (seq_tb, Icarus) |
+| R26 no accuracy stated for IREF | datasheet section 4, "Bias, reference and clock" | done: IREF within 2 % at the trim point, and its drift within 0.3 % (one count at 5.6 pF) or 0.1 % (one count at 7.0 pF) |
+| R27 sink step-down and output mirror not in common centroid | layout/sink.tcl: the 9:1 step-down between the two series levels of its partner, every row of the 7:1 mirror centred on one axis | done: signoff/sink.toml DRC clean and LVS match (CI) |
+| R28 offset_sigma has no margin | comparator load and tail changed for headroom and noise (R31, R23); three recorded attempts on the comparator's pair and the sink's mirror (doc/failures.md, cmp and sink); project row offset_margin (sigma at most 9.4 over 30 seeds) | met on this draw (CI); the comparator's own offset did not change (0.855 to 0.859 mV, schematic), so part of the drop from 10.89 is the new extraction redrawing the samples (doc/failures.md, cmp) |
+| R29 trim averaging not stated | datasheet section 4 | done: 16 conversions a point in production |
+| R30 model sums the GTRIM legs independently | benches/model_sink.spice measures the sink at all 32 GTRIM codes, and the model takes the current at its code | built; gain_trim_step_min met, and the fault sink_leg_miswired_model is still caught (CI) |
+| R31 mismatched dice leave the window at ff, 1.08 V, 60 C | comparator load resistors 39 to 32 um, so the input pair keeps about 127 mV of drain-source voltage there (it was in triode at 72 mV); project row cmp_offset_drift (benches/cmp_drift.spice, 30 seeds at ff, the offset's change from 1.2 V, 27 C to 1.08 V, 60 C, mean +- 3 sigma within 0.45 mV); `make trim-dice` (tools/trim_dice.py, doc/dice.md) | built: cmp_offset_drift met (CI); trim-dice on eight dice a corner before the fix read 94 to 105 and 295 to 306 at worst (ff, 1.08 V, 60 C), with no die outside the windows; after the fix, see doc/dice.md |
+| R32 trim taken at the corner's supply and temperature | tools/trim.py passes vdd 1.2, vddd 1.2 and temp 27 to every calibration run (TRIM_POINT, tested in tests/test_trim.py); the calibration decks' header lines read "run at ss, 1.2 V, 27 C" and "run at ff, 1.2 V, 27 C" | done: trim/codes.csv rebuilt there by `make trim` and compared by sign-off's [[rebuilt]] entry (CI) |
+| S4 asynchronous entry leaves DONE high and races the clock gate | the unclocked path drives only the outputs (DONE among them); the state machine's abort and the gate's enable take asleep through two flops without a set; seq_tb checks DONE low and CODE unchanged at PD in every phase, with CLK running and stopped, and counts the gated clock's edges at entry | built: seq_tb 666 checks, 0 failures (CI) |

@@ -195,14 +195,15 @@ The macro (netlist/ditcap.spice) and its sequencer (rtl/seq.sv):
 | sequencer signal | description |
 |---|---|
 | CLK, RST_N | 13.56 MHz clock; asynchronous reset, active low |
-| PD | power-down request; the analog sleeps at once and READY rises WAKE_CYCLES (200) clocks after release |
-| START | rising-edge request, taken only while READY is high and BUSY low; raise it after READY |
+| PD | power-down request; the analog lines, READY, BUSY and DONE take their power-down states at once with no clock edge, CLK may then stop, and READY rises WAKE_CYCLES (200) clocks after the synchronised release |
+| START | rising-edge request through a two-flop synchroniser, taken only while READY is high and BUSY low; at least 2 clocks high and 2 low |
 | READY, BUSY, DONE | awake; converting; CODE and OVF valid (DONE rises one clock after CODE and stays until the next START or PD) |
 | CODE[9:0], OVF | the result, clamped at 0 and at 1,023 with OVF |
 
 A conversion is RESET (8 clocks), CHARGE (32), a one-clock gap, DISTRIBUTION (32) and
 DISCHARGE, where the counter starts at -32 and stops at the synchronised comparator trip. PD
-during a conversion aborts it and keeps the last CODE.
+during a conversion aborts it and keeps the last CODE. In power-down only the PD synchroniser and
+the kit's clock gate (sg13g2_lgcp_1) see CLK; every other register runs on the gated clock.
 
 ## Production trim
 
@@ -218,11 +219,12 @@ agree.
 
 | process | preset codes (5.2 / 5.6 pF) | first solve | its codes | frozen OTRIM / GTRIM |
 |---|---|---|---|---|
-| tt | 327 / 525 | 517 / 13 | 99 / 300 | 516 / 14 |
-| ss | 121 / 321 | 337 / 16 | 101 / 300 | 338 / 15 |
-| ff | 539 / 740 | 730 / 17 | 98 / 299 | 728 / 18 |
+| tt | 327 / 526 | 516 / 15 | 99 / 299 | 515 / 15 |
+| ss | 122 / 320 | 339 / 13 | 100 / 300 | 339 / 13 |
+| ff | 538 / 739 | 729 / 17 | 99 / 300 | 728 / 18 |
 
-(`make trim`; buf, cmp, sw and sink extracted, refarr schematic.)
+(`make trim` at 1.2 V, VDDD 1.2 V and 27 C at each process corner, on commit 83aca40; buf, cmp,
+sw and sink extracted, refarr schematic.)
 
 ## Commands
 

@@ -117,11 +117,11 @@ Production trim, at each die, at 1.2 V and 27 C (`make trim`, tools/trim.py):
 
 | process | preset codes (5.2 / 5.6 pF) | first solve | its codes | frozen OTRIM / GTRIM |
 |---|---|---|---|---|
-| tt | 327 / 525 | 517 / 13 | 99 / 300 | 516 / 14 |
-| ss | 121 / 321 | 337 / 16 | 101 / 300 | 338 / 15 |
-| ff | 539 / 740 | 730 / 17 | 98 / 299 | 728 / 18 |
+| tt | 327 / 526 | 516 / 15 | 99 / 299 | 515 / 15 |
+| ss | 122 / 320 | 339 / 13 | 100 / 300 | 339 / 13 |
+| ff | 538 / 739 | 729 / 17 | 99 / 300 | 728 / 18 |
 
-(extracted; `make trim` in CI, which rebuilt trim/codes.csv unchanged.)
+(extracted; `make trim` at 1.2 V, VDDD 1.2 V and 27 C at each process corner, on commit 83aca40.)
 
 Each calibration point in production is the mean of 16 conversions. One conversion carries
 about 0.45 count rms of noise (the noise row's 0.9 fF against 2 fF a count), which would leave

@@ -40,6 +40,6 @@ named make target.
 | R28 offset_sigma has no margin | comparator load and tail changed for headroom and noise (R31, R23); three recorded attempts on the comparator's pair and the sink's mirror (doc/failures.md, cmp and sink); project row offset_margin (sigma at most 9.4 over 30 seeds) | met on this draw (CI); the comparator's own offset did not change (0.855 to 0.859 mV, schematic), so part of the drop from 10.89 is the new extraction redrawing the samples (doc/failures.md, cmp) |
 | R29 trim averaging not stated | datasheet section 4 | done: 16 conversions a point in production |
 | R30 model sums the GTRIM legs independently | benches/model_sink.spice measures the sink at all 32 GTRIM codes, and the model takes the current at its code | built; gain_trim_step_min met, and the fault sink_leg_miswired_model is still caught (CI) |
-| R31 mismatched dice leave the window at ff, 1.08 V, 60 C | comparator load resistors 39 to 32 um, so the input pair keeps about 127 mV of drain-source voltage there (it was in triode at 72 mV); project row cmp_offset_drift (benches/cmp_drift.spice, 30 seeds at ff, the offset's change from 1.2 V, 27 C to 1.08 V, 60 C, mean +- 3 sigma within 0.45 mV); `make trim-dice` (tools/trim_dice.py, doc/dice.md) | built: cmp_offset_drift met (CI); trim-dice on eight dice a corner before the fix read 94 to 105 and 295 to 306 at worst (ff, 1.08 V, 60 C), with no die outside the windows; after the fix, see doc/dice.md |
+| R31 mismatched dice leave the window at ff, 1.08 V, 60 C | comparator load resistors 39 to 32 um, so the input pair keeps about 127 mV of drain-source voltage there (it was in triode at 72 mV); project row cmp_offset_drift (benches/cmp_drift.spice, 30 seeds at ff, the offset's change from 1.2 V, 27 C to 1.08 V, 60 C, mean +- 3 sigma within 0.45 mV); `make trim-dice` (tools/trim_dice.py, doc/dice.md) | built: cmp_offset_drift met (CI); trim-dice on eight dice a corner before the fix read 94 to 105 and 295 to 306 at worst (ff, 1.08 V, 60 C), with no die outside the windows; after the fix the same 24 dice read 98 to 101 and 298 to 303 at every extreme, 98 to 100 and 299 to 302 at ff, 1.08 V, 60 C (`make trim-dice` on commit 3f13d14, doc/dice.md) |
 | R32 trim taken at the corner's supply and temperature | tools/trim.py passes vdd 1.2, vddd 1.2 and temp 27 to every calibration run (TRIM_POINT, tested in tests/test_trim.py); the calibration decks' header lines read "run at ss, 1.2 V, 27 C" and "run at ff, 1.2 V, 27 C" | done: trim/codes.csv rebuilt there by `make trim` and compared by sign-off's [[rebuilt]] entry (CI) |
 | S4 asynchronous entry leaves DONE high and races the clock gate | the unclocked path drives only the outputs (DONE among them); the state machine's abort and the gate's enable take asleep through two flops without a set; seq_tb checks DONE low and CODE unchanged at PD in every phase, with CLK running and stopped, and counts the gated clock's edges at entry | built: seq_tb 666 checks, 0 failures (CI) |

@@ -56,16 +56,23 @@ foreach i $runs
   rusage time
 
   * the ramp in clock periods, fractional: SINK edge to SNS back at VREFB, printed as
-  * ramp_NAME; a failed crossing would keep the last conversion's time, so it is checked
-  meas tran t_sink when v(sink)=$&vhalf rise=$i
-  let t_cross = 0
-  meas tran t_cross when v(cx_sns)=v(xdut.vrefb) fall=1 td=$&t_sink
-  if t_cross le t_sink
-    echo "Error: conversion $i: SNS does not come back to VREFB after the SINK edge"
+  * ramp_NAME; a failed crossing would keep the last conversion's time, so it is checked.
+  * A clipped code has no crossing (SNS starts below VREFB, or the counter stops first), so
+  * it gets no ramp, and a bench that needs that ramp then lacks its figure
+  let on_scale = (code gt 0) * (code lt 1023)
+  if on_scale
+    meas tran t_sink when v(sink)=$&vhalf rise=$i
+    let t_cross = 0
+    meas tran t_cross when v(cx_sns)=v(xdut.vrefb) fall=1 td=$&t_sink
+    if t_cross le t_sink
+      echo "Error: conversion $i: SNS does not come back to VREFB after the SINK edge"
+    end
+    set ramp_name = "ramp_$name"
+    let {$ramp_name} = (t_cross - t_sink) * fclk_v
+    print {$ramp_name}
+  else
+    echo "conversion $i clipped at code $&code: no ramp"
   end
-  set ramp_name = "ramp_$name"
-  let {$ramp_name} = (t_cross - t_sink) * fclk_v
-  print {$ramp_name}
 
   if $i = 1
     * cost of the wake-up and the first conversion, and the supply current converting

@@ -37,48 +37,60 @@ the flow rows come from the stock OpenROAD flow on the sequencer (flow/run).
 | row | tt 1.2 V 27 C | ss 1.08 V 0 C | ff 1.32 V 60 C | unit | limit |
 |---|---|---|---|---|---|
 | function_typical | 501 |  |  | count | 450 to 550 at tt |
-| function_corners | 501 | 501 | 500 | count | 460 to 540 |
-| trimmed_5p2 | 98 to 99 | 99 to 100 | 98 to 100 | count | 92 to 108 |
-| trimmed_5p6 | 298 to 301 | 297 to 300 | 298 to 300 | count | 292 to 308 |
-| offset_sigma (30 seeds) | 10.89 |  |  | count | <= 12 |
-| trim_step | 1 | 1 | 1 | count | <= 2 |
-| trim_spare_low | 100 | 100 | 100 | count | >= 60 |
-| trim_spare_high | 608 | 432 | 776 | count | >= 60 |
-| noise | 0.8874 | 0.8797 | 0.9806 | fF rms | <= 1.0 (stretch 0.8) |
-| noise_stretch | 0.8874 | 0.8797 | 0.9806 | fF rms | <= 0.8, stretch: missed at every corner |
-| wake_ready | 14.9 | 14.9 | 14.91 | us | <= 20 |
-| wake_first_code | 0 | 0 | 1 | count | <= 2 |
-| pd_current |  |  | 103.8 | nA | <= 200 at ff |
-| active_current | 31.79 |  |  | uA | <= 50 at tt |
-| buffer_pm_light | 101.7 | 108.2 | 92.53 | deg | >= 45 |
-| buffer_pm_heavy | 73.13 | 80.26 | 65.87 | deg | >= 45 |
-| inl (model) | 0.0098 | 0.0105 | 0.0105 | count | <= 1.0 (stretch 0.5) |
-| dnl (model) | -0.0037 | -0.0017 | -0.0011 | count | >= -0.9 |
-| model_agreement (model against transistors, 5.6 pF) | 0 | 0 | 0 | count | <= 3 |
+| function_corners | 501 | 504 | 501 | count | 460 to 540 |
+| trimmed_5p2 | TRIMMED52 | count | 92 to 108 |
+| trimmed_5p6 | TRIMMED56 | count | 292 to 308 |
+| offset_sigma (30 seeds) | 8.37 |  |  | count | <= 12 |
+| trim_step | TRIMSTEP | count | <= 2 |
+| trim_spare_low | SPARELOW | count | >= 60 |
+| trim_spare_high | SPAREHIGH | count | >= 60 |
+| noise | 0.824 | 0.815 | 0.896 | fF rms | <= 1.0 (stretch 0.8) |
+| noise_stretch | 0.824 | 0.815 | 0.896 | fF rms | <= 0.8, stretch: missed at every corner |
+| wake_ready | 14.98 | 14.97 | 14.98 | us | <= 20 |
+| wake_first_code | 0 | 0 | 0 | count | <= 2 |
+| pd_current |  |  | 104.4 | nA | <= 200 at ff |
+| active_current | 37.87 |  |  | uA | <= 50 at tt |
+| buffer_pm_light | 112.7 | 120.6 | 100.9 | deg | >= 45 |
+| buffer_pm_heavy | 82.6 | 90.3 | 73.7 | deg | >= 45 |
+| inl (model) | 0.051 | 0.032 | 0.177 | count | <= 1.0 (stretch 0.5) |
+| dnl (model) | -0.0004 | -0.0029 | -0.0035 | count | >= -0.9 |
+| model_agreement (model against transistors, 5.6 pF) | 1 | 0 | 1 | count | <= 3 |
 | logic_reset | 0 |  |  | count | 0 |
 | logic_bench_failures | 0 |  |  | count | 0 |
-| logic_bench_checks | 324 |  |  | count | >= 1 |
-| flow_setup_slow | 50.02 |  |  | ns | >= 0 |
-| flow_hold_slow | 0.270 |  |  | ns | >= 0 |
-| flow_setup_fast | 51.01 |  |  | ns | >= 0 |
-| flow_hold_fast | 0.089 |  |  | ns | >= 0 |
+| logic_bench_checks | 666 |  |  | count | >= 1 |
+| flow_setup_slow | 50.25 |  |  | ns | >= 0 |
+| flow_hold_slow | 0.252 |  |  | ns | >= 0 |
+| flow_setup_fast | 51.03 |  |  | ns | >= 0 |
+| flow_hold_fast | 0.088 |  |  | ns | >= 0 |
 | flow_violations | 0 |  |  | count | 0 |
-| pd_current_vddd_low |  |  | 103.8 | nA | <= 200 at ff (project row) |
-| carry_step_3sigma: mean - 3 sigma to mean + 3 sigma over 30 seeds | 0.83 to 1.55 | 0.91 to 1.70 |  | count | <= 2 (project row) |
+| pd_current_vddd_low |  |  | 104.4 | nA | <= 200 at ff (project row) |
+| carry_step_3sigma: mean - 3 sigma to mean + 3 sigma over 30 seeds | 0.88 to 1.48 | 0.96 to 1.61 |  | count | <= 2 (project row) |
 | sink_gain_step_max | 0.3799 | 0.3973 | 0.3843 | % | <= 0.4 (project row) |
 | sink_gain_step_min | 0.3508 | 0.3515 | 0.3464 | % | >= 0 (project row) |
-| array_step_min | 2.351 | 2.568 | 2.137 | fF | >= 0 (project row) |
+| array_step_min | 2.351 | 2.567 | 2.137 | fF | >= 0 (project row) |
 | gain_trim_step_min (model) | 3 | 3 | 3 | count | >= 0 (project row) |
+| noise_margin | 0.824 | 0.815 | 0.896 | fF rms | <= 0.9 (project row) |
+| offset_margin (30 seeds) | 8.37 |  |  | count | <= 9.4 (project row) |
+| cmp_offset_drift: mean - 3 sigma to mean + 3 sigma over 30 seeds |  |  | -0.327 to 0.301 | mV | within 0.45 (project row) |
+| linearity_transistors | 0.045 | 0.019 | 0.155 | count | <= 0.5 (project row) |
+| model_agreement_6p9 (model against transistors) | 0 | 0 | 0 | count | <= 3 (project row) |
+| inl_short, dnl_short (model, the short model bench) | 0.051, -0.0004 | 0.032, -0.0029 | 0.177, -0.0035 | count | <= 1.0, >= -0.9 (project rows) |
+| seq_pd_current (routed gates, CLK running) |  |  | 3.10 | uA | <= 1 (project row): unmet, pending |
+| seq_pd_current_stopped (routed gates, CLK stopped) |  |  | 901 | nA | <= 100 (project row): unmet, pending |
 
 The flow rows sit at tt by the lock; the flow times the kit's slow (1.08 V, 125 C) and fast
 (1.32 V, -40 C) Liberty corners with a 5 % derate, routed with no DRC marker, antenna violation
 or unrouted net.
 
-offset_sigma was 9.04 counts in the previous CI run, with buf as its schematic and cmp and sink
-as Magic extracts them, finger by finger. With fingers merged, each device takes one draw of
-the kit's width and length offsets for all its fingers, as a schematic device with ng fingers
-does, so those terms come out larger (tools/merge_parallel.py says so); the threshold and
-mobility draws keep their spread. The figure is therefore on the high side, and within 12.
+noise is the estimate of the noise bench (tools/noise_bench.py) at the frozen trim: .noise of
+buf, cmp and sink, the sink's spectrum from 1 Hz weighted by the discharge window, plus kT/C at
+S_ref opening. At ff its terms are 0.567 fF for the buffer while sampling, 0.370 while comparing,
+0.359 for the comparator, 0.342 for the sink and 0.313 for kT/C. offset_sigma fell from 10.89
+counts as the comparator and buffer were redrawn; the comparator's own offset sigma did not
+change (0.855 and 0.859 mV, schematic), so part of the fall is the new extraction drawing new
+samples (doc/failures.md, cmp). linearity_transistors takes the fractional ramps of conversions
+at 5.05, 6.95 and 6.0 pF, the 6.0 pF one after the other two, since the first conversion after
+wake-up runs about 0.4 count long at ff (wake_first_code judges that).
 
 The conversions of the trimmed, trim, wake and convert benches run back to back from one
 wake-up at each corner and supply (benches/chain.spice): the chip's controller starts each one as
@@ -86,21 +98,23 @@ the previous ends, and the sensor's membrane and the trim pins step between them
 step and a trim-register write would. wake_first_code compares the first code after wake-up
 with the third.
 
-Planted faults (signoff/ditcap.toml [[fault]], each a patch applied to a copy), all caught in
-the CI run above: code_not_reset (logic_reset 10), buf_zero_resistor_short (RZ drawn 5.6 um
-long in schematic and layout: buffer_pm_heavy 17.2 deg at ff), refarr_element_as_bit5
-(array_step_min -79.6 fF at ss), sink_leg_miswired (a leg's switch on the GTRIM3 line in
-schematic and layout: sink_gain_step_min -101.7 % at tt, and through the model's leg currents
-gain_trim_step_min -458 counts at tt, sink_leg_miswired_model), start_while_busy (START restarts a conversion
-while BUSY: logic_bench_failures 6); cmp_layout_swapped_finger is caught by LVS in
-signoff/cmp.toml.
+Planted faults (signoff/ditcap.toml [[fault]], each a patch applied to a copy), caught in the CI
+run above: code_not_reset (logic_reset 10), pd_entry_clocked (the sleep flop without its
+asynchronous set: logic_bench_failures 86 in the stopped-clock cases), start_while_busy (START
+restarts a conversion while BUSY: logic_bench_failures 6), buf_zero_resistor_short (buffer_pm_heavy
+5.9 deg at ff), refarr_element_as_bit5 (array_step_min -79.6 fF at ss), sink_leg_miswired
+(sink_gain_step_min -101.5 % at ff, and through the model's sink run gain_trim_step_min -143
+counts at tt); cmp_layout_swapped_finger is caught by LVS in signoff/cmp.toml. Two are listed
+misses in signoff/pending: sink_cascode_wired_out_inl and _dnl, the sink's output cascode wired
+out, which raises its output conductance 40 times but moves the model's INL only to about 0.5
+count and its DNL not at all.
 
 Block figures behind the rows:
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
-| comparator delay spread over initial overdrive 4 to 250 mV (line 22 ns) | 0.06 ns | 0.13 ns | 0.04 ns | cmp configuration, extracted |
-| sense-node current at 0.8 V and 1.05 V, comparator and ESD (line 5 pA) | 0.8 and 6.8 pA | | -0.33 and 12.8 pA | `make leakage`, schematic |
+| comparator delay spread over initial overdrive 4 to 250 mV (line 22 ns) | at most 0.15 ns at every corner | | | cmp configuration, extracted, with the 32 um loads and 5 uA tail |
+| sense-node current at 0.8 V and 1.05 V, comparator and ESD (line 5 pA) | not rerun | | -1.6 and 12.8 pA | `make leakage` at ff, comparator extracted (tt not rerun after the comparator change) |
 | sink GTRIM steps (line 0.4 %) | 0.351 to 0.380 % | 0.351 to 0.397 % | 0.346 to 0.384 % | sink configuration, extracted |
 | switch on-resistance, worst (line 8 kOhm) | 4.66 kOhm | 5.96 kOhm | 3.35 kOhm | sw configuration, extracted |
 | array major-carry step, mean + 3 sigma over 30 seeds | 1.49 counts | 1.63 counts | | benches/refarr_ac.spice, schematic |

@@ -25,7 +25,7 @@ latency of the comparator and the synchroniser never costs a code.
 ## Results
 
 Every figure is from `signoff run signoff/ditcap.toml` in a CI run on a clean clone (.ci/run,
-commit 7b82864). In every whole-circuit run buf, cmp, sw and sink are extracted from their
+commit CICOMMIT). In every whole-circuit run buf, cmp, sw and sink are extracted from their
 layouts (signoff's extraction, parallel fingers merged) and refarr is its schematic with
 estimated wire loads; signoff labels such rows "schematic" because refarr and the kit cells have
 no layout. The block rows (offset, noise, buffer_ac, powerdown, sink_dc) run on the same
@@ -152,6 +152,8 @@ CI's processor time is in its log (`ci: cpu time`, after each step):
 | commit a49ab65, the same benches, CPU printed after each step | 1,512 s | 122.2 min | 13.2 min | 98.3 min | 9.9 min |
 | commit 7b82864, with the model, seq_tb and flow benches and two more faults | 1,801 s | 146.5 min | 17.6 min | 118.7 min | 9.0 min |
 | commit 82d11e4, the same benches, the same figures | 1,616 s | 125.5 min | 11.6 min | 105.8 min | 7.3 min |
+| commit 83aca40, with the linearity, model 6.9 pF, noise-margin, offset-margin, drift and sequencer power-down rows and three more faults; a 4-core trim-dice run beside it for its first 37 minutes; the trim bench failed (doc/failures.md, whole circuit) | 2,394 s | 179.3 min | 13.1 min | 153.7 min | 10.1 min |
+| commit CICOMMIT, the trim bench mended, nothing else running | CIWALL | CICPU | CITRIM | CIDITCAP | CIOTHER |
 
 The first two runs printed only their totals, so where their extra 60 to 90 minutes went is not
 known; the runs since print each step. The last two runs are within the 200-minute budget, and
@@ -172,23 +174,28 @@ against its 0.5-count line, so ff stays open in signoff/pending.
 
 | block | area | wiring | state |
 |---|---|---|---|
-| cmp | 4,855 um2 | 442 fF | drawn; DRC clean, LVS match (signoff/cmp.toml) |
+| cmp | 7,000 um2 | not re-read | drawn, loads 32 um for the input pair's headroom; DRC clean, LVS match (signoff/cmp.toml) |
 | sw | 7,351 um2 | 668 fF | drawn; DRC clean, LVS match (signoff/sw.toml) |
-| sink | 49,394 um2 | 4,443 fF | drawn, unit devices in common centroid; DRC clean, LVS match (signoff/sink.toml) |
-| buf | 23,538 um2 | 1,031 fF | drawn, input and load pairs interdigitated with dummies; DRC clean, LVS match (signoff/buf.toml) |
+| sink | 49,394 um2 | not re-read | drawn, unit devices, the 9:1 step-down and the 7:1 output mirror in common centroid; DRC clean, LVS match (signoff/sink.toml) |
+| buf | 32,374 um2 | not re-read | drawn, input and load pairs interdigitated with dummies, 21 pF Miller capacitance in three MIM squares; DRC clean, LVS match (signoff/buf.toml) |
 | refarr | | | not drawn; 2,615 unit cells of 1.44 um2 MIM are about 3,800 um2 of capacitor before spacing |
 
-The macro's area is estimated at about 0.11 mm2: 85,100 um2 of drawn blocks (buf's is mostly
-its two MIM squares of the 14 pF Miller capacitor and its 2.5 pF filter capacitor) and about
-10,500 um2 for refarr (2,615 unit cells at
-a 1.8 um pitch with their drivers and decoder), and 20 % for the wiring between blocks. Only the
-drawn blocks' areas are measured (signoff's CELL.area_um2). Layout PNGs: doc/layout_buf.png,
-doc/layout_cmp.png, doc/layout_sw.png, doc/layout_sink.png; schematics: doc/sch_*.png (`make schematic-pngs`).
+The macro's area is estimated at about 0.15 mm2: 96,100 um2 of drawn blocks (buf's is mostly
+the three MIM squares of its 21 pF Miller capacitor and its 2.5 pF filter capacitor), about
+10,500 um2 for refarr (2,615 unit cells at a 1.8 um pitch with their drivers and decoder), the
+sequencer's 19,270 um2 die from the flow, and 20 % for the wiring between blocks. Only the drawn
+blocks' areas are measured (signoff's CELL.area_um2, CI). Layout PNGs: doc/layout_buf.png,
+doc/layout_cmp.png, doc/layout_sw.png, doc/layout_sink.png; schematics: doc/sch_*.png (`make
+schematic-pngs`; doc/sch_buf.png and doc/sch_cmp.png show the cells before the noise and headroom
+changes, since xvfb-run was not on the machine to export them again).
 
-What is not met stands in signoff/pending with its reason: the sense node's leakage at 1.05 V
-at ff, the charge audit at ff, and the sequencer's current over a whole conversion at transistor
-level (in power-down with the clock running it draws 29.6 uA from VDDD at ff, and 32.8 uA while
-its wake-up counter runs, nearly all in the clock tree: `make seq-current`).
+What is not met stands in signoff/pending with its reason: the sense node's leakage at 1.05 V at
+ff; the charge audit at ff; the sequencer's VDDD current in power-down, 3.10 uA with CLK running
+and 901 nA with CLK stopped at ff against the project's 1 uA and 100 nA (bench seq_pd, routed
+gates at transistor level: the kit's low-voltage flops leak 11.6 nA each there); its charge per
+clock while converting, 1.66 pC (22.5 uA at 13.56 MHz), measured only on the netlist before the
+last logic change (`make seq-current`); the buffer's drive-plate settling at the ss, 1.08 V, 60 C
+crossing; and the two cascode faults that the model's INL and DNL rows do not catch.
 
 ## Interface
 

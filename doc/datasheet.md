@@ -7,7 +7,7 @@ cmp, sw and sink extracted from their layouts, parallel fingers merged, and refa
 schematic with estimated wire loads), **schematic**, **model** (the real-number SystemVerilog
 model with parameters from block runs at the corner), or **flow** (the stock OpenROAD flow on
 the sequencer). Unless a line says otherwise, figures are from the clean-clone CI run of
-`signoff run signoff/ditcap.toml` on commit 7b82864 (.ci/run); "CI" below means that run.
+`signoff run signoff/ditcap.toml` on commit CICOMMIT (.ci/run); "CI" below means that run.
 
 ## 1. What it is
 
@@ -159,42 +159,57 @@ adds.
 | row | tt | ss | ff | unit | limit | source |
 |---|---|---|---|---|---|---|
 | function_typical (6.0 pF, mid-scale trims) | 501 | | | count | 450 to 550 | extracted |
-| function_corners (6.0 pF, frozen trim) | 501 | 501 | 500 | count | 460 to 540 | extracted |
-| trimmed_5p2 | 98 to 99 | 99 to 100 | 98 to 100 | count | 92 to 108 | extracted |
-| trimmed_5p6 | 298 to 301 | 297 to 300 | 298 to 300 | count | 292 to 308 | extracted |
-| offset_sigma (30 seeds, before trim) | 10.89 | | | count | <= 12 | extracted blocks' mismatch benches |
-| trim_step | 1 | 1 | 1 | count | <= 2 | extracted |
-| trim_spare_low | 100 | 100 | 100 | count | >= 60 | extracted |
-| trim_spare_high | 608 | 432 | 776 | count | >= 60 | extracted |
-| noise (input-referred at 6.0 pF) | 0.887 | 0.880 | 0.981 | fF rms | <= 1.0 (stretch 0.8, missed) | estimate from .noise and kT/C |
-| inl | 0.0098 | 0.0105 | 0.0105 | count | <= 1.0 (stretch 0.5) | model |
-| dnl (lowest) | -0.0037 | -0.0017 | -0.0011 | count | >= -0.9 | model |
-| model_agreement (5.6 pF) | 0 | 0 | 0 | count | <= 3 | model against extracted |
-| wake_ready | 14.90 | 14.90 | 14.91 | us | <= 20 | extracted |
-| wake_first_code (first against third) | 0 | 0 | 1 | count | <= 2 | extracted |
-| pd_current (VDDA) | | | 103.8 | nA | <= 200 | extracted |
-| pd_current_vddd_low (VDDD 1.08 V) | | | 103.8 | nA | <= 200 (project row) | extracted |
-| active_current (VDDA, converting) | 31.79 | | | uA | <= 50 | extracted |
-| buffer_pm_light | 101.7 | 108.2 | 92.5 | deg | >= 45 | extracted |
-| buffer_pm_heavy | 73.1 | 80.3 | 65.9 | deg | >= 45 | extracted |
-| carry_step_3sigma (mean + 3 sigma, 30 seeds) | 1.55 | 1.70 | | count | <= 2 (project row) | extracted |
+| function_corners (6.0 pF, frozen trim) | 501 | 504 | 501 | count | 460 to 540 | extracted |
+| trimmed_5p2 | TRIMMED52 | count | 92 to 108 | extracted |
+| trimmed_5p6 | TRIMMED56 | count | 292 to 308 | extracted |
+| offset_sigma (30 seeds, before trim) | 8.37 | | | count | <= 12 | extracted blocks' mismatch benches |
+| trim_step | TRIMSTEP | count | <= 2 | extracted |
+| trim_spare_low | SPARELOW | count | >= 60 | extracted |
+| trim_spare_high | SPAREHIGH | count | >= 60 | extracted |
+| noise (input-referred at 6.0 pF) | 0.824 | 0.815 | 0.896 | fF rms | <= 1.0 (stretch 0.8, missed) | estimate from .noise and kT/C |
+| inl | 0.051 | 0.032 | 0.177 | count | <= 1.0 (stretch 0.5) | model |
+| dnl (lowest) | -0.0004 | -0.0029 | -0.0035 | count | >= -0.9 | model |
+| model_agreement (5.6 pF) | 1 | 0 | 1 | count | <= 3 | model against extracted |
+| wake_ready | 14.98 | 14.97 | 14.98 | us | <= 20 | extracted |
+| wake_first_code (first against third) | 0 | 0 | 0 | count | <= 2 | extracted |
+| pd_current (VDDA) | | | 104.4 | nA | <= 200 | extracted |
+| pd_current_vddd_low (VDDD 1.08 V) | | | 104.4 | nA | <= 200 (project row) | extracted |
+| active_current (VDDA, converting) | 37.87 | | | uA | <= 50 | extracted |
+| buffer_pm_light | 112.7 | 120.6 | 100.9 | deg | >= 45 | extracted |
+| buffer_pm_heavy | 82.6 | 90.3 | 73.7 | deg | >= 45 | extracted |
+| carry_step_3sigma (mean + 3 sigma, 30 seeds) | 1.48 | 1.61 | | count | <= 2 (project row) | extracted |
 | sink_gain_step_max | 0.380 | 0.397 | 0.384 | % | <= 0.4 (project row) | extracted |
 | sink_gain_step_min | 0.351 | 0.351 | 0.346 | % | >= 0 (project row) | extracted |
 | gain_trim_step_min (code at 6.8 pF per GTRIM step) | 3 | 3 | 3 | count | >= 0 (project row) | model |
 | array_step_min | 2.35 | 2.57 | 2.14 | fF | >= 0 (project row) | schematic |
+| noise_margin | 0.824 | 0.815 | 0.896 | fF rms | <= 0.9 (project row) | estimate |
+| offset_margin (sigma, 30 seeds) | 8.37 | | | count | <= 9.4 (project row) | extracted |
+| cmp_offset_drift (1.2 V, 27 C to 1.08 V, 60 C, mean +- 3 sigma, 30 seeds) | | | -0.33 to 0.30 | mV | within 0.45 (project row) | extracted |
+| linearity_transistors (5.05, 6.0, 6.95 pF) | 0.045 | 0.019 | 0.155 | count | <= 0.5 (project row) | extracted |
+| model_agreement_6p9 | 0 | 0 | 0 | count | <= 3 (project row) | model against extracted |
+| seq_pd_current (VDDD, CLK running) | | | 3.10 | uA | <= 1 (project row), unmet | routed gates, transistors |
+| seq_pd_current_stopped (VDDD, CLK stopped) | | | 901 | nA | <= 100 (project row), unmet | routed gates, transistors |
 | logic_reset | 0 | | | count | 0 | Icarus |
-| logic_bench_failures / checks | 0 / 324 | | | count | 0 / >= 1 | Icarus, model |
-| flow_setup_slow / flow_hold_slow | 50.02 / 0.270 | | | ns | >= 0 | flow |
-| flow_setup_fast / flow_hold_fast | 51.01 / 0.089 | | | ns | >= 0 | flow |
+| logic_bench_failures / checks | 0 / 666 | | | count | 0 / >= 1 | Icarus, model |
+| flow_setup_slow / flow_hold_slow | 50.25 / 0.252 | | | ns | >= 0 | flow |
+| flow_setup_fast / flow_hold_fast | 51.03 / 0.088 | | | ns | >= 0 | flow |
 | flow_violations | 0 | | | count | 0 | flow |
 
 The flow's slow corner is the kit's 1.08 V, 125 C Liberty and its fast corner 1.32 V, -40 C,
 both with a 5 % derate.
 
-Open (signoff/pending): the sense node takes 12.8 pA at 1.05 V at ff, 1.32 V, 60 C (comparator
-12.0, ESD 0.8) against its 5 pA line (`make leakage`, schematic); the convert bench's charge
-audit differs by -0.27, -0.04 and -1.16 counts at tt, ss and ff against its 0.5-count line; the
-sequencer's current over a whole conversion is not measured at transistor level (section 7).
+Open (signoff/pending): the sense node takes 12.8 pA at 1.05 V at ff, 1.32 V, 60 C against its
+5 pA line (`make leakage`, comparator extracted); the convert bench's charge audit differs by
+-1.16 counts at ff against its 0.5-count line, a charge the model now carries as a term of its
+own (section 9); the sequencer draws 3.10 uA from VDDD in power-down with CLK running and 901 nA
+with CLK stopped against the project's 1 uA and 100 nA (section 7); its current while converting
+is measured only on the netlist before the last logic change; the buffer settles the drive-plate
+step in 2.45 us at the ss, 1.08 V, 60 C crossing, beyond the 2.36 us of DISTRIBUTION (about 0.1
+count left, outside the sign-off corners).
+
+Mismatched dice: eight dice a process corner, each trimmed as in section 4 and converted at the
+four supply and temperature extremes, read 98 to 101 at 5.2 pF and 298 to 303 at 5.6 pF
+(`make trim-dice`, extracted, doc/dice.md).
 
 ## 6. Linearity
 
@@ -203,10 +218,15 @@ sequencer's current over a whole conversion is not measured at transistor level 
 INL and DNL of the model at tt at the frozen trim, against the end-point line over 5.0 to
 7.0 pF (model, block parameters from buf, cmp, sw and sink extracted; `make
 doc/linearity_tt.png`, tools/plot_linearity.py, from the model bench at tt on the sources
-of commit 7b82864). Each code transition is found by bisection to 1/128 fF, 0.004 count: the
-saw-tooth of that size is the search's resolution. The bow of about 0.01 count is the sink's
-output resistance over the SNS swing. The model's code at 5.6 pF equals the transistor code at
-every corner (model_agreement 0).
+of commit 7b82864, before the model's charge term was added: the plot shows the older model).
+Each code transition is found by bisection to 1/128 fF, 0.004 count.
+
+The model now carries the charge that the node loses or gains as the shared charge grows, as a
+quadratic taken from three ramps of the node's block run, so its INL is 0.051, 0.032 and 0.177
+count at tt, ss and ff (CI). The transistors agree: the fractional ramps at 5.05, 6.0 and
+6.95 pF deviate from the line through the ends by 0.045, 0.019 and 0.155 count
+(linearity_transistors, extracted, CI), and the model's code at 6.9 pF equals the transistors'
+at every corner (model_agreement_6p9).
 
 ## 7. Noise and current budgets
 
@@ -215,42 +235,45 @@ of each block and kT/C of each sampling phase):
 
 | term | tt | ss | ff | design allocation |
 |---|---|---|---|---|
-| buf while sampling | 0.572 | 0.572 | 0.643 | 0.3 (buf in all) |
-| buf while comparing | 0.362 | 0.404 | 0.395 | |
-| cmp | 0.408 | 0.399 | 0.436 | 0.45 |
-| sink | 0.266 | 0.195 | 0.323 | 0.35 |
+| buf while sampling | 0.499 | 0.488 | 0.567 | 0.3 (buf in all) |
+| buf while comparing | 0.335 | 0.353 | 0.370 | |
+| cmp | 0.334 | 0.323 | 0.359 | 0.45 |
+| sink, windowed over the discharge at the frozen trim | 0.337 | 0.331 | 0.342 | 0.35 |
 | kT/C at S_ref opening | 0.303 | 0.295 | 0.313 | 0.30 |
-| total (root sum of squares) | 0.887 | 0.880 | 0.981 | 0.71 |
+| total (root sum of squares) | 0.824 | 0.815 | 0.896 | 0.71 |
 
-The buffer's noise exceeds its allocation, which is why the 0.8 fF stretch row is missed.
+The sink's term is its output current spectrum from 1 Hz, 1/f part included, weighted by the
+window of the discharge (522, 517 and 531 clocks at tt, ss and ff at the frozen trim). The reset
+switch's own noise is counted once, in the kT/C term. The buffer (21 pF Miller capacitance, 13 uA
+tail) still exceeds its allocation, which is why the 0.8 fF stretch row is missed.
 
 Supply current:
 
 | condition | figure | source |
 |---|---|---|
-| VDDA converting, tt | 31.8 uA (limit 50) | extracted, CI (allocation: buf 20, cmp 8, sink and bias 3, drivers 2 uA) |
-| VDDA power-down, ff 1.32 V 60 C | 103.8 nA (limit 200) | extracted, CI |
-| VDDD in the whole-circuit power-down run, ff | 35.8 nA | kit cells around the sequencer, which runs in d_cosim (powerdown bench, CI) |
-| sequencer (routed gates) in power-down, clock running, ff | 29.6 uA | transistor level, `make seq-current` (benches/seq_current.spice); nearly all the clock tree, as power-down does not stop the clock |
-| sequencer awake while its wake-up counter runs, ff | 32.8 uA | the same run |
-| sequencer over a whole conversion, ff | not measured | runs through a conversion stopped on a too small time step (signoff/pending) |
+| VDDA converting, tt | 37.9 uA (limit 50) | extracted, CI (buf 27.5 and cmp 8.9 uA of it, block runs at tt) |
+| VDDA power-down, ff 1.32 V 60 C | 104.4 nA (limit 200) | extracted, CI |
+| sequencer (routed gates) in power-down, CLK running, ff | 3.10 uA (project line 1 uA) | transistor level, bench seq_pd, CI: 0.90 uA of leakage of the 46 flops and their logic, and about 2.2 uA in the three flops and the clock gate that CLK still reaches |
+| sequencer in power-down, CLK stopped, ff | 901 nA (project line 100 nA) | the same bench, CI: leakage of the kit's low-voltage cells, 11.6 nA a flop |
+| sequencer converting, ff | 1.66 pC a clock, 22.5 uA at 13.56 MHz | transistor level, benches/seq_current.spice (`make seq-current`), on the netlist before the count held on the edge that stores CODE; not rerun on the final netlist (signoff/pending) |
 
-In power-down the sequencer's clock keeps running, so its clock tree and flops draw 29.6 uA from
-VDDD against the analog's 103.8 nA: a chip that sleeps the macro should stop CLK, or a clock gate
-that keeps only the power-down synchroniser clocked would remove most of it. No such gate is
-built.
+Power-down needs no clock: CLK may stop while PD is high, and the sequencer then draws only its
+cells' leakage. With CLK running, only the PD synchroniser and the clock gate see it, which cut
+the sequencer's sleep current from 29.6 uA to 3.10 uA. Neither project line for the sequencer is
+met with the kit's low-voltage cells; meeting them needs the logic switched off in sleep with
+only CODE and OVF kept, which this macro does not have.
 
 ## 8. Area and layout
 
 | block | area | source |
 |---|---|---|
-| buf | 23,538 um2 | layout (signoff/buf.toml: DRC clean, LVS match) |
-| cmp | 4,855 um2 | layout (signoff/cmp.toml) |
+| buf | 32,374 um2 | layout (signoff/buf.toml: DRC clean, LVS match) |
+| cmp | 7,000 um2 | layout (signoff/cmp.toml) |
 | sw | 7,351 um2 | layout (signoff/sw.toml) |
 | sink | 49,394 um2 | layout (signoff/sink.toml) |
 | refarr | about 10,500 um2 | estimate: 2,615 unit cells at a 1.8 um pitch with drivers and decoder; not drawn |
-| sequencer | 23,400 um2 (153 x 153 um), 5,496 um2 of cells at 41 % utilisation | flow |
-| macro | about 0.14 mm2 | estimate: the drawn blocks, refarr and the sequencer's die, plus 20 % for wiring (0.11 mm2 without the sequencer) |
+| sequencer | 19,270 um2 (138.8 x 138.8 um), 4,182 um2 of cells at 40 % utilisation | flow (`make flow`, with the clock gate) |
+| macro | about 0.15 mm2 | estimate: the drawn blocks (96,100 um2), refarr and the sequencer's die, plus 20 % for wiring (0.13 mm2 without the sequencer) |
 
 Layouts: ![buf](layout_buf.png) ![cmp](layout_cmp.png) ![sw](layout_sw.png)
 ![sink](layout_sink.png)
@@ -260,8 +283,9 @@ Layouts: ![buf](layout_buf.png) ![cmp](layout_cmp.png) ![sw](layout_sw.png)
 model/ditcap_model.sv has the macro's digital ports, OTRIM and GTRIM, and the sensor's
 capacitance as a real input `cs` in farad. It runs the sequencer's own RTL and models the analog
 core as the transfer above: charge sharing at DISTRIBUTION through the buffer's gain and offset,
-the discharge by the trimmed sink current with its output resistance, the comparator's offset and
-its delay against the ramp's slope, charge injection, and input-referred noise from a seeded
-generator. Its built-in parameters are the typical corner's; `+ditcap_params=FILE` loads another
-corner's (the model bench writes ditcap_params.txt in its run folder at each corner),
-`+ditcap_seed=N` seeds the noise and `+ditcap_noise=0` turns it off.
+the charge the node loses as a quadratic in the shared charge (from the node's block ramps), the
+discharge by the sink current measured at each GTRIM code with its output resistance, the
+comparator's offset and its delay against the ramp's slope, charge injection, and input-referred
+noise from a seeded generator. Its built-in parameters are the typical corner's;
+`+ditcap_params=FILE` loads another corner's (the model bench writes ditcap_params.txt in its
+run folder at each corner), `+ditcap_seed=N` seeds the noise and `+ditcap_noise=0` turns it off.

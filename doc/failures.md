@@ -365,6 +365,12 @@ single-run wrapper; later ones with `signoff sim` unless an entry says otherwise
   node's own ramps (benches/model_node.spice), which the model now carries; 0.046 at tt and
   0.020 at ss.
 
+- The chain's fractional-ramp check failed the trim bench at every corner in the clean-clone CI
+  run of commit 83aca40: the conversion at 5.2 pF with OTRIM 1023 reads 0, SNS starts below
+  VREFB, so its falling crossing does not exist ("measure t_cross out of interval"), and a clipped
+  code at 1,023 has none either. Fix: the chain measures a ramp only for a code from 1 to 1,022
+  and says so for a clipped one; a bench that needs that ramp then lacks its figure and fails.
+
 ## buf layout (layout/buf.tcl)
 
 - The schematic's Miller capacitor, one 97 x 97 um MIM (9,409 um2), cannot be drawn: the kit's

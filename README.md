@@ -186,8 +186,7 @@ the three MIM squares of its 21 pF Miller capacitor and its 2.5 pF filter capaci
 sequencer's 19,270 um2 die from the flow, and 20 % for the wiring between blocks. Only the drawn
 blocks' areas are measured (signoff's CELL.area_um2, CI). Layout PNGs: doc/layout_buf.png,
 doc/layout_cmp.png, doc/layout_sw.png, doc/layout_sink.png; schematics: doc/sch_*.png (`make
-schematic-pngs`; doc/sch_buf.png and doc/sch_cmp.png show the cells before the noise and headroom
-changes, since xvfb-run was not on the machine to export them again).
+schematic-pngs`, which needs Debian's xvfb).
 
 What is not met stands in signoff/pending with its reason: the sense node's leakage at 1.05 V at
 ff; the charge audit at ff; the sequencer's VDDD current in power-down, 3.10 uA with CLK running

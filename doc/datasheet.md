@@ -218,8 +218,9 @@ four supply and temperature extremes, read 98 to 101 at 5.2 pF and 298 to 303 at
 INL and DNL of the model at tt at the frozen trim, against the end-point line over 5.0 to
 7.0 pF (model, block parameters from buf, cmp, sw and sink extracted; `make
 doc/linearity_tt.png`, tools/plot_linearity.py, from the model bench at tt on the sources
-of commit 7b82864, before the model's charge term was added: the plot shows the older model).
-Each code transition is found by bisection to 1/128 fF, 0.004 count.
+of commit 1e60dcd: inl 0.0507, lowest DNL -0.0004). Each code transition is found by bisection to
+1/128 fF, 0.004 count: the saw-tooth of that size is the search's resolution, and the bow of
+0.05 count is the node's charge term.
 
 The model now carries the charge that the node loses or gains as the shared charge grows, as a
 quadratic taken from three ramps of the node's block run, so its INL is 0.051, 0.032 and 0.177

@@ -25,7 +25,7 @@ latency of the comparator and the synchroniser never costs a code.
 ## Results
 
 Every figure is from `signoff run signoff/ditcap.toml` in a CI run on a clean clone (.ci/run,
-commit CICOMMIT). In every whole-circuit run buf, cmp, sw and sink are extracted from their
+commit 1e60dcd). In every whole-circuit run buf, cmp, sw and sink are extracted from their
 layouts (signoff's extraction, parallel fingers merged) and refarr is its schematic with
 estimated wire loads; signoff labels such rows "schematic" because refarr and the kit cells have
 no layout. The block rows (offset, noise, buffer_ac, powerdown, sink_dc) run on the same
@@ -38,12 +38,12 @@ the flow rows come from the stock OpenROAD flow on the sequencer (flow/run).
 |---|---|---|---|---|---|
 | function_typical | 501 |  |  | count | 450 to 550 at tt |
 | function_corners | 501 | 504 | 501 | count | 460 to 540 |
-| trimmed_5p2 | TRIMMED52 | count | 92 to 108 |
-| trimmed_5p6 | TRIMMED56 | count | 292 to 308 |
+| trimmed_5p2 | 101 | 100 | 100 | count | 92 to 108 |
+| trimmed_5p6 | 300 to 301 | 299 to 302 | 299 to 300 | count | 292 to 308 |
 | offset_sigma (30 seeds) | 8.37 |  |  | count | <= 12 |
-| trim_step | TRIMSTEP | count | <= 2 |
-| trim_spare_low | SPARELOW | count | >= 60 |
-| trim_spare_high | SPAREHIGH | count | >= 60 |
+| trim_step | 1 | 1 | 1 | count | <= 2 |
+| trim_spare_low | 100 | 100 | 100 | count | >= 60 |
+| trim_spare_high | 606 | 437 | 777 | count | >= 60 |
 | noise | 0.824 | 0.815 | 0.896 | fF rms | <= 1.0 (stretch 0.8) |
 | noise_stretch | 0.824 | 0.815 | 0.896 | fF rms | <= 0.8, stretch: missed at every corner |
 | wake_ready | 14.98 | 14.97 | 14.98 | us | <= 20 |
@@ -153,13 +153,16 @@ CI's processor time is in its log (`ci: cpu time`, after each step):
 | commit 7b82864, with the model, seq_tb and flow benches and two more faults | 1,801 s | 146.5 min | 17.6 min | 118.7 min | 9.0 min |
 | commit 82d11e4, the same benches, the same figures | 1,616 s | 125.5 min | 11.6 min | 105.8 min | 7.3 min |
 | commit 83aca40, with the linearity, model 6.9 pF, noise-margin, offset-margin, drift and sequencer power-down rows and three more faults; a 4-core trim-dice run beside it for its first 37 minutes; the trim bench failed (doc/failures.md, whole circuit) | 2,394 s | 179.3 min | 13.1 min | 153.7 min | 10.1 min |
-| commit CICOMMIT, the trim bench mended, nothing else running | CIWALL | CICPU | CITRIM | CIDITCAP | CIOTHER |
+| commit 1e60dcd, the trim bench mended; one niced model run (the linearity plot) beside it for about 20 minutes | 2,466 s | 196.4 min | 13.3 min | 170.7 min | 9.8 min |
 
 The first two runs printed only their totals, so where their extra 60 to 90 minutes went is not
-known; the runs since print each step. The last two runs are within the 200-minute budget, and
-so is a 2-core machine's two hours at those figures. Other simulations ran on free cores beside
-the last three runs (sequencer-current runs of 8 to 20 minutes, a 70-second model run), which
-CI's own figures do not count but which slow it a little.
+known; the runs since print each step. The last run is within the 200-minute budget by 3.6
+minutes, which is less than the spread seen between runs of the same benches, so the next change
+must take time out before it adds any. Where it goes in the ditcap step, summed from the
+ngspice runs' own rusage lines in that run's folders over three corners (the scripts around them
+are not counted): convert 29 CPU-minutes (five conversions at tt and four at ss and ff, with the
+audit's fixtures), trimmed 20, model 19, trim 13, wake 9, and the short model bench 9 for the row
+and about 9 again for each of the three faults aimed at it, two of them listed misses.
 
 ### Convergence
 
@@ -167,7 +170,7 @@ The codes do not move across reltol 1e-3, 1e-4 and 1e-5 or with a 1 ns trapezoid
 of the sine (doc/convergence.md, `make convergence`). The convert bench's charge audit compares
 the ramp from the SINK edge to the trip with f Vref (Cs - Cr) / I from block fixtures, the
 array's charge read exactly by a current-controlled source into 1 pF that the run integrates with
-its own formula: it differs by -0.27, -0.04 and -1.16 counts at tt, ss and ff (CI),
+its own formula: it differs by -0.26, +0.03 and -1.34 counts at tt, ss and ff (CI),
 against its 0.5-count line, so ff stays open in signoff/pending.
 
 ### Layout

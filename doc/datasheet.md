@@ -7,7 +7,7 @@ cmp, sw and sink extracted from their layouts, parallel fingers merged, and refa
 schematic with estimated wire loads), **schematic**, **model** (the real-number SystemVerilog
 model with parameters from block runs at the corner), or **flow** (the stock OpenROAD flow on
 the sequencer). Unless a line says otherwise, figures are from the clean-clone CI run of
-`signoff run signoff/ditcap.toml` on commit CICOMMIT (.ci/run); "CI" below means that run.
+`signoff run signoff/ditcap.toml` on commit 1e60dcd (.ci/run); "CI" below means that run.
 
 ## 1. What it is
 
@@ -160,12 +160,12 @@ adds.
 |---|---|---|---|---|---|---|
 | function_typical (6.0 pF, mid-scale trims) | 501 | | | count | 450 to 550 | extracted |
 | function_corners (6.0 pF, frozen trim) | 501 | 504 | 501 | count | 460 to 540 | extracted |
-| trimmed_5p2 | TRIMMED52 | count | 92 to 108 | extracted |
-| trimmed_5p6 | TRIMMED56 | count | 292 to 308 | extracted |
+| trimmed_5p2 | 101 | 100 | 100 | count | 92 to 108 | extracted |
+| trimmed_5p6 | 300 to 301 | 299 to 302 | 299 to 300 | count | 292 to 308 | extracted |
 | offset_sigma (30 seeds, before trim) | 8.37 | | | count | <= 12 | extracted blocks' mismatch benches |
-| trim_step | TRIMSTEP | count | <= 2 | extracted |
-| trim_spare_low | SPARELOW | count | >= 60 | extracted |
-| trim_spare_high | SPAREHIGH | count | >= 60 | extracted |
+| trim_step | 1 | 1 | 1 | count | <= 2 | extracted |
+| trim_spare_low | 100 | 100 | 100 | count | >= 60 | extracted |
+| trim_spare_high | 606 | 437 | 777 | count | >= 60 | extracted |
 | noise (input-referred at 6.0 pF) | 0.824 | 0.815 | 0.896 | fF rms | <= 1.0 (stretch 0.8, missed) | estimate from .noise and kT/C |
 | inl | 0.051 | 0.032 | 0.177 | count | <= 1.0 (stretch 0.5) | model |
 | dnl (lowest) | -0.0004 | -0.0029 | -0.0035 | count | >= -0.9 | model |
@@ -200,7 +200,7 @@ both with a 5 % derate.
 
 Open (signoff/pending): the sense node takes 12.8 pA at 1.05 V at ff, 1.32 V, 60 C against its
 5 pA line (`make leakage`, comparator extracted); the convert bench's charge audit differs by
--1.16 counts at ff against its 0.5-count line, a charge the model now carries as a term of its
+-1.34 counts at ff against its 0.5-count line, a charge the model now carries as a term of its
 own (section 9); the sequencer draws 3.10 uA from VDDD in power-down with CLK running and 901 nA
 with CLK stopped against the project's 1 uA and 100 nA (section 7); its current while converting
 is measured only on the netlist before the last logic change; the buffer settles the drive-plate

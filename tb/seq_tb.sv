@@ -103,7 +103,7 @@ module seq_tb;
   // typical corner's frozen trim, from the production trim table
   task automatic read_trim();
     string path, text;
-    int fd, offset, gain;
+    int fd, offset, gain, reference;
     bit header = 0;
     bit found = 0;
     if (!$value$plusargs("trim_table=%s", path)) path = "trim/codes.csv";
@@ -111,17 +111,17 @@ module seq_tb;
     if (fd != 0) begin
       text = "";
       void'($fgets(text, fd));
-      header = text == "process,otrim,gtrim\n" || text == "process,otrim,gtrim";
+      header = text == "process,otrim,gtrim,rref\n" || text == "process,otrim,gtrim,rref";
       while (header && !found && !$feof(fd)) begin
         text = "";
         void'($fgets(text, fd));
-        found = $sscanf(text, "tt,%d,%d", offset, gain) == 2;
+        found = $sscanf(text, "tt,%d,%d,%d", offset, gain, reference) == 3;
       end
       $fclose(fd);
     end
     found = found && offset >= 0 && offset <= 1023 && gain >= 0 && gain <= 31;
     check(found, "trim_table",
-          $sformatf("no usable tt row under the header process,otrim,gtrim in %s", path));
+          $sformatf("no usable tt row under the header process,otrim,gtrim,rref in %s", path));
     if (!found) report();
     otrim = 10'(offset);
     gtrim = 5'(gain);

@@ -67,19 +67,20 @@ def test_solution_off_the_trim_range_fails():
 
 
 def test_table_round_trip(tmp_path):
-    table = {"tt": Setting(485, 16), "ss": Setting(350, 20)}
+    table = {"tt": Setting(485, 16, 1003), "ss": Setting(350, 20, 997)}
     trim.write_table(tmp_path / "codes.csv", table)
     assert trim.read_table(tmp_path / "codes.csv") == table
-    assert trim.lookup(tmp_path / "codes.csv", "ss") == Setting(350, 20)
+    assert trim.lookup(tmp_path / "codes.csv", "ss") == Setting(350, 20, 997)
 
 
 def test_missing_process_fails(tmp_path):
-    trim.write_table(tmp_path / "codes.csv", {"tt": Setting(485, 16)})
+    trim.write_table(tmp_path / "codes.csv", {"tt": Setting(485, 16, 1000)})
     with pytest.raises(TrimError, match="no row"):
         trim.lookup(tmp_path / "codes.csv", "nokit")
 
 
-@pytest.mark.parametrize("case", ["trim_garbled.csv", "trim_header.csv", "trim_range.csv"])
+@pytest.mark.parametrize("case", ["trim_garbled.csv", "trim_header.csv", "trim_range.csv", "trim_rref_range.csv",
+                                  "trim_rref_missing.csv"])
 def test_garbled_table_fails(case):
     with pytest.raises(TrimError):
         trim.read_table(CASES / case)
@@ -126,7 +127,7 @@ def test_frozen_deck_reads_in_the_project_includes(monkeypatch):
     lines = text.splitlines()
     assert lines[0] == "frozen deck case"
     assert lines[1:4] == [".include /run/header.spice", ".include /run/cells.spice",
-                          ".param otrim_frozen=400 gtrim_frozen=18"]
+                          ".param otrim_frozen=400 gtrim_frozen=18 rref_frozen=0"]
     assert lines[4] == ".param process_typical=1"
     assert "r1 a 0 {otrim_frozen}" in lines
     assert f"* from {ROOT}" in lines
@@ -155,4 +156,52 @@ def test_calibration_runs_at_the_trim_point(process):
     command = trim.calibration_command(process, trim.Setting(321, 16), "out")
     settings = [command[i + 1] for i, word in enumerate(command) if word == "--at"]
     assert command[command.index("--corner") + 1] == process
-    assert {"vdd=1.2", "vddd=1.2", "temp=27", "otrim=321", "gtrim=16"} == set(settings)
+    assert {"vdd=1.2", "vddd=1.2", "temp=27", "otrim=321", "gtrim=16", "readings=0"} == set(settings)
+    second = trim.calibration_command(process, trim.Setting(330, 15), "out", trim.READINGS)
+    assert "readings=4" in [second[i + 1] for i, word in enumerate(second) if word == "--at"]
+
+
+def test_table_without_rref_fails(tmp_path):
+    (tmp_path / "codes.csv").write_text("process,otrim,gtrim\ntt,485,16\n")
+    with pytest.raises(TrimError, match="first line"):
+        trim.read_table(tmp_path / "codes.csv")
+    trim.write_table(tmp_path / "zero.csv", {"tt": Setting(485, 16)})
+    with pytest.raises(TrimError, match="out of range"):
+        trim.read_table(tmp_path / "zero.csv")
+
+
+def test_rref_is_the_mean_reading():
+    at = Setting(500, 16)
+    assert trim.rref_from_readings([1000, 1001, 1001, 1002], at, at) == 1001
+    # a mean that is exactly half a count rounds up
+    assert trim.rref_from_readings([1000, 1001, 1000, 1001], at, at) == 1001
+
+
+def test_rref_follows_the_frozen_gain():
+    measured = Setting(500, 16)
+    # one GTRIM step up gives GAIN_STEP more current, so the count is that much shorter
+    up = trim.rref_from_readings([1000] * 4, measured, Setting(500, 17))
+    down = trim.rref_from_readings([1000] * 4, measured, Setting(500, 15))
+    assert up == round(1000 / (1 + trim.GAIN_STEP)) == 996
+    assert down == round(1000 / (1 - trim.GAIN_STEP)) == 1004
+    # from a reading at GTRIM 17 back to 16: the other way
+    assert trim.rref_from_readings([1000] * 4, Setting(500, 17), Setting(500, 16)) == 1004
+
+
+@pytest.mark.parametrize("rcodes", [[1000, 1000, 1000], [1000, 1000, 1000, 1000, 1000], [1000, 0, 1000, 1000],
+                                    [1000, 1000, 4095, 1000], [1000, 1000, 1000, 1000.5], [1000, None, 1000, 1000]])
+def test_rref_refuses_bad_readings(rcodes):
+    with pytest.raises(TrimError):
+        trim.rref_from_readings(rcodes, Setting(500, 16), Setting(500, 16))
+
+
+def test_summary_gives_the_reference_counts():
+    values = trim.summary(SUMMARY.replace("code_5p6=319", "code_5p6=319, rcode_r1=1001, rcode_r2=1002"), "trimcal")
+    assert [trim.whole(values, f"rcode_r{n}", "ss") for n in (1, 2)] == [1001, 1002]
+    with pytest.raises(TrimError):
+        trim.whole(values, "rcode_r3", "ss")
+
+
+def test_frozen_deck_carries_rref():
+    text = trim.frozen_deck(CASES / "frozen_top.spice", Setting(400, 18, 1004), "h", "n")
+    assert ".param otrim_frozen=400 gtrim_frozen=18 rref_frozen=1004" in text

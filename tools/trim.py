@@ -3,7 +3,9 @@
 
 Converts 5.2 and 5.6 pF at each process corner (1.2 V, 27 C) from the calibration preset, solves
 the offset and gain trims, converts again at the solved codes, solves once more and writes the
-table that the corner runs freeze.
+table that the corner runs freeze. The second pass's chain goes on with four ratiometric
+readings on input 2; the mean of their reference counts (RCODE, half-counts), carried to the
+frozen GTRIM, is the table's RREF.
 
 The solve uses only ratios that the process does not move: the array is BASE_UNITS + OTRIM unit
 cells, and one GTRIM step changes the sink current by GAIN_STEP of its mid-code value.
@@ -45,6 +47,11 @@ COUNTS_PER_PF = 500.0
 
 PROCESSES = ("tt", "ss", "ff")
 
+# the ratiometric readings of the second pass, and the range of a reference count (12 bits)
+READINGS = 4
+RCODE_MAX = 4095
+RREF_MAX = 8191
+
 
 class TrimError(Exception):
     pass
@@ -54,6 +61,8 @@ class TrimError(Exception):
 class Setting:
     otrim: int
     gtrim: int
+    # A_R at the trim point in half-counts; 0 where no ratiometric reading was taken
+    rref: int = 0
 
 
 def check_code(name, code):
@@ -94,6 +103,27 @@ def solve(setting, code_low, code_high):
     return Setting(otrim, gtrim)
 
 
+def rref_from_readings(rcodes, measured, frozen):
+    """RREF: the mean reference count of the readings taken at `measured`, carried to the frozen
+    GTRIM. The count goes as 1 / I, and one GTRIM step moves I by GAIN_STEP of its mid-code value."""
+    if len(rcodes) != READINGS:
+        raise TrimError(f"{len(rcodes)} ratiometric readings, not {READINGS}")
+    for number, rcode in enumerate(rcodes, start=1):
+        if not isinstance(rcode, int) or isinstance(rcode, bool):
+            raise TrimError(f"reading {number}: RCODE {rcode!r} is not a count")
+        if not 0 < rcode < RCODE_MAX:
+            raise TrimError(f"reading {number}: RCODE {rcode} is clipped, so it measures nothing")
+    mean = sum(rcodes) / len(rcodes)
+    carried = mean * (1 + (measured.gtrim - GTRIM_MID) * GAIN_STEP) / (1 + (frozen.gtrim - GTRIM_MID) * GAIN_STEP)
+    rref = int(carried + 0.5)
+    if not 0 < rref <= RREF_MAX:
+        raise TrimError(f"RREF {rref} is outside 1 to {RREF_MAX}")
+    return rref
+
+
+TABLE_HEADER = ["process", "otrim", "gtrim", "rref"]
+
+
 def read_table(path):
     """{process: Setting} from a trim table; a missing, short or garbled table fails."""
     try:
@@ -101,16 +131,16 @@ def read_table(path):
     except OSError as error:
         raise TrimError(f"{path}: {error.strerror}") from error
     rows = list(csv.reader(line for line in text.splitlines() if line.strip()))
-    if not rows or rows[0] != ["process", "otrim", "gtrim"]:
-        raise TrimError(f"{path}: the first line must be 'process,otrim,gtrim'")
+    if not rows or rows[0] != TABLE_HEADER:
+        raise TrimError(f"{path}: the first line must be '{','.join(TABLE_HEADER)}'")
     table = {}
     for number, row in enumerate(rows[1:], start=2):
-        if len(row) != 3 or not re.fullmatch(r"\d+", row[1]) or not re.fullmatch(r"\d+", row[2]):
+        if len(row) != len(TABLE_HEADER) or not all(re.fullmatch(r"\d+", cell) for cell in row[1:]):
             raise TrimError(f"{path}, line {number}: cannot read {','.join(row)!r}")
-        otrim, gtrim = int(row[1]), int(row[2])
-        if otrim > OTRIM_MAX or gtrim > GTRIM_MAX or row[0] in table:
+        otrim, gtrim, rref = (int(cell) for cell in row[1:])
+        if otrim > OTRIM_MAX or gtrim > GTRIM_MAX or not 0 < rref <= RREF_MAX or row[0] in table:
             raise TrimError(f"{path}, line {number}: {','.join(row)!r} is out of range or repeated")
-        table[row[0]] = Setting(otrim, gtrim)
+        table[row[0]] = Setting(otrim, gtrim, rref)
     return table
 
 
@@ -124,7 +154,7 @@ def lookup(path, process):
 def write_table(path, table):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    lines = ["process,otrim,gtrim"] + [f"{name},{s.otrim},{s.gtrim}" for name, s in table.items()]
+    lines = [",".join(TABLE_HEADER)] + [f"{name},{s.otrim},{s.gtrim},{s.rref}" for name, s in table.items()]
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -146,24 +176,30 @@ def figures(text):
 TRIM_POINT = {"vdd": "1.2", "vddd": "1.2", "temp": "27"}
 
 
-def calibration_command(process, setting, out):
-    """signoff sim on the trimcal bench at `process`, the trim point and `setting`."""
+def calibration_command(process, setting, out, readings=0):
+    """signoff sim on the trimcal bench at `process`, the trim point and `setting`, its chain
+    going on with `readings` ratiometric readings."""
     command = ["signoff", "sim", "trim/calibration.toml", "trimcal", "--corner", process]
     for name, value in TRIM_POINT.items():
         command += ["--at", f"{name}={value}"]
-    command += ["--at", f"otrim={setting.otrim}", "--at", f"gtrim={setting.gtrim}", "--out", str(out)]
+    command += ["--at", f"otrim={setting.otrim}", "--at", f"gtrim={setting.gtrim}",
+                "--at", f"readings={readings}", "--out", str(out)]
     return command
 
 
-def convert_pair(process, setting, out):
-    """Codes at LOW_PF and HIGH_PF at `setting`, from the trimcal bench through signoff sim."""
-    done = subprocess.run(calibration_command(process, setting, out), cwd=ROOT, capture_output=True, text=True)
+def convert_pair(process, setting, out, readings=0):
+    """Codes at LOW_PF and HIGH_PF at `setting`, and the RCODE of each ratiometric reading after
+    them, from the trimcal bench through signoff sim."""
+    done = subprocess.run(calibration_command(process, setting, out, readings), cwd=ROOT, capture_output=True,
+                          text=True)
     log = done.stdout + done.stderr
     Path(f"{out}.log").write_text(log)
     if done.returncode != 0:
         raise TrimError(f"trimcal at {process} failed:\n{log}")
     values = summary(log, "trimcal")
-    return [whole(values, name, process) for name in ("code_5p2", "code_5p6")]
+    codes = [whole(values, name, process) for name in ("code_5p2", "code_5p6")]
+    rcodes = [whole(values, f"rcode_r{number}", process) for number in range(1, readings + 1)]
+    return codes, rcodes
 
 
 def summary(text, bench):
@@ -187,14 +223,15 @@ def whole(values, name, process):
 
 def trim_process(process, out):
     start = Setting(OTRIM_CAL, GTRIM_MID)
-    first = convert_pair(process, start, out / f"{process}_pass1")
+    first, _ = convert_pair(process, start, out / f"{process}_pass1")
     middle = solve(start, *first)
-    second = convert_pair(process, middle, out / f"{process}_pass2")
-    final = solve(middle, *second)
+    second, rcodes = convert_pair(process, middle, out / f"{process}_pass2", READINGS)
+    solved = solve(middle, *second)
+    final = Setting(solved.otrim, solved.gtrim, rref_from_readings(rcodes, middle, solved))
     report = (f"{process}: preset OTRIM/GTRIM {start.otrim}/{start.gtrim} gives {first[0]} and {first[1]}; "
               f"first solve {middle.otrim}/{middle.gtrim} gives {second[0]} and {second[1]} "
-              f"(residual {second[0] - LOW_CODE:+d} and {second[1] - HIGH_CODE:+d}); "
-              f"frozen {final.otrim}/{final.gtrim}")
+              f"(residual {second[0] - LOW_CODE:+d} and {second[1] - HIGH_CODE:+d}) and RCODE "
+              f"{' '.join(str(rcode) for rcode in rcodes)}; frozen {final.otrim}/{final.gtrim}, RREF {final.rref}")
     return final, report
 
 
@@ -239,7 +276,7 @@ def frozen_deck(deck, setting, header, netlist, process="tt"):
         lines[0],
         f".include {header}",
         f".include {netlist}",
-        f".param otrim_frozen={setting.otrim} gtrim_frozen={setting.gtrim}",
+        f".param otrim_frozen={setting.otrim} gtrim_frozen={setting.gtrim} rref_frozen={setting.rref}",
         f".param process_typical={1 if process == 'tt' else 0}",
         body,
     ]) + "\n"

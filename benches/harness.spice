@@ -73,9 +73,17 @@ rgtrimh0 vdda gtrim0 {1e4 + 1e15 * (1 - bit(gtrim, 0))}
 rgtriml0 gtrim0 vssa {1e4 + 1e15 * bit(gtrim, 0)}
 
 * the macro, its sensor and its sequencer
-xdut vdda vssa vddd vssd vref iref cx_drv cx_sns pda ref drv bot sink
-+ otrim9 otrim8 otrim7 otrim6 otrim5 otrim4 otrim3 otrim2 otrim1 otrim0
+xdut vdda vssa vddd vssd vref iref cx_drv cx_sns cx2_drv cx2_sns pda ref drv bot sink
++ sel hold bot otrim9 otrim8 otrim7 otrim6 otrim5 otrim4 otrim3 otrim2 otrim1 otrim0
 + gtrim4 gtrim3 gtrim2 gtrim1 gtrim0 cmp ditcap
+* until the sequencer drives SEL, HOLD and BOTR: SEL and HOLD held low through 1 kOhm (input 1,
+* absolute readings only) and BOTR on the BOT line's net, so the reference bank follows the base
+rsel sel vssd 1k
+rhold hold vssd 1k
 xsensor cx_drv cx_sns vdda vssa sensor cs={cs}
+* the second sensor, 6.0 pF unless a deck sets cs2 after including this file or with
+* alterparam (the last .param of a name wins)
+.param cs2=6p
+xsensor2 cx2_drv cx2_sns vdda vssa sensor cs={cs2}
 xseq vddd vssd clk rst_n pd start cmp pda ref drv bot sink ready busy done ovf
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 seqio

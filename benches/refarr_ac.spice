@@ -7,7 +7,9 @@ refarr array bench: Cr, the major carry and the element steps from the charge on
 * power-down current is taken with VREFB pulled to VSSA and the bottoms up.
 .csparam vdd_v={vdd}
 
-xarr vdda 0 top refb dn dpb o9 o8 o7 o6 o5 o4 o3 o2 o1 o0 refarr
+* the reference bank's driver lines on the base's, as in every sensor conversion (BOTR follows
+* BOT), so Cr is the base and bank together
+xarr vdda 0 top refb dn dpb dn dpb o9 o8 o7 o6 o5 o4 o3 o2 o1 o0 refarr
 
 vvdda vdda 0 {vdd}
 

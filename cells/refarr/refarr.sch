@@ -181,6 +181,8 @@ N 4000 -1040 4000 -1030 {}
 C {devices/iopin.sym} -400 -1300 0 0 {name=p1 lab=VDDA}
 C {devices/ipin.sym} -400 -1140 0 0 {name=p2 lab=DN}
 C {devices/ipin.sym} -400 -1100 0 0 {name=p3 lab=DPB}
+C {devices/ipin.sym} -400 -1060 0 0 {name=p17 lab=DNR}
+C {devices/ipin.sym} -400 -1020 0 0 {name=p18 lab=DPBR}
 C {devices/ipin.sym} -400 -900 0 0 {name=p4 lab=OTRIM5}
 C {devices/ipin.sym} -400 -860 0 0 {name=p5 lab=OTRIM4}
 C {devices/ipin.sym} -400 -820 0 0 {name=p6 lab=OTRIM3}
@@ -189,7 +191,7 @@ C {devices/ipin.sym} -400 -740 0 0 {name=p8 lab=OTRIM1}
 C {devices/ipin.sym} -400 -700 0 0 {name=p9 lab=OTRIM0}
 T {ports} -420 -1340 0 0 0.3 0.3 {}
 T {OTRIM[9:6]: 15 thermometer elements of 64 units, element k on when OTRIM[9:6] >= k} 0 -1380 0 0 0.3 0.3 {}
-T {OTRIM[5:0]: binary bits of 1 to 32 units; base 1592 units; Cr at OTRIM 512 is 2104 units} 0 -1340 0 0 0.3 0.3 {}
+T {OTRIM[5:0]: binary bits of 1 to 32 units; base 1167 units and bank 425 units, 1592 together; Cr at OTRIM 512 is 2104 units} 0 -1340 0 0 0.3 0.3 {}
 C {devices/ipin.sym} 0 -960 0 0 {name=p10 lab=OTRIM9}
 C {devices/ipin.sym} 0 -1000 0 0 {name=p11 lab=OTRIM8}
 C {devices/ipin.sym} 0 -540 0 0 {name=p12 lab=OTRIM7}
@@ -326,16 +328,17 @@ C {devices/lab_pin.sym} 3540 -600 0 1 {name=l76 sig_type=std_logic lab=BOT5}
 T {bit 5, 32 units} 3360 -1060 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3680 -700 0 0 {name=MPB l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3680 -500 0 0 {name=MNB l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 3860 -660 0 0 {name=CB model=cap_cmim w=3.8201999057e-03 l=6.0009425071e-07 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3860 -660 0 0 {name=CB model=cap_cmim w=2.8001998714e-03 l=6.0012858980e-07 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3620 -700 0 0 {name=l77 sig_type=std_logic lab=DPB}
 C {devices/lab_pin.sym} 3620 -500 0 0 {name=l78 sig_type=std_logic lab=DN}
 C {devices/lab_pin.sym} 3730 -700 0 1 {name=l79 sig_type=std_logic lab=VREFB}
 C {devices/lab_pin.sym} 3730 -500 0 1 {name=l80 sig_type=std_logic lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 3800 -570 0 0 {name=WB model=cparasitic C=100f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 3800 -570 0 0 {name=WB model=cparasitic C=75f spiceprefix=X}
 C {devices/lab_pin.sym} 3800 -530 0 1 {name=l81 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 3860 -600 0 1 {name=l82 sig_type=std_logic lab=BOTB}
-T {base, 1592 units} 3660 -1060 0 0 0.2 0.2 {}
-T {pull-up 8/0.13: 3.7 pF in 0.1 us} 3740 -740 0 0 0.15 0.15 {}
+T {base, 1167 units} 3660 -1060 0 0 0.2 0.2 {}
+T {pull-up 8/0.13: sized for 3.7 pF in 0.1 us,
+kept for the 2.7 pF left} 3740 -740 0 0 0.15 0.15 {}
 T {pull-down 4/0.13} 3740 -470 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 4000 -1070 0 0 {name=WT model=cparasitic C=150f spiceprefix=X}
 C {devices/lab_pin.sym} 4000 -1030 0 1 {name=l83 sig_type=std_logic lab=VSSA}
@@ -343,4 +346,37 @@ T {top plates, 100 x 100 um grid} 4020 -1060 0 0 0.15 0.15 {}
 T {Each cap_cmim stands for N unit cells of 1.2 x 1.2 um: w = 1.2 um (N + sqrt(N^2 - N)) and} 0 -200 0 0 0.25 0.25 {}
 T {l = 1.2 um (N - sqrt(N^2 - N)) give the area and perimeter of N units, so its value holds at every} 0 -170 0 0 0.25 0.25 {}
 T {cap corner and its mismatch is that of N separate units. The layout holds the N units.} 0 -140 0 0 0.25 0.25 {}
-T {wire loads: bottoms 5 fF (base 100 fF), decoder outputs 5 fF, top plates 150 fF} 0 -100 0 0 0.25 0.25 {}
+T {wire loads: bottoms 5 fF (base 75 fF, bank 30 fF), decoder outputs 5 fF, top plates 150 fF} 0 -100 0 0 0.25 0.25 {}
+N 4300 -800 4300 -730 {}
+N 4300 -470 4300 -400 {}
+N 4300 -670 4300 -600 {}
+N 4300 -600 4300 -530 {}
+N 4300 -600 4400 -600 {}
+N 4400 -600 4460 -600 {}
+N 4460 -630 4460 -600 {}
+N 4460 -760 4460 -690 {}
+N 4220 -700 4260 -700 {}
+N 4220 -500 4260 -500 {}
+N 4300 -700 4330 -700 {}
+N 4300 -500 4330 -500 {}
+N 4400 -540 4400 -530 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4280 -700 0 0 {name=MPR l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4280 -500 0 0 {name=MNR l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4460 -660 0 0 {name=CR model=cap_cmim w=1.0193996466e-03 l=6.0035335701e-07 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 4300 -800 0 1 {name=l84 sig_type=std_logic lab=VREFB}
+C {devices/lab_pin.sym} 4300 -400 0 1 {name=l85 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 4460 -760 0 1 {name=l86 sig_type=std_logic lab=TOP}
+C {devices/lab_pin.sym} 4220 -700 0 0 {name=l87 sig_type=std_logic lab=DPBR}
+C {devices/lab_pin.sym} 4220 -500 0 0 {name=l88 sig_type=std_logic lab=DNR}
+C {devices/lab_pin.sym} 4330 -700 0 1 {name=l89 sig_type=std_logic lab=VREFB}
+C {devices/lab_pin.sym} 4330 -500 0 1 {name=l90 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 4400 -570 0 0 {name=WR model=cparasitic C=30f spiceprefix=X}
+C {devices/lab_pin.sym} 4400 -530 0 1 {name=l91 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 4460 -600 0 1 {name=l92 sig_type=std_logic lab=BOTR}
+T {reference bank CREF, 425 units (1.0 pF), carved from the base:
+one instance; in a sensor conversion BOTR follows BOT, so
+base and bank are today's base and Cr does not change} 4200 -1060 0 0 0.2 0.2 {}
+T {pull-up 2/0.13: 1.0 pF in 0.1 us,
+a quarter of the base's driver for a
+quarter of its units} 4340 -740 0 0 0.15 0.15 {}
+T {pull-down 1/0.13} 4340 -470 0 0 0.15 0.15 {}

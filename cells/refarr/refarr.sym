@@ -28,6 +28,12 @@ T {DN} -75 84 0 0 0.18 0.18 {}
 L 4 -100 110 -80 110 {}
 B 5 -102.5 107.5 -97.5 112.5 {name=DPB dir=in}
 T {DPB} -75 104 0 0 0.18 0.18 {}
+L 4 -100 130 -80 130 {}
+B 5 -102.5 127.5 -97.5 132.5 {name=DNR dir=in}
+T {DNR} -75 124 0 0 0.18 0.18 {}
+L 4 -100 150 -80 150 {}
+B 5 -102.5 147.5 -97.5 152.5 {name=DPBR dir=in}
+T {DPBR} -75 144 0 0 0.18 0.18 {}
 L 4 80 10 100 10 {}
 B 5 97.5 7.5 102.5 12.5 {name=OTRIM9 dir=in}
 T {OTRIM9} 75 4 0 1 0.18 0.18 {}

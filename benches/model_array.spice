@@ -1,8 +1,10 @@
-Ditcap model parameters: reference array Cr at OTRIM 0, 1023 and the frozen OTRIM
+Ditcap model parameters: reference array Cr at OTRIM 0, 1023 and the frozen OTRIM, and the reference bank
 
 * the refarr_ac fixture: the charge that one DISTRIBUTION edge moves onto the top plates, per
-* volt of VREFB, at each code. The deck that includes this sets otrim_frozen.
-xarr vdda 0 top refb dn dpb o9 o8 o7 o6 o5 o4 o3 o2 o1 o0 refarr
+* volt of VREFB, at each code, with the bank's lines following the base's as in a sensor
+* conversion; then the bank alone, its lines stepping with the base's held, as in the reference
+* conversion. The deck that includes this sets otrim_frozen.
+xarr vdda 0 top refb dn dpb dnr dpbr o9 o8 o7 o6 o5 o4 o3 o2 o1 o0 refarr
 
 vvdda vdda 0 {vdd}
 
@@ -21,6 +23,10 @@ vdpb dpbs 0 pwl(0 0 20n 0 21n {vdd})
 rdpb dpbs dpb 500
 vdn dns 0 pwl(0 0 25n 0 26n {vdd})
 rdn dns dn 500
+vdpbr dpbrs 0 pwl(0 0 20n 0 21n {vdd})
+rdpbr dpbrs dpbr 500
+vdnr dnrs 0 pwl(0 0 25n 0 26n {vdd})
+rdnr dnrs dnr 500
 
 vo9 o9s 0 0
 ro9 o9s o9 10k
@@ -82,6 +88,17 @@ while n < 3
   let n = n + 1
 end
 
+* the bank alone: the base's and bits' lines held with their bottoms at VREFB
+alter @vdpb[pwl] = [ 0 0 1 0 ]
+alter @vdn[pwl] = [ 0 0 1 0 ]
+tran 1n 120n
+set bankplot = $curplot
+meas tran vrb find v(refb) at=15n
+meas tran q0 find v(qm) at=15n
+meas tran q1 find v(qm) at=120n
+let cref_ff = (q1 - q0) * 1e-12 / vrb * 1e15
+setplot $resplot
+
 let cr_0_ff = cr[0] * 1e15
 let cr_1023_ff = cr[1] * 1e15
 let cr_frozen_ff = cr[2] * 1e15
@@ -90,6 +107,8 @@ echo "cr_0_ff = $&cr_0_ff"
 echo "cr_1023_ff = $&cr_1023_ff"
 echo "cr_frozen_ff = $&cr_frozen_ff"
 echo "cu_ff = $&cu_ff"
+let cref_ff = {$bankplot}.cref_ff
+echo "cref_ff = $&cref_ff"
 rusage all
 .endc
 .end

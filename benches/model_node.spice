@@ -7,8 +7,9 @@ Ditcap model parameters: sense-node capacitance and the ramps that give the char
 *   1.0 pF and 2.0 pF above Cr (ramps of about 10, 500 and 1,000 clocks). Against the sink and
 *   array runs these give the charge that the transfer VREFB (Cs - Cr) leaves out, as a
 *   quadratic in the shared charge (tools/model_bench.py).
-*   ac: the node's capacitance in DISCHARGE with the 20 fF sensor, probed at 10 kHz, 20 mV above
-*   VREFB.
+*   ac: the node's capacitance in DISCHARGE, probed on SNS at 10 kHz, 20 mV above VREFB: with the
+*   20 fF sensor on input 1, with the same sensor on input 2 selected, and with both pads held off
+*   SNS as in the reference conversion (no sensor on the node).
 * The deck that includes this sets otrim_frozen, gtrim_frozen and cr_frozen (F).
 .include $ROOT/netlist/ditcap.spice
 .include $ROOT/benches/sensor.spice
@@ -37,11 +38,17 @@ vref ref_l vssd pwl(0 {vddd} {tref} {vddd} {tref + tedge} 0)
 vdrv drv_l vssd pwl(0 0 {tdist} 0 {tdist + tedge} {vddd})
 vbot bot_l vssd pwl(0 0 {tdist} 0 {tdist + tedge} {vddd})
 vsink sink_l vssd pwl(0 0 {tsink} 0 {tsink + tedge} {vddd})
+vsel sel_l vssd 0
+vhold hold_l vssd 0
+vbotr botr_l vssd pwl(0 0 {tdist} 0 {tdist + tedge} {vddd})
 xopd pda pd_l vddd vssd sg13g2_buf_2
 xoref ref ref_l vddd vssd sg13g2_buf_2
 xodrv drv drv_l vddd vssd sg13g2_buf_2
 xobot bot bot_l vddd vssd sg13g2_buf_2
 xosink sink sink_l vddd vssd sg13g2_buf_2
+xosel sel sel_l vddd vssd sg13g2_buf_2
+xohold hold hold_l vddd vssd sg13g2_buf_2
+xobotr botr botr_l vddd vssd sg13g2_buf_2
 
 rotrimh9 vdda otrim9 {1e4 + 1e15 * (1 - bit(otrim_frozen, 9))}
 rotriml9 otrim9 vssa {1e4 + 1e15 * bit(otrim_frozen, 9)}
@@ -74,16 +81,17 @@ rgtriml1 gtrim1 vssa {1e4 + 1e15 * bit(gtrim_frozen, 1)}
 rgtrimh0 vdda gtrim0 {1e4 + 1e15 * (1 - bit(gtrim_frozen, 0))}
 rgtriml0 gtrim0 vssa {1e4 + 1e15 * bit(gtrim_frozen, 0)}
 
-xdut vdda vssa vddd vssd vref iref cx_drv cx_sns pda ref drv bot sink
-+ otrim9 otrim8 otrim7 otrim6 otrim5 otrim4 otrim3 otrim2 otrim1 otrim0
+xdut vdda vssa vddd vssd vref iref cx_drv cx_sns cx2_drv cx2_sns pda ref drv bot sink
++ sel hold botr otrim9 otrim8 otrim7 otrim6 otrim5 otrim4 otrim3 otrim2 otrim1 otrim0
 + gtrim4 gtrim3 gtrim2 gtrim1 gtrim0 cmp ditcap
 xsensor cx_drv cx_sns vdda vssa sensor cs={cs}
+xsensor2 cx2_drv cx2_sns vdda vssa sensor cs={cs}
 * CMP's load: one standard-cell input and its wire, as in the whole circuit
 xcmpl cmpq cmp vddd vssd sg13g2_buf_1
 
 * capacitance probe on SNS, open (1 POhm) during the transient
 vprobe probe vssa dc {vref + 0.02} ac 1
-rprobe probe cx_sns 1e15
+rprobe probe xdut.sns 1e15
 
 .csparam vhalf={vddd / 2}
 .csparam tsink_v={tsink}
@@ -99,10 +107,10 @@ rprobe probe cx_sns 1e15
 .options method=gear reltol=1e-3 abstol=1e-15 chgtol=1e-18
 .control
 set num_threads=1
-save v(cx_sns) v(xdut.vrefb) v(sink_l) vprobe#branch
+save v(xdut.sns) v(xdut.vrefb) v(sink_l) vprobe#branch
 tran 2n $&tstop 0 10n
 meas tran t_edge when v(sink_l)=$&vhalf rise=1
-meas tran t_back when v(cx_sns)=v(xdut.vrefb) fall=1 td=$&tsink_v
+meas tran t_back when v(xdut.sns)=v(xdut.vrefb) fall=1 td=$&tsink_v
 meas tran vrefb_ramp avg v(xdut.vrefb) from=$&t_edge to=$&t_back
 let t_ramp = t_back - t_edge
 set t_ramp = "$&t_ramp"
@@ -114,7 +122,7 @@ alter @c.xsensor.cm[capacitance] = $&cs_large_v
 tran 2n $&tstop_large 0 200n
 let t_back = 0
 meas tran t_edge when v(sink_l)=$&vhalf rise=1
-meas tran t_back when v(cx_sns)=v(xdut.vrefb) fall=1 td=$&tsink_v
+meas tran t_back when v(xdut.sns)=v(xdut.vrefb) fall=1 td=$&tsink_v
 if t_back le t_edge
   echo "Error: SNS does not come back to VREFB with the 1 pF signal"
 end
@@ -127,7 +135,7 @@ alter @c.xsensor.cm[capacitance] = $&cs_full_v
 tran 2n $&tstop_full 0 200n
 let t_back = 0
 meas tran t_edge when v(sink_l)=$&vhalf rise=1
-meas tran t_back when v(cx_sns)=v(xdut.vrefb) fall=1 td=$&tsink_v
+meas tran t_back when v(xdut.sns)=v(xdut.vrefb) fall=1 td=$&tsink_v
 if t_back le t_edge
   echo "Error: SNS does not come back to VREFB with the 2 pF signal"
 end
@@ -142,17 +150,39 @@ alter @vref[pwl] = [ 0 0 1 0 ]
 alter @vdrv[pwl] = [ 0 $&vddd_v 1 $&vddd_v ]
 alter @vbot[pwl] = [ 0 $&vddd_v 1 $&vddd_v ]
 alter @vsink[pwl] = [ 0 $&vddd_v 1 $&vddd_v ]
+alter @vbotr[pwl] = [ 0 $&vddd_v 1 $&vddd_v ]
 alter @rprobe[resistance] = 1
 ac lin 1 10k 10k
 let ctot = mag(vprobe#branch) / (2 * pi * 10e3)
+set ctot = "$&ctot"
+
+* input 2 selected
+alter vsel dc = $&vddd_v
+ac lin 1 10k 10k
+let ctot2 = mag(vprobe#branch) / (2 * pi * 10e3)
+set ctot2 = "$&ctot2"
+
+* both pads held off SNS, in the reference conversion's DISCHARGE: drive plates, BOT and BOTR
+* at VREFB
+alter vsel dc = 0
+alter vhold dc = $&vddd_v
+alter @vbot[pwl] = [ 0 0 1 0 ]
+alter @vbotr[pwl] = [ 0 0 1 0 ]
+ac lin 1 10k 10k
+let ctot_ref = mag(vprobe#branch) / (2 * pi * 10e3)
+let ctot = $ctot
 let ctot_pf = ctot * 1e12
 let c_fixed_pf = (ctot - cs_v) * 1e12
+let c_fixed2_pf = ($ctot2 - cs_v) * 1e12
+let c_fixed_ref_pf = ctot_ref * 1e12
 let cs_pf = cs_v * 1e12
 let t_ramp_ns = $t_ramp * 1e9
 let vrefb_mv = $vrefb_ramp * 1e3
 echo "cs_node_pf = $&cs_pf"
 echo "ctot_pf = $&ctot_pf"
 echo "c_fixed_pf = $&c_fixed_pf"
+echo "c_fixed2_pf = $&c_fixed2_pf"
+echo "c_fixed_ref_pf = $&c_fixed_ref_pf"
 echo "t_ramp_ns = $&t_ramp_ns"
 echo "vrefb_node_mv = $&vrefb_mv"
 let cs_large_pf = cs_large_v * 1e12

@@ -11,13 +11,18 @@ Ditcap: input-referred noise at 6.0 pF, an estimate from .noise of buf, cmp and 
 * comparator's 1 MHz). Nothing is credited for the correlation between the two, so the sum is on
 * the high side. The reset switch's own noise is the kT/C term, so tools/noise_bench.py takes it
 * out of the sampled buffer term. Run through tools/noise_bench.py, which sets the frozen codes.
+* A ratiometric reading adds the reference conversion: both pads off SNS, so its node is the array
+* and cpar_ref, and the sink runs for the bank's discharge window; tools/noise_bench.py refers its
+* terms the same way and weights them by the counts' ratio.
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param cs=6p cpar=1.9p wiretop=150f
+.param cs=6p cpar=1.9p cpar_ref=0.45p wiretop=150f
 * cpar: sense pad 240 fF, sensor electrode to case 1 pF, ESD diodes about 0.2 pF, comparator
 * input about 0.3 pF and wiring 0.15 pF; the array is measured below
+* cpar_ref: the comparator input and wiring alone, with both pads held off SNS
 .csparam cs_v={cs}
 .csparam cpar_v={cpar}
+.csparam cpar_ref_v={cpar_ref}
 .csparam vref_v={vref}
 .csparam fclk_v={fclk}
 .csparam wire_v={wiretop}
@@ -32,7 +37,7 @@ xpdb pdb pd vdda 0 sg13g2_inv_1
 vtop top 0 dc 0.8 ac 1
 vrefb_a refb_a 0 0.8
 vlow low 0 0
-xarr vdda 0 top refb_a low low low low low low low low low low low low refarr
+xarr vdda 0 top refb_a low low low low low low low low low low low low low low refarr
 
 * Cr at the frozen OTRIM: the charge that the selected bottoms move, driven from the driver's VSSA
 vtopr topr 0 0.8
@@ -49,7 +54,13 @@ vo3 o3 0 {vdd * (floor(otrim_frozen / 8) - 2 * floor(otrim_frozen / 16))}
 vo2 o2 0 {vdd * (floor(otrim_frozen / 4) - 2 * floor(otrim_frozen / 8))}
 vo1 o1 0 {vdd * (floor(otrim_frozen / 2) - 2 * floor(otrim_frozen / 4))}
 vo0 o0 0 {vdd * (otrim_frozen - 2 * floor(otrim_frozen / 2))}
-xarrr vdda drvss topr refb_r high high o9 o8 o7 o6 o5 o4 o3 o2 o1 o0 refarr
+xarrr vdda drvss topr refb_r high high high high o9 o8 o7 o6 o5 o4 o3 o2 o1 o0 refarr
+
+* the reference bank alone, driven from its driver's VSSA with the rest of the array at VREFB
+vtopb topb 0 0.8
+vrefb_b refb_b 0 0.8
+vdriverb drvssb 0 dc 0 ac 1
+xarrb vdda drvssb topb refb_b low low high high low low low low low low low low low low refarr
 
 * bias as in the macro: buf and cmp from the legs of a sink at the frozen GTRIM, so that the
 * bias chain's noise is counted; the light buffer from a second sink
@@ -110,6 +121,8 @@ set c_array = "$&c_array"
 * the top plate's wire load sits on the driven VSSA here, so it is taken off
 let c_ref = mag(i(vtopr)) / (2 * pi * 10e3) - wire_v
 set c_ref = "$&c_ref"
+let c_bank = mag(i(vtopb)) / (2 * pi * 10e3) - wire_v
+set c_bank = "$&c_bank"
 
 ac dec 20 1 100meg
 let vx = v(xcmp.x2) - v(xcmp.x1)
@@ -147,6 +160,14 @@ let cmp_ff = $cmp_total / $cmp_gain * 1e6 * fF_per_uv
 let kt = $kt_band^2 / 1e3 / (4 * 1e3)
 let ktc_ff = sqrt(kt * ctot) / vref_v * 1e15
 let ctot_pf = ctot * 1e12
+
+* the reference conversion: the bank's charge VREF CREF on the array and cpar_ref
+let ctot_ref = cpar_ref_v + $c_array
+let tdis_ref = vref_v * $c_bank / $i_sink
+let ref_counts = tdis_ref * fclk_v
+let tdis_ref_us = tdis_ref * 1e6
+let ctot_ref_pf = ctot_ref * 1e12
+let cref_pf = $c_bank * 1e12
 let kt_zj = kt * 1e21
 let i_sink_na = $i_sink * 1e9
 print kt_zj
@@ -159,5 +180,9 @@ print buf_sample_uv
 print buf_compare_ff
 print cmp_ff
 print ktc_ff
+print ctot_ref_pf
+print cref_pf
+print ref_counts
+print tdis_ref_us
 .endc
 .end

@@ -88,7 +88,7 @@ def test_missing_gain_code_fails():
 
 SINK = {**{f"i_gtrim{code}_na": 90.0 + code for code in range(32)}, "i_frozen_na": 95.0,
         "sink_lambda_per_v": 1e-3}
-ARRAY = {"cr_0_ff": 3744.0, "cr_1023_ff": 6150.0, "cr_frozen_ff": 4958.0, "cu_ff": 2.0}
+ARRAY = {"cr_0_ff": 3744.0, "cr_1023_ff": 6150.0, "cr_frozen_ff": 4958.0, "cu_ff": 2.0, "cref_ff": 850.0}
 BUFFER = {"buf_gain": 1.002, "buf_offset_mv": 0.4, "vrefb_mv": 801.0}
 COMPARATOR = {"cmp_offset_mv": 0.5, "slope_low_v_per_s": 1400.0, "slope_high_v_per_s": 2100.0,
               "delay_low_ns": 530.0, "delay_high_ns": 520.0}
@@ -97,13 +97,13 @@ COMPARATOR = {"cmp_offset_mv": 0.5, "slope_low_v_per_s": 1400.0, "slope_high_v_p
 NODE = {"ctot_pf": 13.0, "c_fixed_pf": 8.0, "cs_node_pf": 4.978, "vrefb_node_mv": 800.0,
         "t_ramp_ns": (0.016e-12 * 0.998 - 0.5e-15) / 95e-9 * 1e9,
         "cs_large_pf": 5.958, "vrefb_large_mv": 800.0, "t_large_us": (0.8e-12 * 0.998 - 0.5e-15) / 95e-9 * 1e6,
-        "cs_full_pf": 6.958, "vrefb_full_mv": 800.0, "t_full_us": (1.6e-12 * 0.998 - 0.5e-15) / 95e-9 * 1e6}
+        "cs_full_pf": 6.958, "vrefb_full_mv": 800.0, "t_full_us": (1.6e-12 * 0.998 - 0.5e-15) / 95e-9 * 1e6,
+        "c_fixed2_pf": 8.1, "c_fixed_ref_pf": 6.7}
 SINK_FLAT = {**SINK, "sink_lambda_per_v": 0.0}
-NOISE = {"in_ff": 0.9}
 
 
 def test_parameters_from_block_figures():
-    values = bench.parameters(SINK, ARRAY, BUFFER, COMPARATOR, NODE, NOISE, Setting(479, 5), 0.8)
+    values = bench.parameters(SINK, ARRAY, BUFFER, COMPARATOR, NODE, Setting(479, 5), 0.8)
     # the sink's current at each code as the block run gave it
     assert values["i_gtrim0"] == pytest.approx(90e-9)
     assert values["i_gtrim5"] == pytest.approx(95e-9)
@@ -113,10 +113,34 @@ def test_parameters_from_block_figures():
     assert values["base_units"] == pytest.approx(2000.0)
     assert values["buf_offset"] == pytest.approx(0.801 - 1.002 * 0.8)
     assert values["cmp_delay_low"] == pytest.approx(530e-9)
+    # the reference bank and the node besides the sensor with input 2 on SNS and with both pads off
+    assert values["cref"] == pytest.approx(0.85e-12)
+    assert values["c_fixed2"] == pytest.approx(8.1e-12)
+    assert values["c_fixed_ref"] == pytest.approx(6.7e-12)
+    # the model bench runs with noise off, and says so in its parameter file
+    assert values["noise_ff"] == 0.0
+
+
+@pytest.mark.parametrize("block, name", [("array", "cref_ff"), ("node", "c_fixed_ref_pf"), ("node", "c_fixed2_pf")])
+def test_non_positive_ratiometric_capacitance_fails(block, name):
+    array = {**ARRAY, name: 0.0} if block == "array" else ARRAY
+    node = {**NODE, name: -1.0} if block == "node" else NODE
+    with pytest.raises(bench.ModelError, match="not positive"):
+        bench.parameters(SINK, array, BUFFER, COMPARATOR, node, Setting(479, 5), 0.8)
+
+
+def test_parameter_file_notes_the_noise(tmp_path):
+    values = bench.parameters(SINK, ARRAY, BUFFER, COMPARATOR, NODE, Setting(479, 5), 0.8)
+    path = tmp_path / "params.txt"
+    bench.write_parameters(path, values, f"block runs; {bench.NOISE_NOTE}")
+    text = path.read_text()
+    assert text.startswith("# block runs; noise_ff = 0")
+    assert "\nnoise_ff = 0\n" in text
+    assert "\ncref = 8.5e-13\n" in text
 
 
 def test_missing_charge_from_the_node_runs():
-    values = bench.parameters(SINK_FLAT, ARRAY, BUFFER, COMPARATOR, NODE, NOISE, Setting(479, 5), 0.8)
+    values = bench.parameters(SINK_FLAT, ARRAY, BUFFER, COMPARATOR, NODE, Setting(479, 5), 0.8)
     assert values["q_inj"] == pytest.approx(-0.5e-15, rel=1e-6)
     assert values["q_gain"] == pytest.approx(-2e-3, rel=1e-6)
     assert values["q_bend"] == pytest.approx(0.0, abs=1e-3)
@@ -159,7 +183,7 @@ def test_garbled_node_figure_fails():
 def test_frozen_current_off_the_table_fails():
     # the table's GTRIM 5 and the frozen run disagree: the two runs were not of one circuit
     with pytest.raises(bench.ModelError, match="frozen GTRIM"):
-        bench.parameters({**SINK, "i_frozen_na": 96.0}, ARRAY, BUFFER, COMPARATOR, NODE, NOISE, Setting(479, 5), 0.8)
+        bench.parameters({**SINK, "i_frozen_na": 96.0}, ARRAY, BUFFER, COMPARATOR, NODE, Setting(479, 5), 0.8)
 
 
 def test_missing_block_figure_fails():
@@ -226,3 +250,97 @@ def test_missing_charge_bends_with_the_square_of_the_shared_charge(model):
     # 0.51 pC shared at 5.6 pF: -1.82e10 / C of it squared is 4.8 fC, 3 counts fewer
     text = bench.run_model(model, CASES / "model_params_qbend.txt", Setting(516, 14), "single", 5600.0)
     assert bench.single_code(bench.read_run(text)[0], 5600.0) == 297
+
+
+# ratiometric readings: "rpoint CS RATIO RCODE RERR" and input 2's "point2 CS CODE"
+
+def test_ratio_run_reads_its_lines():
+    points, gains, ratios, points2 = run("model_ratio_skip.txt")
+    assert points == [] and gains == {}
+    assert ratios[2] == (2.01, 1, 909, 0)
+    assert points2 == [(19.5, 9)]
+
+
+def test_garbled_ratio_line_fails():
+    with pytest.raises(bench.ModelError, match="cannot read"):
+        run("model_ratio_garbled.txt")
+
+
+def test_skipped_ratio_code_reads_minus_one():
+    # code 4 never appears between 9.99 and 10.01 fF: the divider's gain skipped it
+    transfer = bench.ratio_transfer(run("model_ratio_skip.txt")[2])
+    inl, dnl = bench.linearity(transfer, 1.0, 19.0)
+    assert dnl == pytest.approx(-1.0, abs=1e-9)
+    assert inl == pytest.approx(1.0, abs=1e-9)
+
+
+def test_reading_with_rerr_fails():
+    ratios = run("model_ratio_rerr.txt")[2]
+    with pytest.raises(bench.ModelError, match="RERR set at 12.01"):
+        bench.ratio_transfer(ratios)
+    with pytest.raises(bench.ModelError, match="RERR set at 12.01"):
+        bench.single_ratio(ratios, 12.01)
+
+
+def test_single_ratio_and_its_reference_count():
+    ratios = [(5600.0, 300, 1001, 0), (6000.0, 500, 1001, 0)]
+    assert bench.single_ratio(ratios, 6000.0) == (500, 1001)
+    with pytest.raises(bench.ModelError, match="found 0"):
+        bench.single_ratio(ratios, 7000.0)
+    with pytest.raises(bench.ModelError, match="found 2"):
+        bench.single_ratio(ratios + [(5600.0, 301, 1001, 0)], 5600.0)
+    with pytest.raises(bench.ModelError, match="no ratiometric"):
+        bench.ratio_transfer([])
+
+
+@pytest.mark.parametrize("cases", [[(0.3, -0.1), (0.8, -0.6), (0.5, -0.2)],
+                                   [(0.5, -0.6), (0.8, -0.2), (0.3, -0.1)]])
+def test_worst_linearity_of_the_cases_in_either_order(cases):
+    assert bench.worst_linearity(cases) == (0.8, -0.6)
+    assert bench.worst_linearity(cases[::-1]) == (0.8, -0.6)
+
+
+def test_no_linearity_case_fails():
+    with pytest.raises(bench.ModelError, match="no linearity"):
+        bench.worst_linearity([])
+
+
+def test_largest_error_either_side_and_order():
+    # 3 counts low beats 1 count high, whichever comes first
+    assert bench.largest_error([497, 501], 500) == 3
+    assert bench.largest_error([501, 497], 500) == 3
+    assert bench.largest_error([502, 499], 500) == 2
+    with pytest.raises(bench.ModelError, match="no readings"):
+        bench.largest_error([], 500)
+
+
+def test_top_of_the_range():
+    assert bench.top_figures(998) == (2, 0)
+    assert bench.top_figures(1003) == (3, 0)
+    # an overflowed reading is printed as 1024
+    assert bench.top_figures(1024) == (24, 1)
+    for bad in (-1, 1025):
+        with pytest.raises(bench.ModelError, match="outside"):
+            bench.top_figures(bad)
+
+
+def test_ratio_against_code_in_either_order():
+    assert bench.pair_error([(100, 100), (1001, 999)]) == 2
+    assert bench.pair_error([(999, 1001), (100, 101)]) == 2
+    with pytest.raises(bench.ModelError, match="no ratio"):
+        bench.pair_error([])
+
+
+def test_scaled_parameters():
+    values = bench.parameters(SINK, ARRAY, BUFFER, COMPARATOR, NODE, Setting(479, 5), 0.8)
+    low = bench.scaled(values, iref_scale=0.9)
+    # every sink current, and nothing else
+    assert low["i_gtrim0"] == pytest.approx(0.9 * 90e-9)
+    assert low["i_gtrim31"] == pytest.approx(0.9 * 121e-9)
+    assert low["cref"] == values["cref"] and low["vref"] == 0.8
+    moved = bench.scaled(values, vref=0.84, cmp_shift=-2.79e-3)
+    assert moved["vref"] == 0.84
+    assert moved["cmp_offset"] == pytest.approx(0.5e-3 - 2.79e-3)
+    assert moved["i_gtrim5"] == values["i_gtrim5"]
+    with pytest.raises(bench.ModelError, match="not positive"):
+        bench.scaled(values, iref_scale=0.0)

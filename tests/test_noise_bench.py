@@ -13,7 +13,8 @@ from noise_bench import NoiseError  # noqa: E402
 CASES = ROOT / "tests" / "cases"
 
 DECK = {"ctot_pf": 14.2, "discharge_counts": 524.0, "tdis_us": 38.6, "ff_per_uv": 0.01775,
-        "buf_sample_uv": 50.0, "buf_compare_ff": 0.4, "cmp_ff": 0.3, "ktc_ff": 0.2}
+        "buf_sample_uv": 50.0, "buf_compare_ff": 0.4, "cmp_ff": 0.3, "ktc_ff": 0.2,
+        "ctot_ref_pf": 7.1, "cref_pf": 1.0, "ref_counts": 262.0, "tdis_ref_us": 19.3}
 
 
 def spectrum(density, decades=(0, 8), per_decade=50):
@@ -114,3 +115,36 @@ def test_missing_deck_figure_and_switch_above_its_term_fail():
 def test_transistor_sources_each_count_once():
     # ididedge extends idid's name but is a source of its own, and flicker is printed twice
     assert noise_bench.device_rms(CASES / "noise_contrib.txt", "xmp") == pytest.approx(13e-6, rel=1e-6)
+
+
+# the ratiometric reading: the reference conversion on a node of half the capacitance, with half
+# the sensor conversion's counts, so its terms weigh twice
+
+def test_reference_conversion_adds_in_power_times_the_counts_ratio():
+    out = noise_bench.combine(DECK, 1e-16, 30e-6, 0.8)
+    values = noise_bench.ratio_terms(out, 0.8e-16, 0.8)
+    assert values["ratio_weight"] == pytest.approx(2.0)
+    assert values["ref_buf_sample_ff"] == pytest.approx(0.71 / 2)
+    assert values["ref_buf_compare_ff"] == pytest.approx(0.2)
+    assert values["ref_cmp_ff"] == pytest.approx(0.15)
+    assert values["ref_sink_ff"] == pytest.approx(0.1)
+    assert values["ref_ktc_ff"] == pytest.approx(0.2 / math.sqrt(2))
+    ref = math.sqrt(0.355 ** 2 + 0.2 ** 2 + 0.15 ** 2 + 0.1 ** 2 + 0.02)
+    assert values["ref_in_ff"] == pytest.approx(ref)
+    assert values["ratio_in_ff"] == pytest.approx(math.sqrt(out["in_ff"] ** 2 + (2 * ref) ** 2))
+
+
+def test_reference_node_larger_than_the_sensors_weighs_more():
+    out = noise_bench.combine({**DECK, "ctot_ref_pf": 28.4}, 1e-16, 30e-6, 0.8)
+    values = noise_bench.ratio_terms(out, 0.0, 0.8)
+    assert values["ref_cmp_ff"] == pytest.approx(0.6)
+    assert values["ref_ktc_ff"] == pytest.approx(0.2 * math.sqrt(2))
+
+
+@pytest.mark.parametrize("name", ["ctot_ref_pf", "ref_counts"])
+def test_missing_or_zero_reference_figure_fails(name):
+    with pytest.raises(NoiseError, match=f"printed no {name}"):
+        noise_bench.combine({key: value for key, value in DECK.items() if key != name}, 1e-16, 30e-6, 0.8)
+    out = noise_bench.combine({**DECK, name: 0.0}, 1e-16, 30e-6, 0.8)
+    with pytest.raises(NoiseError, match=f"{name} = 0.0 is not positive"):
+        noise_bench.ratio_terms(out, 1e-16, 0.8)

@@ -3,6 +3,8 @@
 
 benches/noise.spice gives each block's .noise figure, the sink's current spectrum and the sampled
 buffer term's contributions; this adds the sink's charge over the discharge window and the sum.
+A ratiometric reading adds its reference conversion's noise, on that conversion's own node and
+discharge window, times A_S / A_R.
 """
 
 import math
@@ -19,7 +21,7 @@ DECK = ROOT / "benches" / "noise.spice"
 
 # figures that the deck must print
 DECK_FIGURES = ("ctot_pf", "discharge_counts", "tdis_us", "ff_per_uv", "buf_sample_uv", "buf_compare_ff",
-                "cmp_ff", "ktc_ff")
+                "cmp_ff", "ktc_ff", "ctot_ref_pf", "cref_pf", "ref_counts", "tdis_ref_us")
 
 # the sink's spectrum starts at about one reading a second
 LOWEST_HZ = 1.0
@@ -130,6 +132,27 @@ def combine(deck, sink_c, switch_v, vref):
     return out
 
 
+def ratio_terms(out, sink_ref_c, vref):
+    """The ratiometric reading's figures from the sensor conversion's (out, from combine) and the
+    sink's charge over the reference conversion's window (C rms). The reference conversion's
+    voltage terms act on its own node, so they scale with its capacitance, and its kT/C with the
+    root of it; its error in CREF moves RATIO as an error in Cs times A_S / A_R."""
+    for name in ("ctot_pf", "ctot_ref_pf", "discharge_counts", "ref_counts"):
+        if not out.get(name, 0) > 0:
+            raise NoiseError(f"{name} = {out.get(name)} is not positive")
+    scale = out["ctot_ref_pf"] / out["ctot_pf"]
+    terms = {"ref_buf_sample_ff": out["buf_sample_ff"] * scale, "ref_buf_compare_ff": out["buf_compare_ff"] * scale,
+             "ref_cmp_ff": out["cmp_ff"] * scale, "ref_sink_ff": sink_ref_c / vref * 1e15,
+             "ref_ktc_ff": out["ktc_ff"] * math.sqrt(scale)}
+    ref = math.sqrt(sum(value ** 2 for value in terms.values()))
+    weight = out["discharge_counts"] / out["ref_counts"]
+    figures = dict(terms)
+    figures["ref_in_ff"] = ref
+    figures["ratio_weight"] = weight
+    figures["ratio_in_ff"] = math.sqrt(out["in_ff"] ** 2 + (weight * ref) ** 2)
+    return figures
+
+
 def run(folder, setting, header, netlist, process, kit, vref):
     """The noise figures at one corner, from the deck run in folder."""
     folder = Path(folder)
@@ -144,7 +167,10 @@ def run(folder, setting, header, netlist, process, kit, vref):
                          f"not {LOWEST_HZ} Hz to 100 / T")
     sink_c = window_rms(freqs, densities, window)
     switch_v = device_rms(folder / "buf_sample_noise.txt", RESET_SWITCH)
-    return combine(deck, sink_c, switch_v, vref)
+    out = combine(deck, sink_c, switch_v, vref)
+    sink_ref_c = window_rms(freqs, densities, deck["tdis_ref_us"] * 1e-6)
+    out.update(ratio_terms(out, sink_ref_c, vref))
+    return out
 
 
 def main():

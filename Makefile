@@ -163,3 +163,9 @@ schematic-pngs:
 # CPU-seconds, three at a time, so it is not in CI; the record is build/dice/dice.md
 trim-dice: all
 	python3 tools/trim_dice.py run -j 3
+
+# RATIO and the absolute code at 6.0 pF against IREF (model, tt), with the block parameters of the
+# model bench's run at tt; the PNG is committed with this generator
+doc/ratio_iref_tt.png: tools/plot_ratio.py
+	$(MAKE) model CORNER=tt
+	python3 tools/plot_ratio.py build/model_tt/spec/model/tt/ditcap_params.txt $@ "RATIO and CODE at 6.0 pF against IREF, model at tt (block parameters from the model bench's tt run)"

@@ -344,3 +344,25 @@ def test_scaled_parameters():
     assert moved["i_gtrim5"] == values["i_gtrim5"]
     with pytest.raises(bench.ModelError, match="not positive"):
         bench.scaled(values, iref_scale=0.0)
+
+
+def test_parameter_file_reads_back(tmp_path):
+    values = bench.parameters(SINK, ARRAY, BUFFER, COMPARATOR, NODE, Setting(479, 5), 0.8)
+    path = tmp_path / "params.txt"
+    bench.write_parameters(path, values, "block runs")
+    back = bench.read_parameters(path)
+    assert list(back) == list(values)
+    assert back["i_gtrim7"] == pytest.approx(97e-9, rel=1e-8)
+
+
+@pytest.mark.parametrize("text, message", [("vref = 0.8\ncu 2.3e-15\n", "cannot read"),
+                                           ("vref = 0.8\ncu = two\n", "not a number"),
+                                           ("vref = 0.8\nvref = 0.8\n", "repeated"),
+                                           ("# nothing\n", "no parameter")])
+def test_garbled_parameter_file_fails(tmp_path, text, message):
+    path = tmp_path / "params.txt"
+    path.write_text(text)
+    with pytest.raises(bench.ModelError, match=message):
+        bench.read_parameters(path)
+    with pytest.raises(bench.ModelError, match="No such file"):
+        bench.read_parameters(tmp_path / "none.txt")

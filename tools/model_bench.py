@@ -189,6 +189,32 @@ def write_parameters(path, values, note):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def read_parameters(path):
+    """{name: value} of a parameter file that write_parameters wrote; a garbled or repeated line fails."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ModelError(f"{path}: {error.strerror}") from None
+    values = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        found = re.fullmatch(r"(\w+) = (\S+)", line)
+        if not found:
+            raise ModelError(f"{path}:{number}: cannot read {line!r}")
+        try:
+            value = float(found[2])
+        except ValueError:
+            raise ModelError(f"{path}:{number}: {found[2]} is not a number") from None
+        if not math.isfinite(value) or found[1] in values:
+            raise ModelError(f"{path}:{number}: {line!r} is not finite or is repeated")
+        values[found[1]] = value
+    if not values:
+        raise ModelError(f"{path} holds no parameter")
+    return values
+
+
 def q_bend_counts(values):
     """The quadratic part of the missing charge at 1 pF of signal, in counts."""
     shared = values["vref"] * 1e-12

@@ -112,7 +112,7 @@ doc/convert_tt.png: tools/plot_convert.py
 # the sequencer through the stock OpenROAD flow (one thread, about 1.5 CPU-minutes, part of
 # make all): its figures, the routed gate netlist build/flow/seq_routed.v and that netlist as a
 # SPICE subcircuit, which the gate-level current benches read
-SEQ_PINS = clk rst_n pd start cmp pda ref_on drv bot sink ready busy done ovf code
+SEQ_PINS = clk rst_n pd start cmp mode rref pda ref_on drv bot sink sel hold botr ready busy done ovf rerr code rcode
 FLOW_SOURCES = rtl/seq.sv flow/run flow/config.mk flow/seq.sdc flow/post_cts.tcl flow/make_tracks.tcl flow/fastroute.tcl flow/pre_route_fill.tcl flow/figures.tcl
 flow: build/flow/seq_gates.spice
 

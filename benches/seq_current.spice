@@ -59,9 +59,12 @@ xwpd pd vssd cparasitic c=5f
 xwstart start vssd cparasitic c=5f
 xwcmp cmp vssd cparasitic c=5f
 
-* the sequencer
-xseq clk rst_n pd start cmp pda ref drv bot sink ready busy done ovf
-+ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 vddd_seq vssd seq_gates
+* the sequencer, reading input 1 in absolute readings: MODE and the static RREF word tied low
+xseq clk rst_n pd start cmp vssd vssd vssd vssd vssd vssd vssd vssd vssd vssd vssd vssd vssd
++ vssd vssd pda ref drv bot sink sel hold botr ready busy done ovf rerr
++ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
++ rcode12 rcode11 rcode10 rcode9 rcode8 rcode7 rcode6 rcode5 rcode4 rcode3 rcode2 rcode1 rcode0
++ vddd_seq vssd seq_gates
 
 * phase lines: kit buffers on VDDD into the level shifters, each of those loaded by a level
 * shifter's input (about 5 fF of gate) and an estimated 20 fF of wire to the analog blocks
@@ -70,11 +73,17 @@ xoref refo ref vddd vssd sg13g2_buf_2
 xodrv drvo drv vddd vssd sg13g2_buf_2
 xobot boto bot vddd vssd sg13g2_buf_2
 xosink sinko sink vddd vssd sg13g2_buf_2
+xosel selo sel vddd vssd sg13g2_buf_2
+xohold holdo hold vddd vssd sg13g2_buf_2
+xobotr botro botr vddd vssd sg13g2_buf_2
 xlpd pdo vssd cparasitic c=25f
 xlref refo vssd cparasitic c=25f
 xldrv drvo vssd cparasitic c=25f
 xlbot boto vssd cparasitic c=25f
 xlsink sinko vssd cparasitic c=25f
+xlsel selo vssd cparasitic c=25f
+xlhold holdo vssd cparasitic c=25f
+xlbotr botro vssd cparasitic c=25f
 
 * flags and code leave the macro for the chip's registers: an estimated 15 fF each of wire and
 * input
@@ -92,6 +101,20 @@ xlc3 code3 vssd cparasitic c=15f
 xlc2 code2 vssd cparasitic c=15f
 xlc1 code1 vssd cparasitic c=15f
 xlc0 code0 vssd cparasitic c=15f
+xlrerr rerr vssd cparasitic c=15f
+xlrc12 rcode12 vssd cparasitic c=15f
+xlrc11 rcode11 vssd cparasitic c=15f
+xlrc10 rcode10 vssd cparasitic c=15f
+xlrc9 rcode9 vssd cparasitic c=15f
+xlrc8 rcode8 vssd cparasitic c=15f
+xlrc7 rcode7 vssd cparasitic c=15f
+xlrc6 rcode6 vssd cparasitic c=15f
+xlrc5 rcode5 vssd cparasitic c=15f
+xlrc4 rcode4 vssd cparasitic c=15f
+xlrc3 rcode3 vssd cparasitic c=15f
+xlrc2 rcode2 vssd cparasitic c=15f
+xlrc1 rcode1 vssd cparasitic c=15f
+xlrc0 rcode0 vssd cparasitic c=15f
 
 .tran 5n {tstop}
 .save i(vvseq) v(ready) v(busy) v(done) v(ovf) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4)

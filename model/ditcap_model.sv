@@ -10,12 +10,17 @@ module ditcap_model (
     input  logic       start,
     input  logic [9:0] otrim,
     input  logic [4:0] gtrim,
+    input  logic [1:0] mode,
+    input  logic [12:0] rref,
     input  real        cs,
+    input  real        cs2,
     output logic       ready,
     output logic       busy,
     output logic       done,
     output logic       ovf,
-    output logic [9:0] code
+    output logic [9:0] code,
+    output logic [12:0] rcode,
+    output logic       rerr
 );
 
   localparam int GTRIM_CODES = 32;
@@ -59,7 +64,7 @@ module ditcap_model (
   bit noise_on = 1'b1;
 
   // analog state
-  logic pda, ref_on, drv, bot, sink;
+  logic pda, ref_on, drv, bot, sink, sel, hold, botr;
   logic cmp = 1'b0;
   real vrefb = 0.0;
   real v_sns = 0.0;
@@ -76,16 +81,23 @@ module ditcap_model (
       .pd,
       .start,
       .cmp,
+      .mode,
+      .rref,
       .pda,
       .ref_on,
       .drv,
       .bot,
       .sink,
+      .sel,
+      .hold,
+      .botr,
       .ready,
       .busy,
       .done,
       .code,
-      .ovf
+      .ovf,
+      .rcode,
+      .rerr
   );
 
   // parameter file

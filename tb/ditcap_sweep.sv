@@ -18,9 +18,13 @@ module ditcap_sweep;
   logic start = 1'b0;
   logic [9:0] otrim;
   logic [4:0] gtrim;
+  logic [1:0] mode = 2'b00;
+  logic [12:0] rref = 13'd0;
   real cs = 6.0e-12;
-  logic ready, busy, done, ovf;
+  real cs2 = 6.0e-12;
+  logic ready, busy, done, ovf, rerr;
   logic [9:0] code;
+  logic [12:0] rcode;
 
   ditcap_model dut (.*);
 

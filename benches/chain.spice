@@ -1,34 +1,119 @@
-* Whole-circuit conversions back to back in one transient, from one wake-up. The deck that
-* includes this sets cs, otrim and gtrim to the first conversion's values and lists up to five
-* conversions: for run i of $runs, $names[i] is the figure, $caps[i] the sensor, $otrims[i] and
-* $gtrims[i] the trim codes. The chip's controller starts each conversion as soon as the one
-* before is done (START = READY and not BUSY). When conversion i is done, its code is read and
-* the sensor's membrane and the trim pins step to conversion i+1's values, as a pressure step and
-* a write of the trim register between two conversions would; conversion i+1's RESET phase comes
-* next. Each conversion's ramp, from the SINK edge to SNS back at VREFB, is printed in clock
-* periods as ramp_NAME. With $audit, the first conversion also gives the charge audit from the
-* deck's block fixtures; with $waves, the first conversion's waveforms are written for the
-* datasheet. Each code is also kept in the variable of its figure's name.
+* Whole-circuit readings back to back in one transient, from one wake-up. The deck that includes
+* this sets cs, otrim and gtrim to the first reading's values and lists up to eight readings: for
+* run i of $runs, $names[i] is the figure, $caps[i] input 1's sensor, $otrims[i] and $gtrims[i]
+* the trim codes. Where the deck sets them, $modes[i] is the reading's MODE (0 or 1: absolute on
+* input 1 or 2; 2 or 3: ratiometric on input 1 or 2), $caps2[i] input 2's sensor and $irefs[i]
+* IREF's scale against the run's iref_scale, and $rref the static RREF word. The chip's
+* controller starts each reading as soon as the one before is done (START = READY and not BUSY).
+* Reading i's values are written while the reading before it is done, as a pressure step, a
+* write of the trim and mode registers and a move of the bias would be; reading i's RESET phase
+* comes next. MODE passes the sequencer's synchroniser with START.
+* Each reading's code (RATIO for a ratiometric one) is printed as NAME and kept in the variable
+* of that name. A ratiometric reading also prints rcode_NAME and rerr_NAME. Each discharge's
+* ramp, from the SINK edge to SNS back at VREFB, is printed in clock periods as ramp_NAME (the
+* sensor conversion) and rramp_NAME (a ratiometric reading's reference conversion). With
+* $audit_run = i, reading i gives the charge audit from the deck's block fixtures; with
+* $current_run = i, reading i gives the supply current converting (default: reading 1); with
+* $waves, the run's waveforms are written for the datasheet.
 
 .include $ROOT/benches/harness.spice
 
 .param tpd=300n
 .csparam fclk_v={fclk}
+.csparam iref_scale_v={iref_scale}
 
 * the chip's controller: START = READY and not BUSY
 xctl start busy ready vddd vssd sg13g2_nor2b_1
 
-.tran 20n 400u
-.save v(start) v(busy) v(done) v(sink) v(cmp) v(cx_sns)
-+ v(xdut.vrefb) i(vvdda)
+.tran 20n 600u
+.save v(start) v(busy) v(done) v(sink) v(cmp) v(xdut.sns)
++ v(xdut.vrefb) i(vvdda) v(rerr)
 + v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
++ v(rcode12) v(rcode11) v(rcode10) v(rcode9) v(rcode8) v(rcode7) v(rcode6) v(rcode5) v(rcode4)
++ v(rcode3) v(rcode2) v(rcode1) v(rcode0)
 
 .control
+if $?audit_run
+  let audit_at = $audit_run
+else
+  let audit_at = 0
+end
+if $?current_run
+  let current_at = $current_run
+else
+  let current_at = 1
+end
+if $?rref
+  set rref_word = $rref
+else
+  set rref_word = 0
+end
+* SINK edges so far: one a sensor conversion, two a ratiometric reading
+let sinks = 0
+
+* the static RREF word on its trim-store ties
+foreach n 12 11 10 9 8 7 6 5 4 3 2 1 0
+  let b = floor($rref_word / 2^$n) - 2 * floor($rref_word / 2^($n + 1))
+  let rh = 1e4 + 1e15 * (1 - b)
+  let rl = 1e4 + 1e15 * b
+  set dev = "@rrrefh$n"
+  alter $dev[resistance] = $&rh
+  set dev = "@rrrefl$n"
+  alter $dev[resistance] = $&rl
+end
+
 foreach i $runs
   set name = $names[$i]
-  * the run pauses when conversion i is done: DONE stays high until the next START, so each
-  * later conversion is first seen to start (BUSY) and then to end
-  if $i = 1
+  if $?modes
+    set mode_i = $modes[$i]
+  else
+    set mode_i = 0
+  end
+  let ratiometric = $mode_i ge 2
+
+  * reading i's sensors, trim codes, MODE and bias, written before it starts: for the first
+  * before the run, for a later one while the reading before it is done
+  alter @c.xsensor.cm[capacitance] = $caps[$i]
+  if $?caps2
+    alter @c.xsensor2.cm[capacitance] = $caps2[$i]
+  end
+  set otrim_i = $otrims[$i]
+  set gtrim_i = $gtrims[$i]
+  foreach n 9 8 7 6 5 4 3 2 1 0
+    let b = floor($otrim_i / 2^$n) - 2 * floor($otrim_i / 2^($n + 1))
+    let rh = 1e4 + 1e15 * (1 - b)
+    let rl = 1e4 + 1e15 * b
+    set dev = "@rotrimh$n"
+    alter $dev[resistance] = $&rh
+    set dev = "@rotriml$n"
+    alter $dev[resistance] = $&rl
+  end
+  foreach n 4 3 2 1 0
+    let b = floor($gtrim_i / 2^$n) - 2 * floor($gtrim_i / 2^($n + 1))
+    let rh = 1e4 + 1e15 * (1 - b)
+    let rl = 1e4 + 1e15 * b
+    set dev = "@rgtrimh$n"
+    alter $dev[resistance] = $&rh
+    set dev = "@rgtriml$n"
+    alter $dev[resistance] = $&rl
+  end
+  foreach n 1 0
+    let b = floor($mode_i / 2^$n) - 2 * floor($mode_i / 2^($n + 1))
+    let rh = 1e4 + 1e15 * (1 - b)
+    let rl = 1e4 + 1e15 * b
+    set dev = "@rmodeh$n"
+    alter $dev[resistance] = $&rh
+    set dev = "@rmodel$n"
+    alter $dev[resistance] = $&rl
+  end
+  if $?irefs
+    let iref_step = ($irefs[$i] - 1) * iref_scale_v * 1e-6
+    alter @iirefx[dc] = $&iref_step
+  end
+
+  * the run pauses when reading i is done: DONE stays high until the next START, so each later
+  * reading is first seen to start (BUSY) and then to end
+  if $i = $runs[1]
     stop when v(done) > $&vhalf
     run
   else
@@ -40,7 +125,7 @@ foreach i $runs
   end
   delete all
 
-  * the code, read one clock before DONE
+  * the code, RCODE and RERR, read one clock before DONE
   meas tran t_start when v(start)=$&vhalf rise=$i
   meas tran t_done when v(done)=$&vhalf rise=$i
   let t_read = t_done - 20n
@@ -52,87 +137,101 @@ foreach i $runs
   let {$name} = code
   print {$name}
   set $name = "$&code"
-  * the run's processor time so far, for the cost of each conversion
+  if ratiometric
+    let rcode = 0
+    foreach bit 12 11 10 9 8 7 6 5 4 3 2 1 0
+      meas tran level find v(rcode$bit) at=$&t_read
+      let rcode = rcode + 2^$bit * (level gt vhalf)
+    end
+    meas tran level find v(rerr) at=$&t_read
+    let rerr = level gt vhalf
+    set rcode_name = "rcode_$name"
+    set rerr_name = "rerr_$name"
+    let {$rcode_name} = rcode
+    let {$rerr_name} = rerr
+    print {$rcode_name}
+    print {$rerr_name}
+    set $rcode_name = "$&rcode"
+    set $rerr_name = "$&rerr"
+  end
+  * the run's processor time so far, for the cost of each reading
   rusage time
 
-  * the ramp in clock periods, fractional: SINK edge to SNS back at VREFB, printed as
-  * ramp_NAME; a failed crossing would keep the last conversion's time, so it is checked.
-  * A clipped code has no crossing (SNS starts below VREFB, or the counter stops first), so
-  * it gets no ramp, and a bench that needs that ramp then lacks its figure
-  let on_scale = (code gt 0) * (code lt 1023)
+  * the ramps in clock periods, fractional: SINK edge to SNS back at VREFB. A failed crossing
+  * would keep an earlier time, so it is checked. An absolute code clipped at 0 or 1,023 has no
+  * crossing (SNS starts below VREFB, or the counter stops first), so it gets no ramp, and a
+  * bench that needs that ramp then lacks its figure; a ratiometric reading's conversions count
+  * to 4,095 half-counts, so each of its discharges has its crossing unless RERR is set
+  let sink_first = sinks + 1
+  if ratiometric
+    let on_scale = rerr eq 0
+    let sinks = sinks + 2
+  else
+    let on_scale = (code gt 0) * (code lt 1023)
+    let sinks = sinks + 1
+  end
   if on_scale
-    meas tran t_sink when v(sink)=$&vhalf rise=$i
+    meas tran t_sink when v(sink)=$&vhalf rise=$&sink_first
     let t_cross = 0
-    meas tran t_cross when v(cx_sns)=v(xdut.vrefb) fall=1 td=$&t_sink
+    meas tran t_cross when v(xdut.sns)=v(xdut.vrefb) fall=1 td=$&t_sink
     if t_cross le t_sink
-      echo "Error: conversion $i: SNS does not come back to VREFB after the SINK edge"
+      echo "Error: reading $i: SNS does not come back to VREFB after the SINK edge"
     end
     set ramp_name = "ramp_$name"
-    let {$ramp_name} = (t_cross - t_sink) * fclk_v
+    let ramp_value = (t_cross - t_sink) * fclk_v
+    let {$ramp_name} = ramp_value
     print {$ramp_name}
+    set $ramp_name = "$&ramp_value"
+    if ratiometric
+      let sink_second = sink_first + 1
+      meas tran t_sink_r when v(sink)=$&vhalf rise=$&sink_second
+      let t_cross_r = 0
+      meas tran t_cross_r when v(xdut.sns)=v(xdut.vrefb) fall=1 td=$&t_sink_r
+      if t_cross_r le t_sink_r
+        echo "Error: reading $i: SNS does not come back to VREFB in the reference conversion"
+      end
+      set rramp_name = "rramp_$name"
+      let {$rramp_name} = (t_cross_r - t_sink_r) * fclk_v
+      print {$rramp_name}
+    end
   else
-    echo "conversion $i clipped at code $&code: no ramp"
+    echo "reading $i clipped at code $&code: no ramp"
   end
 
-  if $i = 1
-    * cost of the wake-up and the first conversion, and the supply current converting
+  if $i = $runs[1]
+    * cost of the wake-up and the first reading
     let timepoints = length(time)
+    print timepoints
+  end
+  if $i = current_at
+    * the supply current converting
     meas tran i_mean avg i(vvdda) from=$&t_start to=$&t_done
     let ivdda_uA = -i_mean * 1e6
     let t_conv_us = (t_done - t_start) * 1e6
-    print timepoints
     print ivdda_uA
     print t_conv_us
-
-    if $?waves
-      wrdata convert_waves.txt v(cx_sns) v(xdut.vrefb) v(cmp) v(done)
-    end
-
-    * charge audit: ramp length from the SINK edge to SNS back at VREFB, against the transfer
-    if $?audit
-      meas tran t_sink when v(sink)=$&vhalf rise=1
-      meas tran t_cross when v(cx_sns)=v(xdut.vrefb) fall=1 td=$&t_sink
-      meas tran vrefb_ramp avg v(xdut.vrefb) from=$&t_sink to=$&t_cross
-      meas tran i_fixture avg i(vsoutf) from=$&t_sink to=$&t_cross
-      meas tran q_before find v(qtop) at=4.9u
-      meas tran q_after find v(qtop) at=7u
-      let c_array = abs(q_after - q_before) * 1e-12 / vref_fixture
-      let ramp_counts = (t_cross - t_sink) * fclk_v
-      let transfer_counts = fclk_v * vrefb_ramp * ($caps[$i] - c_array) / abs(i_fixture)
-      let audit_err_counts = ramp_counts - transfer_counts
-      let code_less_ramp = code - ramp_counts
-      print ramp_counts
-      print transfer_counts
-      print audit_err_counts
-      print code_less_ramp
-    end
   end
 
-  * the next conversion's sensor and trim codes, set while this one's DONE is high
-  let next = $i + 1
-  if next le $#runs
-    set cap_next = $caps[$&next]
-    alter @c.xsensor.cm[capacitance] = $cap_next
-    set otrim_next = $otrims[$&next]
-    set gtrim_next = $gtrims[$&next]
-    foreach n 9 8 7 6 5 4 3 2 1 0
-      let b = floor($otrim_next / 2^$n) - 2 * floor($otrim_next / 2^($n + 1))
-      let rh = 1e4 + 1e15 * (1 - b)
-      let rl = 1e4 + 1e15 * b
-      set dev = "@rotrimh$n"
-      alter $dev[resistance] = $&rh
-      set dev = "@rotriml$n"
-      alter $dev[resistance] = $&rl
-    end
-    foreach n 4 3 2 1 0
-      let b = floor($gtrim_next / 2^$n) - 2 * floor($gtrim_next / 2^($n + 1))
-      let rh = 1e4 + 1e15 * (1 - b)
-      let rl = 1e4 + 1e15 * b
-      set dev = "@rgtrimh$n"
-      alter $dev[resistance] = $&rh
-      set dev = "@rgtriml$n"
-      alter $dev[resistance] = $&rl
-    end
+  * charge audit: ramp length from the SINK edge to SNS back at VREFB, against the transfer
+  if $i = audit_at
+    meas tran t_sink when v(sink)=$&vhalf rise=$&sink_first
+    meas tran t_cross when v(xdut.sns)=v(xdut.vrefb) fall=1 td=$&t_sink
+    meas tran vrefb_ramp avg v(xdut.vrefb) from=$&t_sink to=$&t_cross
+    meas tran i_fixture avg i(vsoutf) from=$&t_sink to=$&t_cross
+    meas tran q_before find v(qtop) at=4.9u
+    meas tran q_after find v(qtop) at=7u
+    let c_array = abs(q_after - q_before) * 1e-12 / vref_fixture
+    let ramp_counts = (t_cross - t_sink) * fclk_v
+    let transfer_counts = fclk_v * vrefb_ramp * ($caps[$i] - c_array) / abs(i_fixture)
+    let audit_err_counts = ramp_counts - transfer_counts
+    let code_less_ramp = code - ramp_counts
+    print ramp_counts
+    print transfer_counts
+    print audit_err_counts
+    print code_less_ramp
   end
+end
+if $?waves
+  wrdata convert_waves.txt v(xdut.sns) v(xdut.vrefb) v(cmp) v(done)
 end
 .endc

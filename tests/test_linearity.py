@@ -73,11 +73,12 @@ def test_repeated_sensor_value_fails():
 
 
 def test_missing_ramp_figure_fails():
-    values = {"ramp_code_5p05": 30.0, "ramp_code_6p95": 980.0, "ramp_code_6p0_trim": 505.0}
-    with pytest.raises(linearity.LinearityError, match="ramp_code_6p0_lin"):
+    values = {"ramp_code_5p05": 30.0, "ramp_code_6p95": 980.0, "ramp_code_6p0_mid": 505.0}
+    with pytest.raises(linearity.LinearityError, match="ramp_code_6p0_trim"):
         linearity.ramp_points(values)
 
 
 def test_ramp_points_from_figures():
-    values = {"ramp_code_5p05": 30.5, "ramp_code_6p0_lin": 505.0, "ramp_code_6p95": 980.0, "ramp_code_6p0_trim": 506.0}
+    values = {"ramp_code_5p05": 30.5, "ramp_code_6p0_trim": 505.0, "ramp_code_6p95": 980.0, "ramp_code_6p0_mid": 506.0,
+              "ramp_code_warmup": 20.0}
     assert sorted(linearity.ramp_points(values)) == [(5.05, 30.5), (6.0, 505.0), (6.95, 980.0)]

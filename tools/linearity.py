@@ -17,8 +17,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import trim  # noqa: E402
 
 # conversions of the convert bench that span the range, by figure name, in pF; none of them is
-# the first after wake-up
-POINTS = {"code_5p05": 5.05, "code_6p0_lin": 6.0, "code_6p95": 6.95}
+# the first after wake-up (the bench converts 5.0 pF first)
+POINTS = {"code_5p05": 5.05, "code_6p0_trim": 6.0, "code_6p95": 6.95}
 
 
 class LinearityError(Exception):

@@ -128,8 +128,10 @@ seq-pd: all
 	$(SIM) seq_pd --corner ff --out build/seq_pd
 
 # the same gates through a short conversion at ff, from the registers' state after the wake-up
-# count: the charge per clock while converting (130 clock periods), so it is not in CI
-SEQ_AWAKE = asleep=0 pd_sync=0 pda_q=0 ref_on_q=1 drv_q=1 bot_q=0 sink_q=0 ready_q=1 busy_q=0 done_q=0 phase=1 count=0 code=0 ovf=0 cmp_sync=3 start_sync=0 start_q=0
+# count (phase 0 is IDLE): the charge per clock while converting (130 clock periods), so it is not in CI
+SEQ_AWAKE = asleep=0 pd_sync=0 pda_q=0 ref_on_q=1 drv_q=1 bot_q=0 sink_q=0 sel_q=0 hold_q=0 botr_q=0 ready_q=1 busy_q=0 done_q=0
+SEQ_AWAKE += phase=0 count=0 code=0 ovf=0 cmp_sync=3 cmp_fall_sync=3 start_sync=0 start_q=0 mode_sync=0 input2=0 ratiometric=0
+SEQ_AWAKE += reference=0 product=0 step=0 rcode_q=0 rerr=0
 build/flow/seq_awake.ic: build/flow/seq_gates.spice tools/seq_state.py
 	python3 tools/seq_state.py $< $@ --state "$(SEQ_AWAKE)"
 

@@ -24,7 +24,8 @@ module ditcap_model (
 );
 
   localparam int GTRIM_CODES = 32;
-  localparam int PARAMETERS = 17 + GTRIM_CODES;
+  localparam int SCALARS = 20;
+  localparam int PARAMETERS = SCALARS + GTRIM_CODES;
 
   // typical values: the model bench's block runs at tt, 1.2 V, 27 C, frozen OTRIM 516 and
   // GTRIM 14 (buf, cmp, sw and sink extracted, refarr schematic), each from the deck named
@@ -34,6 +35,12 @@ module ditcap_model (
   real cu = 2.352e-15;  // unit cell, F, benches/model_array.spice
   real base_units = 1591.997;  // array at OTRIM 0 in unit cells, benches/model_array.spice
   real c_fixed = 8.010e-12;  // sense-node capacitance besides the sensor, F, benches/model_node.spice
+  // reference bank, F, benches/model_array.spice; the node besides the sensor with input 2 on
+  // SNS, and with both pads off SNS, F, benches/model_node.spice (typical estimates until those
+  // runs give them: the bank of 425 units, the node less one pad's gate and wiring)
+  real cref = 1.0e-12;
+  real c_fixed2 = 8.010e-12;
+  real c_fixed_ref = 6.710e-12;
   // sink current at each GTRIM code, A, benches/model_sink.spice
   real i_gtrim[GTRIM_CODES] = '{
       20.5158e-9, 20.5923e-9, 20.6699e-9, 20.7478e-9,
@@ -70,6 +77,7 @@ module ditcap_model (
   real v_sns = 0.0;
   real v_drv = 0.0;
   real v_bot = 0.0;
+  real v_botr = 0.0;
 
   // a scheduled trip carries the ticket it was issued with; a newer ticket voids it
   integer ticket = 0;
@@ -199,13 +207,25 @@ module ditcap_model (
       q_bend = value;
       index = 16;
     end
+    else if (name == "cref") begin
+      cref = value;
+      index = 17;
+    end
+    else if (name == "c_fixed2") begin
+      c_fixed2 = value;
+      index = 18;
+    end
+    else if (name == "c_fixed_ref") begin
+      c_fixed_ref = value;
+      index = 19;
+    end
     else if (name.len() > 7 && name.substr(0, 6) == "i_gtrim") begin
       digits = name.substr(7, name.len() - 1);
       if (is_code(digits)) begin
         code = digits.atoi();
         if (code < GTRIM_CODES) begin
           i_gtrim[code] = value;
-          index = 17 + code;
+          index = SCALARS + code;
         end
       end
     end
@@ -301,21 +321,31 @@ module ditcap_model (
     if ($value$plusargs("ditcap_params=%s", path)) read_parameters(path);
     if (!$value$plusargs("ditcap_seed=%d", seed)) seed = 1;
     if ($value$plusargs("ditcap_noise=%d", flag)) noise_on = flag != 0;
-    if (c_fixed <= 0 || cu <= 0 || cmp_slope_low <= 0 || cmp_slope_high <= cmp_slope_low)
+    if (c_fixed <= 0 || c_fixed2 <= 0 || c_fixed_ref <= 0 || cu <= 0 || cref < 0
+        || cref > cu * base_units || cmp_slope_low <= 0 || cmp_slope_high <= cmp_slope_low)
       $fatal(1, "ditcap_model: parameters out of range");
     foreach (i_gtrim[n]) if (i_gtrim[n] <= 0) $fatal(1, "ditcap_model: sink current at GTRIM %0d is not positive", n);
   end
 
   // transfer terms
 
-  // reference array: Cr = Cu (BASE + OTRIM), every unit stays on SNS
+  // reference array: Cr = Cu (BASE + OTRIM), every unit stays on SNS; the bank CREF is part of
+  // the base, on its own bottom-plate line
   function automatic real c_ref();
     return cu * (base_units + otrim);
   endfunction
 
+  // the sensor on SNS: input 1 unless SEL, none while HOLD; a pad off SNS and its drive plate
+  // sit at VREFB, so that sensor adds neither charge nor capacitance
+  function automatic real c_sensor();
+    if (hold) return 0.0;
+    return sel ? cs2 : cs;
+  endfunction
+
   // node capacitance: the sensor plus the whole array, pads, switches and comparator
   function automatic real c_total();
-    return cs + c_fixed;
+    if (hold) return c_fixed_ref;
+    return c_sensor() + (sel ? c_fixed2 : c_fixed);
   endfunction
 
   // sink current at GTRIM, as the sink's block run measured it at that code
@@ -364,8 +394,8 @@ module ditcap_model (
   bit ramping = 1'b0;
 
   // every phase-line change voids a pending trip, moves the plates and sets CMP
-  always @(pda or ref_on or drv or bot or sink) begin
-    real v_drv_new, v_bot_new, v_trip, c_node, t_trip, slope, q_noise, q_shared;
+  always @(pda or ref_on or drv or bot or sink or sel or hold or botr) begin
+    real v_drv_new, v_bot_new, v_botr_new, v_trip, c_node, t_trip, slope, q_noise, q_shared;
 
     ticket = ticket + 1;
     c_node = c_total();
@@ -376,6 +406,7 @@ module ditcap_model (
     vrefb = pda ? 0.0 : buf_gain * vref + buf_offset;
     v_drv_new = drv ? vrefb : 0.0;
     v_bot_new = bot ? 0.0 : vrefb;
+    v_botr_new = botr ? 0.0 : vrefb;
 
     if (pda) begin
       // power-down: VREFB, plates and node at VSSA
@@ -383,11 +414,14 @@ module ditcap_model (
     end else if (ref_on) begin
       v_sns = vrefb;
     end else begin
-      // charge shared on the floating node: V = VREFB + VREFB (Cs - Cr) / Ctot after DISTRIBUTION
-      v_sns = v_sns + (cs * (v_drv_new - v_drv) + c_ref() * (v_bot_new - v_bot)) / c_node;
+      // charge shared on the floating node: V = VREFB + VREFB (Cs - Cr) / Ctot after a sensor
+      // conversion's DISTRIBUTION, VREFB + VREFB CREF / Ctot after the reference conversion's
+      v_sns = v_sns + (c_sensor() * (v_drv_new - v_drv) + (c_ref() - cref) * (v_bot_new - v_bot)
+                       + cref * (v_botr_new - v_botr)) / c_node;
     end
     v_drv = v_drv_new;
     v_bot = v_bot_new;
+    v_botr = v_botr_new;
 
     // S_ref opens: the input-referred noise (kT/C, buf, cmp, sink) as one sample of charge
     if (ref_before && !ref_on && !pda && noise_on) begin

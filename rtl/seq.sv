@@ -58,13 +58,14 @@ module seq #(
   localparam int STEP_DIVIDE = STEP_MULTIPLY + QUOTIENT_BITS;
   localparam int STEP_STORE = STEP_DIVIDE + QUOTIENT_BITS;
 
-  phase_t phase;
+  // binary state: synthesis would otherwise take eight flops for a one-hot phase
+  (* fsm_encoding = "none" *) phase_t phase;
   logic asleep;
   logic [1:0] pd_sync;
   logic [1:0] cmp_sync;
   logic [1:0] cmp_fall_sync;
   logic [1:0] start_sync;
-  logic [1:0] mode_sync[2];
+  logic [3:0] mode_sync;
   logic start_q;
   logic start_edge;
   logic signed [11:0] count;
@@ -137,13 +138,11 @@ module seq #(
     if (!rst_n) begin
       start_sync <= 2'b00;
       start_q <= 1'b0;
-      mode_sync[0] <= 2'b00;
-      mode_sync[1] <= 2'b00;
+      mode_sync <= 4'b0000;
     end else begin
       start_sync <= {start_sync[0], start};
       start_q <= start_sync[1];
-      mode_sync[0] <= mode;
-      mode_sync[1] <= mode_sync[0];
+      mode_sync <= {mode_sync[1:0], mode};
     end
   end
 
@@ -215,8 +214,8 @@ module seq #(
               phase <= RESET;
               busy_q <= 1'b1;
               done_q <= 1'b0;
-              input2 <= mode_sync[1][0];
-              ratiometric <= mode_sync[1][1];
+              input2 <= mode_sync[2];
+              ratiometric <= mode_sync[3];
               reference <= 1'b0;
               rerr_q <= 1'b0;
             end

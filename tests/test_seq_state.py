@@ -1,5 +1,6 @@
 """tools/seq_state.py on a few registers typed into tests/cases/seq_state_gates.spice."""
 
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -64,3 +65,24 @@ def test_command_line_exit_status(tmp_path):
                            str(tmp_path / "out.ic"), "--state", "count=0"], capture_output=True, text=True)
     assert done.returncode == 1 and "no value for" in done.stderr
     assert not (tmp_path / "out.ic").exists()
+
+
+def clocks(text, instance):
+    """(clkneg, clkpos) levels of one cell's clock inverters."""
+    line = next(line for line in text.splitlines() if f"xseq.{instance}.net5" in line)
+    return (re.search(rf"v\(xseq\.{instance}\.clkneg\)=(\S+)", line)[1],
+            re.search(rf"v\(xseq\.{instance}\.clkpos\)=(\S+)", line)[1])
+
+
+def test_falling_edge_register_has_its_clock_pin_high():
+    gates = (CASES / "seq_state_falling.spice").read_text()
+    text = seq_state.initial_conditions(gates, seq_state.parse_state("cmp_fall_sync=2 cmp_sync=1"))
+    assert clocks(text, "xcmp_fall_sync_0___dff_nn0_") == ("0", "{vddd}")
+    assert clocks(text, "xcmp_fall_sync_1___dff_nn0_") == ("0", "{vddd}")
+    assert clocks(text, "xcmp_sync_0___dff_pn0_") == ("{vddd}", "0")
+    # value 2: bit 1 high, bit 0 low, neither inverted
+    assert "v(xseq.xcmp_fall_sync_1___dff_nn0_.net5)={vddd}" in text
+    assert "v(xseq.xcmp_fall_sync_0___dff_nn0_.net5)=0" in text
+    assert "v(xseq.xcmp_sync_0___dff_pn0_.net5)={vddd}" in text
+    with pytest.raises(seq_state.StateError, match="no value for: cmp_fall_sync"):
+        seq_state.initial_conditions(gates, seq_state.parse_state("cmp_sync=1"))

@@ -8,7 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 MODEL = ROOT / "model/ditcap_model.sv"
-CHECKS = 666
+CHECKS = 3031
 
 
 def icarus(folder, *sources, plusargs=()):

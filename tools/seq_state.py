@@ -6,9 +6,11 @@
 GATES.spice is tools/gates_to_spice.py's subcircuit. Each register bit there is an instance of
 the kit's sg13g2_dfrbpq_1, named by synthesis REG_BIT___DFF... or REG__DFF...; a register whose
 reset value is 1 (_PN1_) is built from a reset flop with inverters, so its cell stores the
-inverse. For each bit the file sets both latches of the cell (master net4 and net6, slave net5
-and net2, Q on net5) and its clock inverters (clkneg high, clkpos low) to the stored value with
-CLK low, as `.ic` lines on {vddd}. Every register of the netlist must be given, each once, and
+inverse. A register clocked on the falling edge (_DFF_NN0_) is the same cell behind a clock
+inverter. For each bit the file sets both latches of the cell (master net4 and net6, slave net5
+and net2, Q on net5) to the stored value and its clock inverters to the level of its CLK pin
+while the sequencer's CLK is low (clkneg high and clkpos low, the other way round behind the
+inverter), as `.ic` lines on {vddd}. Every register of the netlist must be given, each once, and
 every value must fit its bits; an unknown register, a cell name that is not parsed or a missing
 register stops with a message and exit status 1.
 """
@@ -19,7 +21,7 @@ import sys
 from pathlib import Path
 
 FLOP = "sg13g2_dfrbpq_1"
-NAME = re.compile(r"^x(\w+?)(?:_(\d+)_)?__DFFE?_(P|PN0|PN1)P?_$")
+NAME = re.compile(r"^x(\w+?)(?:_(\d+)_)?__DFFE?_(P|N)(N0|N1)?P?_$")
 
 
 class StateError(Exception):
@@ -27,7 +29,8 @@ class StateError(Exception):
 
 
 def flops(text):
-    """({register: {bit: inverted}}, {(register, bit): instance}) from the dfrbpq_1 instances."""
+    """({register: {bit: (inverted, falling)}}, {(register, bit): instance}) from the dfrbpq_1
+    instances."""
     registers = {}
     names = {}
     for line in text.splitlines():
@@ -37,11 +40,11 @@ def flops(text):
         match = NAME.match(words[0])
         if not match:
             raise StateError(f"register name not parsed: {words[0]}")
-        register, bit, kind = match.group(1), int(match.group(2) or 0), match.group(3)
+        register, bit = match.group(1), int(match.group(2) or 0)
         bits = registers.setdefault(register, {})
         if bit in bits:
             raise StateError(f"{register} bit {bit} twice")
-        bits[bit] = kind == "PN1"
+        bits[bit] = (match.group(4) == "N1", match.group(3) == "N")
         names[register, bit] = words[0]
     if not registers:
         raise StateError(f"no {FLOP} in the netlist")
@@ -76,12 +79,13 @@ def initial_conditions(text, state, instance="xseq"):
             raise StateError(f"{register} has bits {sorted(bits)}")
         if state[register] >= 1 << width:
             raise StateError(f"{register}={state[register]} does not fit {width} bits")
-        for bit, inverted in sorted(bits.items()):
+        for bit, (inverted, falling) in sorted(bits.items()):
             stored = ((state[register] >> bit) & 1) ^ inverted
             path = f"{instance}.{names[register, bit]}".lower()
             high, low = ("{vddd}", "0") if stored else ("0", "{vddd}")
+            clkneg, clkpos = ("0", "{vddd}") if falling else ("{vddd}", "0")
             lines.append(f".ic v({path}.net5)={high} v({path}.net2)={low} v({path}.net4)={high} "
-                         f"v({path}.net6)={low} v({path}.clkneg)={{vddd}} v({path}.clkpos)=0")
+                         f"v({path}.net6)={low} v({path}.clkneg)={clkneg} v({path}.clkpos)={clkpos}")
     return "\n".join(lines) + "\n"
 
 

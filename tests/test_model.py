@@ -366,3 +366,39 @@ def test_garbled_parameter_file_fails(tmp_path, text, message):
         bench.read_parameters(path)
     with pytest.raises(bench.ModelError, match="No such file"):
         bench.read_parameters(tmp_path / "none.txt")
+
+
+# the ratiometric reading in the model: RATIO is the absolute code at the model's own RREF, and
+# follows neither the clock nor IREF
+
+def test_ratio_at_its_own_rref_is_the_absolute_code(model):
+    params = CASES / "model_params_good.txt"
+    _, rcode = bench.ratio_reading(model, params, Setting(516, 14, 1000), 5600.0, 1000)
+    assert 900 < rcode < 1100
+    assert bench.ratio_reading(model, params, Setting(516, 14, rcode), 5600.0, rcode)[0] == 300
+    assert bench.input2_code(model, params, Setting(516, 14, rcode), 5600.0) == 300
+
+
+def test_ratio_does_not_follow_the_clock(model):
+    # 2 % more clock lengthens the ramp of about 324 counts by 6.5 counts in the absolute code
+    params = CASES / "model_params_good.txt"
+    _, rcode = bench.ratio_reading(model, params, Setting(516, 14, 1000), 5600.0, 1000)
+    fast = bench.run_model(model, params, Setting(516, 14), "single", 5600.0, fclk_scale=1.02)
+    assert bench.single_code(bench.read_run(fast)[0], 5600.0) in (306, 307)
+    assert bench.ratio_reading(model, params, Setting(516, 14, rcode), 5600.0, rcode, fclk_scale=1.02)[0] == 300
+
+
+def test_ratio_does_not_follow_iref(model, tmp_path):
+    params = CASES / "model_params_good.txt"
+    _, rcode = bench.ratio_reading(model, params, Setting(516, 14, 1000), 5600.0, 1000)
+    low = tmp_path / "iref_0.9.txt"
+    bench.write_parameters(low, bench.scaled(bench.read_parameters(params), iref_scale=0.9), "IREF 0.9 times")
+    assert bench.input2_code(model, low, Setting(516, 14, rcode), 5600.0) in (335, 336)
+    assert bench.ratio_reading(model, low, Setting(516, 14, rcode), 5600.0, rcode)[0] == 300
+
+
+def test_reference_count_out_of_range_fails(model):
+    params = CASES / "model_params_good.txt"
+    _, rcode = bench.ratio_reading(model, params, Setting(516, 14, 1000), 5600.0, 1000)
+    with pytest.raises(bench.ModelError, match="RERR"):
+        bench.ratio_reading(model, params, Setting(516, 14, 2 * rcode), 5600.0, 2 * rcode)

@@ -41,16 +41,20 @@ def main(params_path, png_path, title):
     rows = sweep(model_bench.compile_model(folder), folder, values, setting)
     scales = [row[0] for row in rows]
 
-    figure, (left, right) = plt.subplots(1, 2, figsize=(8.0, 3.4), dpi=100)
-    left.plot(scales, [row[1] for row in rows], marker="o", markersize=3, color="tab:blue", linewidth=0.8)
-    left.set_title("ratiometric (RATIO)", fontsize=9)
+    figure, (left, right) = plt.subplots(1, 2, figsize=(9.0, 3.6), dpi=100)
+    ratios = [row[1] for row in rows]
+    left.plot(scales, ratios, marker="o", markersize=3, color="tab:blue", linewidth=0.8)
+    # a 20-count window, so that one count reads as one count
+    middle = round(sum(ratios) / len(ratios))
+    left.set_ylim(middle - 10, middle + 10)
+    left.set_title(f"ratiometric (RATIO), RREF {setting.rref}", fontsize=9)
     right.plot(scales, [row[2] for row in rows], marker="o", markersize=3, color="tab:orange", linewidth=0.8)
     right.set_title("absolute (CODE)", fontsize=9)
     for axes in (left, right):
         axes.set_xlabel("IREF / 1 uA")
         axes.set_ylabel("code at 6.0 pF, input 2")
         axes.grid(alpha=0.3)
-    figure.suptitle(title, fontsize=10)
+    figure.suptitle(title, fontsize=9)
     figure.tight_layout()
     figure.savefig(png_path)
     for scale, ratio, code in rows:

@@ -398,10 +398,13 @@ single-run wrapper; later ones with `signoff sim` unless an entry says otherwise
 - benches/model_cmp.spice with three slopes and a 10 mV overdrive took 51 CPU-seconds a corner.
   Fix: two slopes at 4 mV overdrive, 17 s, with the delay within 0.02 ns (535.713 against
   535.697 ns at 0.8 times the slope).
-- Open: the model bench's block runs take about 115 CPU-seconds a corner, of which
-  benches/noise.spice takes 60: its eight operating points each go through gmin stepping (about
+- The model bench's block runs took about 115 CPU-seconds a corner, of which
+  benches/noise.spice took 60: its eight operating points each go through gmin stepping (about
   6.3 s each). noopiter, itl1=20 and gminsteps=5 gave 19.4, 20.0 and 15.2 s against 20.6 s on a
-  three-analysis cut; none was taken.
+  three-analysis cut; none was taken. Fix: every model run of the bench is noise-off, so its
+  parameter file carries noise_ff = 0 with a note and the bench no longer runs the noise deck
+  (80 CPU-seconds at tt on the last run that did, commit 5307665); the noise bench prints the
+  noise.
 
 - The model's transfer was linear by construction, its only bend the sink's output conductance,
   and its gain was 0.2 to 0.3 % high at ff: 952 at 6.9 pF where the transistors read 950. The

@@ -82,6 +82,8 @@ module seq #(
   // conversion, then A_S x RREF + A_R by shift and add, then remainder and quotient by restoring
   // division. A_R stays in the ramp counter and the steps get a counter of their own, so the
   // divider adds 30 flops to the sequencer rather than a multiplier and three operand registers.
+  // RCODE takes A_R only with CODE, so a reading cut by PD leaves both at the last complete one.
+  // A never passes 4,095, so RCODE's top bit is a constant.
   logic [24:0] product;
   logic [4:0] step;
   logic [11:0] rcode_q;

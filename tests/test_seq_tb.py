@@ -34,7 +34,7 @@ def failed(text):
 def test_bench_passes_on_the_product(tmp_path):
     out = bench(tmp_path)
     assert figures(out) == {"checks": CHECKS, "failures": 0}, out
-    assert "conversion: 5.600 pF gives CODE" in out
+    assert "conversion: 5.600 pF on input 1 gives CODE" in out
 
 
 def test_bench_passes_without_model_noise(tmp_path):
@@ -67,6 +67,19 @@ def test_bench_sees_power_down_entry_wait_for_a_clock_edge(tmp_path):
         assert f"{case}.pda_at_once" in names, out
         assert f"{case}.held_stopped" in names, out
     assert "stopped_pulse_in_discharge.pda_at_once" in names, out
+
+
+def test_bench_sees_the_divider_truncate(tmp_path):
+    shutil.copytree(ROOT / "rtl", tmp_path / "rtl")
+    subprocess.run(["patch", "-p1", "-s", "-i", str(ROOT / "tests/faults/divider_truncates.patch")], check=True,
+                   cwd=tmp_path)
+    out = bench(tmp_path, rtl=tmp_path / "rtl/seq.sv")
+    names = set(failed(out))
+    assert figures(out)["checks"] == CHECKS
+    # odd A_S at A_R = RREF rounds up to every code; truncated, each reads one low
+    assert "logic.every_code_exact" in names, out
+    assert "logic.every_code_reached" in names, out
+    assert "logic.random_exact" in names, out
 
 
 def test_reset_test_misses_start_honoured_while_busy(tmp_path):

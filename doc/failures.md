@@ -506,6 +506,32 @@ single-run wrapper; later ones with `signoff sim` unless an entry says otherwise
   The same deck on the final netlist stopped on a too small time step at 0.185 us (a clock
   edge, node n__170_), so the converting charge is not yet measured on it (signoff/pending).
 
+### seq: the ratiometric reading (rtl/seq.sv, tb/seq_tb.sv, flow/)
+
+- Synthesis re-encoded the phase register one-hot when the divider's phase made eight states:
+  eight flops where three serve, 102 flops in all. Fix: the phase keeps its binary encoding
+  (fsm_encoding "none"), 97 flops; the flow still closes (setup slack 13.6 ns at the slow
+  corner against 13.9 one-hot, hold 0.25 and 0.09 ns both ways).
+- The divider and the second synchroniser take the sequencer from 46 to 97 flops (product 25,
+  RCODE 12, step counter 5, MODE synchroniser 4, falling-edge CMP pair 2, the reading's flags
+  and the new lines). A_R stays in the ramp counter and A_S in the product register, so no
+  operand has a register of its own. Power-down current rose with it: 5.85 uA with CLK running
+  and 3,650 nA stopped at ff, 1.32 V, 60 C (bench seq_pd, routed gates at transistor level),
+  against 3.10 uA and 901 nA before; the difference is the same 2.75 uA both ways, the leakage
+  of the added flops (about 0.6 uA at 11.6 nA a flop) and of the divider's logic. Both rows stay
+  unmet (signoff/pending).
+- The first cut of the bench ran its sequencer-only cases beside the model's with one shared
+  clock and timed their comparator trips in nanoseconds, so the model's stopped-clock cases
+  moved 16 of the 1,024 every-code readings off their counts. Fix: the sequencer-only cases have
+  a clock of their own.
+- PD in the last clock of a ratiometric reading (FINISH, after the divider's last step) finds
+  CODE and RCODE already stored and DONE not yet high, as PD in an absolute reading's FINISH
+  does; the bench's abort cases cover every other phase of both conversions and the divider's
+  multiplication and division steps, and leave that clock out.
+- Icarus does not support a constant part-select inside always_comb (the clamp of the
+  half-count reading) and warned that the process would follow every bit; the clamp is a
+  continuous assignment.
+
 ## trim (tools/trim.py)
 
 - The calibration conversions at ss and ff ran at the lock's corner supply and temperature

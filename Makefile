@@ -109,7 +109,7 @@ doc/convert_tt.png: tools/plot_convert.py
 	$(MAKE) convert CORNER=tt
 	python3 tools/plot_convert.py build/convert_tt/spec/convert/tt/convert_waves.txt $@
 
-# the sequencer through the stock OpenROAD flow (one thread, about 1.5 CPU-minutes, part of
+# the sequencer through the stock OpenROAD flow (one thread, about 6 CPU-minutes, part of
 # make all): its figures, the routed gate netlist build/flow/seq_routed.v and that netlist as a
 # SPICE subcircuit, which the gate-level current benches read
 SEQ_PINS = clk rst_n pd start cmp mode rref pda ref_on drv bot sink sel hold botr ready busy done ovf rerr code rcode
@@ -123,7 +123,7 @@ build/flow/seq_gates.spice: build/flow/seq_routed.v tools/gates_to_spice.py
 	python3 tools/gates_to_spice.py $< $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice $@ --pins "$(SEQ_PINS)"
 
 # the sequencer's VDDD current in power-down at transistor level at ff from its routed gates,
-# with the clock running and stopped (CI's bench seq_pd, about 2 CPU-minutes)
+# with the clock running and stopped (CI's bench seq_pd, about 5.5 CPU-minutes)
 seq-pd: all
 	$(SIM) seq_pd --corner ff --out build/seq_pd
 

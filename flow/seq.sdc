@@ -9,22 +9,26 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
   set_propagated_clock [all_clocks]
 }
 
-# Inputs. CMP is the comparator's output, asynchronous; START may come from another clock domain
-# of the chip; PD and RST_N come from the chip's power and reset controllers. Each enters
-# through a two-flop synchroniser, so its timing only bounds the first flop. PD and RST_N also
+# Inputs. CMP is the comparator's output, asynchronous; START and MODE may come from another
+# clock domain of the chip; PD and RST_N come from the chip's power and reset controllers. Each
+# enters through a two-flop synchroniser, so its timing only bounds the first flop; CMP also
+# enters a pair on the falling edge, whose first flop gets half a period. PD and RST_N also
 # reach the outputs with no clock edge (power-down entry), timed here as port-to-port paths.
 # Late: a register's clock-to-output and its wire on the chip side take at most 30 % of the
 # period. Early: 0 ns, no credit for the launching register's delay, so the flow repairs every
 # hold path from a port as if the data changed with the clock edge.
-set in_ports [get_ports {rst_n pd start cmp}]
+set in_ports [get_ports {rst_n pd start cmp mode[*]}]
 set_input_delay -max [expr {0.3 * $clk_period}] -clock clk $in_ports
 set_input_delay -min 0 -clock clk $in_ports
 # the inputs arrive through kit buffers on VDDD (sg13g2_buf_1), as in the macro's bench
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X $in_ports
+# RREF is a static word from the trim store, written while the macro sleeps: not timed
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {rref[*]}]
+set_false_path -from [get_ports {rref[*]}]
 
-# Outputs. The phase lines (pda ref_on drv bot sink) drive kit buffers into the level shifters
-# and the analog, which no clock times; READY, BUSY, DONE, CODE and OVF are read by the chip's
-# registers on the same clock. Late: 30 % of the period for the wire and the capturing
+# Outputs. The phase lines (pda ref_on drv bot sink sel hold botr) drive kit buffers into the
+# level shifters and the analog, which no clock times; READY, BUSY, DONE, CODE, OVF, RCODE and
+# RERR are read by the chip's registers on the same clock. Late: 30 % of the period for the wire and the capturing
 # register's setup on the chip side. Early: 0 ns, the capturing register's hold taken as none.
 set_output_delay -max [expr {0.3 * $clk_period}] -clock clk [all_outputs]
 set_output_delay -min 0 -clock clk [all_outputs]

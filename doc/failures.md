@@ -515,9 +515,9 @@ single-run wrapper; later ones with `signoff sim` unless an entry says otherwise
 - The divider and the second synchroniser take the sequencer from 46 to 97 flops (product 25,
   RCODE 12, step counter 5, MODE synchroniser 4, falling-edge CMP pair 2, the reading's flags
   and the new lines). A_R stays in the ramp counter and A_S in the product register, so no
-  operand has a register of its own. Power-down current rose with it: 5.85 uA with CLK running
-  and 3,650 nA stopped at ff, 1.32 V, 60 C (bench seq_pd, routed gates at transistor level),
-  against 3.10 uA and 901 nA before; the difference is the same 2.75 uA both ways, the leakage
+  operand has a register of its own. Power-down current rose with it: 5.89 uA with CLK running
+  and 3,689 nA stopped at ff, 1.32 V, 60 C (bench seq_pd, routed gates at transistor level),
+  against 3.10 uA and 901 nA before; the difference is about 2.8 uA both ways, the leakage
   of the added flops (about 0.6 uA at 11.6 nA a flop) and of the divider's logic. Both rows stay
   unmet (signoff/pending).
 - The first cut of the bench ran its sequencer-only cases beside the model's with one shared

@@ -115,11 +115,12 @@ rrrefl1 rref1 vssd {1e4 + 1e15 * bit(rref, 1)}
 rrrefh0 vddd rref0 {1e4 + 1e15 * (1 - bit(rref, 0))}
 rrrefl0 rref0 vssd {1e4 + 1e15 * bit(rref, 0)}
 
-* the macro, its sensor and its sequencer
-xdut vdda vssa vddd vssd vref iref cx_drv cx_sns pda ref drv bot sink
-+ otrim9 otrim8 otrim7 otrim6 otrim5 otrim4 otrim3 otrim2 otrim1 otrim0
+* the macro, its two sensors and its sequencer
+xdut vdda vssa vddd vssd vref iref cx_drv cx_sns cx2_drv cx2_sns pda ref drv bot sink
++ sel hold botr otrim9 otrim8 otrim7 otrim6 otrim5 otrim4 otrim3 otrim2 otrim1 otrim0
 + gtrim4 gtrim3 gtrim2 gtrim1 gtrim0 cmp ditcap
 xsensor cx_drv cx_sns vdda vssa sensor cs={cs}
+xsensor2 cx2_drv cx2_sns vdda vssa sensor cs={cs2}
 xseq vddd vssd clk rst_n pd start cmp mode1 mode0
 + rref12 rref11 rref10 rref9 rref8 rref7 rref6 rref5 rref4 rref3 rref2 rref1 rref0
 + pda ref drv bot sink sel hold botr ready busy done ovf rerr

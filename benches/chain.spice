@@ -9,12 +9,13 @@
 * write of the trim and mode registers and a move of the bias would be; reading i's RESET phase
 * comes next. MODE passes the sequencer's synchroniser with START.
 * Each reading's code (RATIO for a ratiometric one) is printed as NAME and kept in the variable
-* of that name. A ratiometric reading also prints rcode_NAME and rerr_NAME. Each discharge's
+* of that name. A ratiometric reading also prints rcode_NAME (RCODE). Each discharge's
 * ramp, from the SINK edge to SNS back at VREFB, is printed in clock periods as ramp_NAME (the
 * sensor conversion) and rramp_NAME (a ratiometric reading's reference conversion). With
 * $audit_run = i, reading i gives the charge audit from the deck's block fixtures; with
 * $current_run = i, reading i gives the supply current converting (default: reading 1); with
-* $waves, the run's waveforms are written for the datasheet.
+* $waves, the run's waveforms are written for the datasheet. A reading ends when BUSY falls,
+* the edge on which DONE rises (DONE is not bridged out of the sequencer: benches/seqio.spice).
 
 .include $ROOT/benches/harness.spice
 
@@ -26,10 +27,10 @@
 xctl start busy ready vddd vssd sg13g2_nor2b_1
 
 .tran 20n 600u
-.save v(start) v(busy) v(done) v(sink) v(cmp) v(xdut.sns)
-+ v(xdut.vrefb) i(vvdda) v(rerr)
+.save v(start) v(busy) v(sink) v(cmp) v(xdut.sns)
++ v(xdut.vrefb) i(vvdda)
 + v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-+ v(rcode12) v(rcode11) v(rcode10) v(rcode9) v(rcode8) v(rcode7) v(rcode6) v(rcode5) v(rcode4)
++ v(rcode11) v(rcode10) v(rcode9) v(rcode8) v(rcode7) v(rcode6) v(rcode5) v(rcode4)
 + v(rcode3) v(rcode2) v(rcode1) v(rcode0)
 
 .control
@@ -111,23 +112,22 @@ foreach i $runs
     alter @iirefx[dc] = $&iref_step
   end
 
-  * the run pauses when reading i is done: DONE stays high until the next START, so each later
-  * reading is first seen to start (BUSY) and then to end
+  * the run pauses when reading i is done: each reading is first seen to start (BUSY rising) and
+  * then to end (BUSY falling)
+  stop when v(busy) > $&vhalf
   if $i = $runs[1]
-    stop when v(done) > $&vhalf
     run
   else
-    stop when v(busy) > $&vhalf
-    resume
-    delete all
-    stop when v(done) > $&vhalf
     resume
   end
   delete all
+  stop when v(busy) < $&vhalf
+  resume
+  delete all
 
-  * the code, RCODE and RERR, read one clock before DONE
+  * the code and RCODE, read one clock before the end
   meas tran t_start when v(start)=$&vhalf rise=$i
-  meas tran t_done when v(done)=$&vhalf rise=$i
+  meas tran t_done when v(busy)=$&vhalf fall=$i
   let t_read = t_done - 20n
   let code = 0
   foreach bit 9 8 7 6 5 4 3 2 1 0
@@ -139,20 +139,14 @@ foreach i $runs
   set $name = "$&code"
   if ratiometric
     let rcode = 0
-    foreach bit 12 11 10 9 8 7 6 5 4 3 2 1 0
+    foreach bit 11 10 9 8 7 6 5 4 3 2 1 0
       meas tran level find v(rcode$bit) at=$&t_read
       let rcode = rcode + 2^$bit * (level gt vhalf)
     end
-    meas tran level find v(rerr) at=$&t_read
-    let rerr = level gt vhalf
     set rcode_name = "rcode_$name"
-    set rerr_name = "rerr_$name"
     let {$rcode_name} = rcode
-    let {$rerr_name} = rerr
     print {$rcode_name}
-    print {$rerr_name}
     set $rcode_name = "$&rcode"
-    set $rerr_name = "$&rerr"
   end
   * the run's processor time so far, for the cost of each reading
   rusage time
@@ -160,14 +154,13 @@ foreach i $runs
   * the ramps in clock periods, fractional: SINK edge to SNS back at VREFB. A failed crossing
   * would keep an earlier time, so it is checked. An absolute code clipped at 0 or 1,023 has no
   * crossing (SNS starts below VREFB, or the counter stops first), so it gets no ramp, and a
-  * bench that needs that ramp then lacks its figure; a ratiometric reading's conversions count
-  * to 4,095 half-counts, so each of its discharges has its crossing unless RERR is set
+  * bench that needs that ramp then lacks its figure. A ratiometric reading's conversions count
+  * to 4,095 half-counts; its ramps are taken when RATIO is on scale (RERR gives 1,023)
   let sink_first = sinks + 1
+  let on_scale = (code gt 0) * (code lt 1023)
   if ratiometric
-    let on_scale = rerr eq 0
     let sinks = sinks + 2
   else
-    let on_scale = (code gt 0) * (code lt 1023)
     let sinks = sinks + 1
   end
   if on_scale
@@ -232,6 +225,6 @@ foreach i $runs
   end
 end
 if $?waves
-  wrdata convert_waves.txt v(xdut.sns) v(xdut.vrefb) v(cmp) v(done)
+  wrdata convert_waves.txt v(xdut.sns) v(xdut.vrefb) v(cmp) v(busy)
 end
 .endc

@@ -18,7 +18,7 @@ vstart start_s vssd pwl(0 0 {tstart} 0 {tstart + 2n} {vddd})
 rstart start_s start 1k
 
 .tran 20n 120u
-.save v(start) v(done) v(sink) v(cmp) v(cx_sns) v(xdut.vrefb) i(vvdda)
+.save v(start) v(busy) v(sink) v(cmp) v(xdut.sns) v(xdut.vrefb) i(vvdda)
 + v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 
 
@@ -37,12 +37,18 @@ foreach i $runs
       alter vclk pulse = [ 0 $&vddd_v 0 1n 1n $&thigh_v $&tclk_v ]
     end
   end
-  stop when v(done) > $&vhalf
+  * the conversion starts (BUSY rising) and ends (BUSY falling, the edge on which DONE rises;
+  * DONE is not bridged out of the sequencer, benches/seqio.spice)
+  stop when v(busy) > $&vhalf
   run
+  delete all
+  stop when v(busy) < $&vhalf
+  resume
+  delete all
 
-  * the code, read one clock before DONE
+  * the code, read one clock before the end
   meas tran t_start when v(start)=$&vhalf rise=1
-  meas tran t_done when v(done)=$&vhalf rise=1
+  meas tran t_done when v(busy)=$&vhalf fall=1
   let t_read = t_done - 20n
   let code = 0
   foreach bit 9 8 7 6 5 4 3 2 1 0

@@ -123,6 +123,6 @@ xsensor cx_drv cx_sns vdda vssa sensor cs={cs}
 xsensor2 cx2_drv cx2_sns vdda vssa sensor cs={cs2}
 xseq vddd vssd clk rst_n pd start cmp mode1 mode0
 + rref12 rref11 rref10 rref9 rref8 rref7 rref6 rref5 rref4 rref3 rref2 rref1 rref0
-+ pda ref drv bot sink sel hold botr ready busy done ovf rerr
++ pda ref drv bot sink sel hold botr ready busy
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
-+ rcode12 rcode11 rcode10 rcode9 rcode8 rcode7 rcode6 rcode5 rcode4 rcode3 rcode2 rcode1 rcode0 seqio
++ rcode11 rcode10 rcode9 rcode8 rcode7 rcode6 rcode5 rcode4 rcode3 rcode2 rcode1 rcode0 seqio

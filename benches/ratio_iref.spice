@@ -4,8 +4,8 @@ Ditcap: ratiometric readings on input 2 at 6.0 pF with IREF at 1.0, 0.9 and 1.1 
 * nominal IREF and with IREF 0.9 and 1.1 times its value, the bias moved between two readings as
 * a drifting reference current would move it. ratio_iref_err_counts is the larger move of RATIO
 * against nominal; abs_move_* is the absolute code's move over the same bias steps, from the
-* sensor conversions' ramps (clock periods, fractional). A reading with RERR set, or a RATIO
-* clipped at 0 or 1,023, measures nothing and fails the run.
+* sensor conversions' ramps (clock periods, fractional). A RATIO clipped at 0 or 1,023 (RERR
+* gives 1,023) measures nothing and fails the run.
 .param cs=5.6p otrim={otrim_frozen} gtrim={gtrim_frozen}
 .csparam otrim_f={otrim_frozen}
 .csparam gtrim_f={gtrim_frozen}
@@ -26,9 +26,6 @@ set rref = $&rref_f
 .include $ROOT/benches/chain.spice
 
 .control
-if ($rerr_ratio_iref1p0 ne 0) or ($rerr_ratio_iref0p9 ne 0) or ($rerr_ratio_iref1p1 ne 0)
-  echo "Error: a reading ended with RERR set, so it measures nothing"
-end
 let lowest = $ratio_iref1p0
 let highest = $ratio_iref1p0
 foreach value $ratio_iref0p9 $ratio_iref1p1

@@ -2,11 +2,13 @@
 * standard cells on VDDD where its lines meet the analog. The clock's line feeds its bridge
 * directly and the flags and codes are read at the bridges: a kit cell switching unloaded there
 * costs about 47 timepoints an edge and models nothing the macro sees. RREF is a static word
-* from the trim store, so its bits are bridged directly, each with its wire.
+* from the trim store, so its bits are bridged directly, each with its wire. The output vector
+* is 32 bits, the widest ngspice's Verilator shim reads (tb/seq_cosim.v): DONE, OVF, RERR and
+* RCODE[12] are not bridged, and a bench takes BUSY falling as the end of a reading.
 
 .subckt seqio VDDD VSSD CLK RST_N PD START CMP MODE1 MODE0 RREF12 RREF11 RREF10 RREF9 RREF8 RREF7
 + RREF6 RREF5 RREF4 RREF3 RREF2 RREF1 RREF0 PDO REFO DRVO BOTO SINKO SELO HOLDO BOTRO READY BUSY
-+ DONE OVF RERR CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RCODE12 RCODE11 RCODE10
++ CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RCODE11 RCODE10
 + RCODE9 RCODE8 RCODE7 RCODE6 RCODE5 RCODE4 RCODE3 RCODE2 RCODE1 RCODE0
 
 * input cells, each loaded by a flop pin and its wire
@@ -44,12 +46,12 @@ ain [CLK rst_i pd_i start_i cmp_i mode1_i mode0_i RREF12 RREF11 RREF10 RREF9 RRE
 + d_rr10 d_rr9 d_rr8 d_rr7 d_rr6 d_rr5 d_rr4 d_rr3 d_rr2 d_rr1 d_rr0] seq_in
 aseq [d_clk d_rst d_pd d_start d_cmp d_m1 d_m0 d_rr12 d_rr11 d_rr10 d_rr9 d_rr8 d_rr7 d_rr6 d_rr5
 + d_rr4 d_rr3 d_rr2 d_rr1 d_rr0] [d_pda d_ref d_drv d_bot d_sink d_sel d_hold d_botr d_ready
-+ d_busy d_done d_ovf d_rerr d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_rc12 d_rc11 d_rc10
++ d_busy d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_rc11 d_rc10
 + d_rc9 d_rc8 d_rc7 d_rc6 d_rc5 d_rc4 d_rc3 d_rc2 d_rc1 d_rc0] seq_logic
-aout [d_pda d_ref d_drv d_bot d_sink d_sel d_hold d_botr d_ready d_busy d_done d_ovf d_rerr d_c9
-+ d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_rc12 d_rc11 d_rc10 d_rc9 d_rc8 d_rc7 d_rc6 d_rc5
+aout [d_pda d_ref d_drv d_bot d_sink d_sel d_hold d_botr d_ready d_busy d_c9
++ d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_rc11 d_rc10 d_rc9 d_rc8 d_rc7 d_rc6 d_rc5
 + d_rc4 d_rc3 d_rc2 d_rc1 d_rc0] [pda_l ref_l drv_l bot_l sink_l sel_l hold_l botr_l READY BUSY
-+ DONE OVF RERR CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RCODE12 RCODE11 RCODE10
++ CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RCODE11 RCODE10
 + RCODE9 RCODE8 RCODE7 RCODE6 RCODE5 RCODE4 RCODE3 RCODE2 RCODE1 RCODE0] seq_out
 .model seq_in adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p)
 .model seq_logic d_cosim simulation="$ROOT/build/cosim/seq_cosim.so"

@@ -16,8 +16,8 @@
 .csparam vhalf={vddd/2}
 .func bit(code, n) {floor(code / 2^n) - 2 * floor(code / 2^(n + 1))}
 * reltol 1e-3: no code moves from 1e-3 to 1e-5 or under another time-step pattern (doc/convergence.md);
-* KLU factors the matrix in about a third of the time of the default sparse solver, with the same
-* codes and ramps within 1e-5 count (doc/convergence.md)
+* KLU factors the matrix in a third of the time of the default sparse solver, which takes about
+* a sixth off a conversion, with the same codes and ramps within 0.001 count (doc/convergence.md)
 .options method=gear reltol=1e-3 klu
 
 * supplies behind the chip's supply network, powering up from zero so that every node

@@ -517,3 +517,17 @@ single-run wrapper; later ones with `signoff sim` unless an entry says otherwise
   338/14 and 728/17 (tt 516/14 unchanged), and the trimmed rows then read 99 to 101 and 298 to
   301 at ss and 99 to 100 and 299 to 301 at ff (`signoff sim signoff/ditcap.toml trimmed
   --corner ss,ff`, extracted blocks, on the circuit of commit ad05361).
+
+## Whole circuit: the ratiometric reading (benches/chain.spice, benches/seqio.spice)
+
+- The first whole-circuit runs with the ratiometric sequencer read code 0 at 5.2 and 5.6 pF on
+  input 1, and REF, DRV and BOT stayed low through the wake-up. Cause: the d_cosim output vector
+  had grown to 36 bits, and ngspice's Verilator shim (verilator_shim.cpp, installed with
+  ngspice) tests each bit with `1 << i` on a 32-bit int, so bits 32 to 35 (PDA, REF, DRV, BOT)
+  read as bits 0 to 3 of RCODE. Fix: the output vector is 32 bits (tb/seq_cosim.v): the phase
+  lines, READY, BUSY, CODE and RCODE[11:0]. DONE, OVF and RERR are judged by the sequencer bench
+  and not bridged; RCODE[12] is always 0, since A_R saturates at 4,095. The chain now ends a
+  reading on BUSY falling, the edge on which DONE rises. After the fix the trimcal deck at tt,
+  1.2 V, 27 C read 101 and 300 at OTRIM/GTRIM 515/15, as before the second input, and RCODE
+  1003 in each of its four ratiometric readings (`signoff sim trim/calibration.toml trimcal
+  --corner tt ... --at readings=4`).

@@ -16,8 +16,8 @@
 .csparam vhalf={vddd/2}
 .func bit(code, n) {floor(code / 2^n) - 2 * floor(code / 2^(n + 1))}
 * reltol 1e-3: no code moves from 1e-3 to 1e-5 or under another time-step pattern (doc/convergence.md);
-* KLU factors the matrix in about a third of the time of the default sparse solver, with the same
-* codes and ramps within 1e-5 count (doc/convergence.md)
+* KLU factors the matrix in a third of the time of the default sparse solver, which takes about
+* a sixth off a conversion, with the same codes and ramps within 0.001 count (doc/convergence.md)
 .options method=gear reltol=1e-3 klu
 
 * supplies behind the chip's supply network, powering up from zero so that every node
@@ -115,7 +115,7 @@ rrrefl1 rref1 vssd {1e4 + 1e15 * bit(rref, 1)}
 rrrefh0 vddd rref0 {1e4 + 1e15 * (1 - bit(rref, 0))}
 rrrefl0 rref0 vssd {1e4 + 1e15 * bit(rref, 0)}
 
-* the macro, its sensor and its sequencer
+* the macro, its two sensors and its sequencer
 xdut vdda vssa vddd vssd vref iref cx_drv cx_sns cx2_drv cx2_sns pda ref drv bot sink
 + sel hold botr otrim9 otrim8 otrim7 otrim6 otrim5 otrim4 otrim3 otrim2 otrim1 otrim0
 + gtrim4 gtrim3 gtrim2 gtrim1 gtrim0 cmp ditcap
@@ -123,6 +123,6 @@ xsensor cx_drv cx_sns vdda vssa sensor cs={cs}
 xsensor2 cx2_drv cx2_sns vdda vssa sensor cs={cs2}
 xseq vddd vssd clk rst_n pd start cmp mode1 mode0
 + rref12 rref11 rref10 rref9 rref8 rref7 rref6 rref5 rref4 rref3 rref2 rref1 rref0
-+ pda ref drv bot sink sel hold botr ready busy done ovf rerr
++ pda ref drv bot sink sel hold botr ready busy
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
-+ rcode12 rcode11 rcode10 rcode9 rcode8 rcode7 rcode6 rcode5 rcode4 rcode3 rcode2 rcode1 rcode0 seqio
++ rcode11 rcode10 rcode9 rcode8 rcode7 rcode6 rcode5 rcode4 rcode3 rcode2 rcode1 rcode0 seqio

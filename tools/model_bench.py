@@ -479,7 +479,7 @@ def ratio_cases(binary, folder, setting, values):
     # the transfer: A_R one half-count below RREF, and IREF 0.9 and 1.1 times at the table's RREF
     _, a_r = ratio_reading(binary, nominal, setting, RATIO_NOMINAL_FF, setting.rref)
     sweeps = {"rref_above": (nominal, a_r + 1)}
-    sweeps.update({f"iref_{scale}": (iref[scale], setting.rref) for scale in IREF_SCALES})
+    sweeps.update({f"iref_{scale:.1f}".replace(".", "p"): (iref[scale], setting.rref) for scale in IREF_SCALES})
     cases, out = [], {"ratio_a_r_model": a_r}
     for name, (params, rref) in sweeps.items():
         before = child_cpu()

@@ -430,6 +430,17 @@ single-run wrapper; later ones with `signoff sim` unless an entry says otherwise
   its output voltage, the comparator's delay against the slope), and only the sequencer's counter
   can skip a code. Both faults stay as listed misses on the short inl and dnl rows.
 
+- The model bench's first run on the merged ratiometric circuit read 0 for every absolute
+  transistor conversion and 1,023 with RERR for the ratiometric one (model bench at tt): the
+  36-bit d_cosim output vector was wider than the simulator's Verilator shim reads (see Whole
+  circuit: the ratiometric reading). With the 32-bit vector the same run reads 300 and 949 on
+  input 1, 300 on input 2 and RATIO 300 at 5.6 pF, as the model does.
+- RATIO at 7.0 pF with IREF 0.9 times read 997 against the row's 1,000 +- 2 with the trim
+  table's placeholder RREF of 1,000, since the model's A_R at tt is 1,002 half-counts and RATIO
+  scales as RREF / A_R. With the table's RREF of 1,003 from the ratiometric trim at tt it reads
+  1,000 with OVF clear (model bench at tt). The row follows the table, so a stale RREF shows
+  there first.
+
 ## seq: flow and transistor-level current (flow/, benches/seq_current.spice)
 
 - Yosys and its slang front end refused the power-down synchroniser, whose flops had two

@@ -1,7 +1,7 @@
 # Design review table
 
 Findings of the design reviews (R1 to R10 on the plan, R11 to R21 on the first cut, R22 to R32 on
-the landed converter, and S4 of the review of sleep and the ratiometric input), the test or run
+the landed converter, and S1 to S5 of the review of sleep and the ratiometric input), the test or run
 that answers each, and its state. Figures are from runs with buf, cmp, sw and sink
 extracted from their layouts and refarr as its schematic, unless a line says otherwise; "model"
 marks a figure of the real-number model. "CI" is `signoff run signoff/ditcap.toml` in .ci/run on a
@@ -43,3 +43,7 @@ named make target.
 | R31 mismatched dice leave the window at ff, 1.08 V, 60 C | comparator load resistors 39 to 32 um, so the input pair keeps about 127 mV of drain-source voltage there (it was in triode at 72 mV); project row cmp_offset_drift (benches/cmp_drift.spice, 30 seeds at ff, the offset's change from 1.2 V, 27 C to 1.08 V, 60 C, mean +- 3 sigma within 0.45 mV); `make trim-dice` (tools/trim_dice.py, doc/dice.md) | built: cmp_offset_drift met (CI); trim-dice on eight dice a corner before the fix read 94 to 105 and 295 to 306 at worst (ff, 1.08 V, 60 C), with no die outside the windows; after the fix the same 24 dice read 98 to 101 and 298 to 303 at every extreme, 98 to 100 and 299 to 302 at ff, 1.08 V, 60 C (`make trim-dice` on commit 3f13d14, doc/dice.md) |
 | R32 trim taken at the corner's supply and temperature | tools/trim.py passes vdd 1.2, vddd 1.2 and temp 27 to every calibration run (TRIM_POINT, tested in tests/test_trim.py); the calibration decks' header lines read "run at ss, 1.2 V, 27 C" and "run at ff, 1.2 V, 27 C" | done: trim/codes.csv rebuilt there by `make trim` and compared by sign-off's [[rebuilt]] entry (CI) |
 | S4 asynchronous entry leaves DONE high and races the clock gate | the unclocked path drives only the outputs (DONE among them); the state machine's abort and the gate's enable take asleep through two flops without a set; seq_tb checks DONE low and CODE unchanged at PD in every phase, with CLK running and stopped, and counts the gated clock's edges at entry | built: seq_tb 666 checks, 0 failures (CI) |
+| S1 a whole-count sensor reading scaled by RREF / A_R skips codes | both counts in half-counts from a trip timed on both clock edges; project rows ratio_inl and ratio_dnl: the model's RATIO over 5.0 to 7.0 pF at A_R one half-count below RREF and at IREF 0.9 and 1.1 times, the worst of the three (tools/model_bench.py) | met (model): INL 0.51, DNL -0.50 count (model bench at tt, commit cb1fdbf, insel and refarr schematic) |
+| S2 the reference count carries the comparator's offset on a node that holds the sensor | both pads off SNS in the reference conversion; project row ratio_cmp_offset: the model's RATIO against input 2's absolute code at 5.2 and 7.0 pF with the comparator's offset moved by +-3 x 0.93 mV (the offset bench's comparator sigma, doc/failures.md, cmp), RREF read again at each | met (model): 0 count (model bench at tt, commit cb1fdbf) |
+| S3 the sensor count stops at 1,023 | both conversions count to 4,095 half-counts; project rows ratio_top and ratio_top_ovf: the model's RATIO at 7.0 pF with IREF 0.9 times | met (model): RATIO 1,000 with OVF clear, where input 2's absolute code overflows (model bench at tt, commit cb1fdbf) |
+| S5 the ratiometric rows' CPU time | VREF, clock, DNL and INL, 7.0 pF and offset cases on the model at tt, anchored by ratio_model_agreement; the model bench no longer runs the noise deck (about 80 CPU-seconds a corner) | built: the model bench at tt took 557 CPU-seconds before (commit 5307665) and 1,024 after (commit cb1fdbf), of which the ratiometric model readings are 201 s (three sweeps of 4,994 to 5,007 readings, 57 to 73 s each) and the transistor chain 456 s with its two readings on input 2 |

@@ -109,7 +109,7 @@ doc/convert_tt.png: tools/plot_convert.py
 	$(MAKE) convert CORNER=tt
 	python3 tools/plot_convert.py build/convert_tt/spec/convert/tt/convert_waves.txt $@
 
-# the sequencer through the stock OpenROAD flow (one thread, about 1.5 CPU-minutes, part of
+# the sequencer through the stock OpenROAD flow (one thread, about 6 CPU-minutes, part of
 # make all): its figures, the routed gate netlist build/flow/seq_routed.v and that netlist as a
 # SPICE subcircuit, which the gate-level current benches read
 SEQ_PINS = clk rst_n pd start cmp mode rref pda ref_on drv bot sink sel hold botr ready busy done ovf rerr code rcode
@@ -123,13 +123,15 @@ build/flow/seq_gates.spice: build/flow/seq_routed.v tools/gates_to_spice.py
 	python3 tools/gates_to_spice.py $< $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice $@ --pins "$(SEQ_PINS)"
 
 # the sequencer's VDDD current in power-down at transistor level at ff from its routed gates,
-# with the clock running and stopped (CI's bench seq_pd, about 2 CPU-minutes)
+# with the clock running and stopped (CI's bench seq_pd, about 5.5 CPU-minutes)
 seq-pd: all
 	$(SIM) seq_pd --corner ff --out build/seq_pd
 
 # the same gates through a short conversion at ff, from the registers' state after the wake-up
-# count: the charge per clock while converting (130 clock periods), so it is not in CI
-SEQ_AWAKE = asleep=0 pd_sync=0 pda_q=0 ref_on_q=1 drv_q=1 bot_q=0 sink_q=0 ready_q=1 busy_q=0 done_q=0 phase=1 count=0 code=0 ovf=0 cmp_sync=3 start_sync=0 start_q=0
+# count (phase 0 is IDLE): the charge per clock while converting (130 clock periods), so it is not in CI
+SEQ_AWAKE = asleep=0 pd_sync=0 pda_q=0 ref_on_q=1 drv_q=1 bot_q=0 sink_q=0 sel_q=0 hold_q=0 botr_q=0 ready_q=1 busy_q=0 done_q=0
+SEQ_AWAKE += phase=0 count=0 code=0 ovf=0 cmp_sync=3 cmp_fall_sync=3 start_sync=0 start_q=0 mode_sync=0 input2=0 ratiometric=0
+SEQ_AWAKE += reference=0 product=0 step=0 rcode_q=0 rerr=0
 build/flow/seq_awake.ic: build/flow/seq_gates.spice tools/seq_state.py
 	python3 tools/seq_state.py $< $@ --state "$(SEQ_AWAKE)"
 

@@ -4,7 +4,7 @@ CORNER ?= tt
 ROOT := $(CURDIR)
 SIM := signoff sim signoff/ditcap.toml
 
-.PHONY: all cells cosim layout merged convert test trim signoff leakage cmp-delay convergence crossings seq-reset seq-tb model wake flow seq-pd seq-current schematic-pngs trim-dice clean
+.PHONY: all cells cosim layout merged convert test trim signoff leakage cmp-delay convergence crossings seq-reset seq-tb model wake flow flow-figures seq-pd seq-current schematic-pngs trim-dice clean
 
 all: cells cosim layout merged flow
 
@@ -118,6 +118,12 @@ flow: build/flow/seq_gates.spice
 
 build/flow/seq_routed.v: $(FLOW_SOURCES)
 	python3 flow/run
+
+# the flow's figures from the routed design that make built, routing again only if a source
+# changed (sign-off's flow bench)
+flow-figures:
+	$(MAKE) --no-print-directory -s build/flow/seq_routed.v >/dev/null
+	python3 flow/run --figures
 
 build/flow/seq_gates.spice: build/flow/seq_routed.v tools/gates_to_spice.py
 	python3 tools/gates_to_spice.py $< $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice $@ --pins "$(SEQ_PINS)"

@@ -81,3 +81,18 @@ def test_figures_from_a_folder_and_a_missing_report(tmp_path):
     (tmp_path / "hold_fast.rpt").unlink()
     with pytest.raises(flow.FlowError, match="missing report"):
         flow.figures(tmp_path)
+
+
+def test_figures_only_needs_a_routed_design(tmp_path, monkeypatch):
+    # --figures reads a routed design's reports; with none in its folder it fails, never prints
+    monkeypatch.setattr(flow, "ROUTED", tmp_path / "5_route.odb")
+    monkeypatch.setattr(flow, "NETLIST", tmp_path / "seq_routed.v")
+    monkeypatch.setattr(flow.sys, "argv", ["flow/run", "--figures"])
+    with pytest.raises(flow.FlowError, match="no routed design"):
+        flow.main()
+
+
+def test_unknown_argument_fails(monkeypatch):
+    monkeypatch.setattr(flow.sys, "argv", ["flow/run", "--figure"])
+    with pytest.raises(flow.FlowError, match="unknown arguments"):
+        flow.main()

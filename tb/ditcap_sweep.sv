@@ -3,8 +3,8 @@
 //   +mode=single +cs_ff=X      one conversion
 //   +mode=gain +cs_ff=X        one conversion at each GTRIM 0 to 31, printed "gain GTRIM CODE"
 //   +mode=abort +cs_ff=X       one conversion, one cut short by PD in DISCHARGE, one after it
-//   +mode=sweep                1 fF steps from 4,998 to 7,002 fF, then each code transition
-//                              between two steps bisected to 1/128 fF
+//   +mode=sweep                2 fF steps from 4,998 to 7,002 fF, then each code transition
+//                              between two steps bisected to 1/8 fF (1/16 count)
 //   +mode=asingle2 +cs_ff=X    one absolute conversion on input 2, printed "point2 CS_FF CODE"
 //   +mode=rsingle +cs_ff=X     one ratiometric reading on input 2, printed
 //                              "rpoint CS_FF RATIO RCODE RERR" (RATIO 1024 with OVF)
@@ -16,7 +16,11 @@
 module ditcap_sweep;
 
   localparam real FCLK = 13.56e6;
-  localparam int BISECTIONS = 7;
+  // absolute sweep: 2 fF (one count) between conversions, each transition then halved to 1/8 fF,
+  // which the model bench's 0.1-count bracket check needs, at about half the conversions of
+  // 1 fF steps halved seven times
+  localparam real STEP_FF = 2.0;
+  localparam int BISECTIONS = 4;
   // ratiometric sweep: 2 fF between readings, then intervals halved down to 1/16 count
   localparam real RATIO_STEP_FF = 2.0;
   localparam real RATIO_RESOLUTION_FF = 0.125;
@@ -123,9 +127,9 @@ module ditcap_sweep;
       @(posedge ready);
       convert(cs_ff, value);
     end else if (run == "sweep") begin
-      for (int step = 0; step <= 2004; step++) begin
-        points.push_back(4998.0 + step);
-        convert(4998.0 + step, value);
+      for (int step = 0; step <= 1002; step++) begin
+        points.push_back(4998.0 + STEP_FF * step);
+        convert(4998.0 + STEP_FF * step, value);
         codes.push_back(value);
       end
       // every code k between two steps: the lowest Cs that reads k or more

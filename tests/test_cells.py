@@ -86,3 +86,43 @@ def test_sense_node_is_internal():
     assert lines["xinsel"][9:12] == ["DRVBUS", "CX_DRV", "CX2_DRV"]
     assert lines["xsw"][7] == "DRVBUS"
     assert lines["xarr"][7:9] == ["DNR", "DPBR"] and lines["xinsel"][15:17] == ["DNR", "DPBR"]
+
+
+def test_insel_switch_map(netlists):
+    # each transmission gate: its two terminals and the nets on its nmos and pmos gates
+    text = (netlists / "insel.spice").read_text()
+    body = text[text.index(".subckt insel "):]
+    body = body[:body.index(".ends")]
+    devices = {}
+    for line in body.splitlines():
+        part = line.split()
+        if part and part[0].startswith("XM") and part[5] in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            devices[part[0]] = (part[5], {part[1], part[3]}, part[2], part[4])
+    gates = {
+        # name: (terminals, nmos gate, pmos gate)
+        "IN1": ({"SNS", "PAD1"}, "G1", "G1B"),
+        "IN2": ({"SNS", "PAD2"}, "G2", "G2B"),
+        "H1": ({"PAD1", "VREFB"}, "H1", "H1B"),
+        "H2": ({"PAD2", "VREFB"}, "H2", "H2B"),
+        "D1": ({"DRVB", "DRV1"}, "D1", "D1B"),
+        "D2": ({"DRVB", "DRV2"}, "D2", "D2B"),
+        "R1": ({"DRV1", "VREFB"}, "D2", "D2B"),
+        "R2": ({"DRV2", "VREFB"}, "D1", "D1B"),
+    }
+    for name, (terminals, ngate, pgate) in gates.items():
+        model, nets, gate, bulk = devices[f"XMN{name}"]
+        assert (model, nets, gate, bulk) == ("sg13_lv_nmos", terminals, ngate, "VSSA"), name
+        model, nets, gate, bulk = devices[f"XMP{name}"]
+        assert (model, nets, gate, bulk) == ("sg13_lv_pmos", terminals, pgate, "VDDA"), name
+    # the select logic: pad 1 on with neither SEL nor HOLD, pad 2 with SEL and not HOLD, and the
+    # drive mux and the bank driver from their own break-before-make pairs
+    assert re.search(r"(?m)^xnol1 VDDA VSSA ON1 G1 G1B H1 H1B nol$", body)
+    assert re.search(r"(?m)^xnol2 VDDA VSSA ON2 G2 G2B H2 H2B nol$", body)
+    assert re.search(r"(?m)^xnold VDDA VSSA SELA D2 D2B D1 D1B nol$", body)
+    assert re.search(r"(?m)^xnolr VDDA VSSA BOTRA DNR \S+ \S+ DPBR nol$", body)
+    nor_inputs = {}
+    for line in body.splitlines():
+        part = line.split()
+        if part and part[0][:4] in ("XMNO",):
+            nor_inputs.setdefault(part[1], set()).add(part[2])
+    assert nor_inputs == {"ON1": {"SELA", "HOLDA"}, "ON2": {"SELAB", "HOLDA"}}

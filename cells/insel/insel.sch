@@ -237,8 +237,8 @@ C {devices/lab_pin.sym} 1440 270 0 1 {name=l108 sig_type=std_logic lab=D2B}
 N 1440 350 1440 370 {}
 C {devices/lab_pin.sym} 1440 370 0 1 {name=l109 sig_type=std_logic lab=VSSA}
 T {sense gates: each pad to SNS} 1600 -1000 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -860 0 0 {name=MPIN1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1760 -860 0 1 {name=MNIN1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -860 0 0 {name=MPIN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 -860 0 1 {name=MNIN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1620 -890 1620 -920 {}
 N 1620 -920 1680 -920 {}
 N 1680 -920 1740 -920 {}
@@ -257,8 +257,8 @@ N 1740 -860 1710 -860 {}
 C {devices/lab_pin.sym} 1710 -860 0 0 {name=l113 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 1580 -860 0 0 {name=l114 sig_type=std_logic lab=G1B}
 C {devices/lab_pin.sym} 1780 -860 0 1 {name=l115 sig_type=std_logic lab=G1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -860 0 0 {name=MPIN2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2160 -860 0 1 {name=MNIN2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -860 0 0 {name=MPIN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2160 -860 0 1 {name=MNIN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2020 -890 2020 -920 {}
 N 2020 -920 2080 -920 {}
 N 2080 -920 2140 -920 {}
@@ -277,10 +277,14 @@ N 2140 -860 2110 -860 {}
 C {devices/lab_pin.sym} 2110 -860 0 0 {name=l119 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 1980 -860 0 0 {name=l120 sig_type=std_logic lab=G2B}
 C {devices/lab_pin.sym} 2180 -860 0 1 {name=l121 sig_type=std_logic lab=G2}
-T {as S_ref: the pmos carries 0.8 V with 0.8 V of drive, about 1.5 kOhm at ss, 1.08 V, 0 C;
-through the pad's 8 pF this is a few ns against the 2.36 us of DISTRIBUTION, and the ramp's
-current through it leaves about 0.1 count of lag; larger would add junctions and leakage on SNS.
-Off: nmos gate at VSSA (Vgs -0.8 V), pmos gate at VDDA (Vsg -0.3 V or less); no dummies,
+T {1/0.13 pmos, as S_sink, which also conducts through the discharge: the closed gate's pmos has
+its gate at VSSA under 0.8 to 1.05 V of SNS, and its gate tunnelling current leaves SNS in
+proportion to its area (insel bench, SNS at 1.05 V: 10.7 pA at tt, 40.9 pA at ff, 60 C;
+4/0.13 gave 44.5 and 170 pA). 4.7 kOhm at tt, 6.1 kOhm at ss, 0 C; with the pad's 8.5 pF in series
+with SNS a few tens of ns against the 2.36 us of DISTRIBUTION. The ramp's current through it
+keeps the pad a little above SNS, a constant delay of about 0.3 clock (estimate) that the
+offset trim takes. The 0.5/0.13 nmos passes 0 V in power-down.
+Off: nmos gate at VSSA (Vgs -0.8 V), pmos gate at VDDA (Vsg -0.03 to -0.52 V); no dummies,
 since the gates switch only while SNS is on VREFB} 1560 -740 0 0 0.18 0.18 {}
 T {hold gates: a pad off SNS at VREFB} 1600 -560 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -440 0 0 {name=MPH1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

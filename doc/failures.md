@@ -261,6 +261,30 @@ single-run wrapper; later ones with `signoff sim` unless an entry says otherwise
 - The converting current read 28 nA at tt because the average held the DN and DPB edges, whose
   charge into the decoder outputs returns at the opposite edge. Fix: average after the edges
   (0.26 nA).
+- The reference bank (425 units, 1.0 pF) is carved from the base, which keeps 1,167 of its
+  1,592 units, so that base and bank are the former base whenever BOTR follows BOT; the bank is
+  one cap_cmim of its 425 units on its own driver (2/0.13 PMOS, 1/0.13 NMOS) for the reason of
+  the first entry above.
+
+## insel
+
+- The bench's first operating point failed in every node (NaN after gmin and source stepping):
+  the isolation bench's charge meter, a 1 pF integrator with 1e15 Ohm across it, turned the
+  tens of pA that SNS draws at its operating point into hundreds of volts. Fix: 1 GOhm across the
+  meter (1 ms, so it loses 1e-3 of a reading over the 0.5 us window); its check (8.0 fC through a
+  known 10 fF, both signs) reads -7.996 and +8.000 fC.
+- With 4/0.13 PMOS and 2/0.13 NMOS sense gates (S_ref's size), insel drew 44.5 pA from SNS at tt
+  and 170 pA at ff, 60 C with an input selected and SNS at 1.05 V, against 3.1 and 10.7 pA with
+  both pads off (benches/insel.spice, schematic). Cause: the closed gate's PMOS has its gate at
+  VSSA under 0.8 to 1.05 V of channel, and the kit's PSP model gives it gate tunnelling current
+  in proportion to its area: with a meter in series with each device, 44.3 pA of the 44.5 at tt
+  enter that PMOS from SNS and under 2 pA leave it by its drain, while its well sits above the
+  channel. The principle of the switches on SNS (gate reverse biased, at most 0.25 V) holds only
+  for open switches; S_sink's 1/0.13 PMOS, closed through the discharge, has the same size and
+  bias (not measured here). Fix, partial: 1/0.13 PMOS and 0.5/0.13 NMOS, a quarter of the area; 10.7 pA at tt and 40.9 pA at ff with an input selected,
+  0.9 and 3.2 pA with both pads off, on-resistance 4.7 kOhm at tt. Both leakage rows stay
+  unmet and pending. The code moves on input 1 at the frozen trim were -0.06 to -0.28 count
+  with the 4/0.13 gates (trimmed bench at tt, four supply and temperature points).
 
 ## sw
 

@@ -40,15 +40,19 @@ GTRIM[4:0] legs), seq (SystemVerilog sequencer on VDDD). The block diagram is in
 | VDDD, VSSD | supply | the sequencer's supply, within 0.24 V of VDDA |
 | VREF | in | 0.8 V reference from the chip (the benches drive it through 1 kOhm) |
 | IREF | in | 1 uA bias from the chip's bias generator, drawn from VDDA; it sleeps with the macro |
-| CX_DRV, CX_SNS | analog | the sensor's drive and sense pads |
+| CX_DRV, CX_SNS | analog | input 1: the sensor's drive and sense pads |
+| CX2_DRV, CX2_SNS | analog | input 2: a second sensor of the same kind and range (section 10) |
 | OTRIM[9:0] | in (VDDA) | offset trim, static from the trim store: OTRIM[9:6] select 0 to 15 thermometer elements of 64 unit cells, OTRIM[5:0] binary |
 | GTRIM[4:0] | in (VDDA) | gain trim, static from the trim store; one step is 0.36 % of the sink current |
 | CLK | in (VDDD) | 13.56 MHz |
 | RST_N | in (VDDD) | asynchronous reset, active low |
 | PD | in (VDDD) | power-down request |
 | START | in (VDDD) | conversion request, rising edge |
+| MODE[1:0] | in (VDDD) | taken with START: MODE[0] selects the input (0: input 1, 1: input 2), MODE[1] asks for a ratiometric reading (section 10); hold from before START until BUSY rises |
+| RREF[12:0] | in (VDDD) | static, from the trim store: the reference count A_R at the trim point, in half-counts (section 10) |
 | READY, BUSY, DONE | out (VDDD) | awake; converting; CODE and OVF valid |
-| CODE[9:0], OVF | out (VDDD) | the result |
+| CODE[9:0], OVF | out (VDDD) | the result: the code, or RATIO in a ratiometric reading |
+| RCODE[12:0], RERR | out (VDDD) | A_R of the last ratiometric reading (half-counts), which the production trim reads; RERR: that A_R was outside RREF +-25 %, CODE then reads 1,023 with OVF clear |
 
 ## 3. Interface timing
 
@@ -146,8 +150,7 @@ which sets the absolute accuracy below.
 | fclk | 13.56 MHz within 2 % | as IREF (a crystal clock meets it) |
 
 The trimmed rows are simulated with ideal IREF, VREF and fclk, so none of this drift is in their
-figures. A reading ratiometric to an on-chip reference capacitor would cancel f Vref / IREF; it
-is not built in this macro.
+figures. The ratiometric reading on input 2 (section 10) cancels f Vref / IREF.
 
 ## 5. Results
 
@@ -290,3 +293,72 @@ comparator's offset and its delay against the ramp's slope, charge injection, an
 noise from a seeded generator. Its built-in parameters are the typical corner's;
 `+ditcap_params=FILE` loads another corner's (the model bench writes ditcap_params.txt in its
 run folder at each corner), `+ditcap_seed=N` seeds the noise and `+ditcap_noise=0` turns it off.
+
+## 10. Ratiometric reading on input 2
+
+### What it does and when to use it
+
+The absolute code of section 4 is f Vref (Cs - Cr) / I: it follows IREF, VREF and the clock,
+and no trim removes their drift after the trim point (0.1 % of IREF is one count at 7.0 pF). A
+ratiometric reading converts the selected sensor and then an on-chip reference capacitor CREF
+through the same node, sink, comparator and clock, and divides the two counts, so f Vref / I
+cancels. Use it where the bias, the reference or the clock drifts more than the absolute code
+allows (section 4's table), at the cost of about twice the conversion time and charge. Use the
+absolute reading where they are held, or where the shortest reading matters. Both modes work on
+either input; input 1 keeps every row of the specification in the absolute mode.
+
+### Circuit
+
+- insel (new leaf cell, schematic, not drawn yet): each sense pad reaches SNS through its own
+  transmission gate; a pad off SNS is held at VREFB, and the drive plate of the input not
+  selected is held at VREFB through the drive mux, so that sensor has no voltage across it and
+  adds neither charge nor capacitance to SNS. SEL, HOLD and BOTR reach the analog through level
+  shifters in insel, so sw's drawn layout is unchanged; sw's drive output is the drive bus.
+- CREF, about 1.0 pF (425 unit cells), is carved from the array's base (base + bank is the old
+  base, so Cr is unchanged) and has its own bottom-plate driver on BOTR. In a sensor conversion
+  BOTR follows BOT and the bank is part of the base. In the reference conversion both pads are
+  off SNS, the drive plates and the array's bottoms stay at VREFB, and the bank's bottoms step
+  from VSSA (CHARGE) to VREFB (DISTRIBUTION), so the bank acts as the drive plate.
+
+### Counts and the division
+
+With g = f Vref / (I x 2 fF), L0 = 8 clocks (the design trip latency) and K = 32 (the pedestal),
+the comparator is synchronised on both clock edges in a ratiometric reading, and each count is
+taken in half-counts from the start of the discharge less the design latency:
+
+    A_S = 2 g (Cs - Cr) (sensor),  A_R = 2 g CREF (reference),  each up to 4,095
+    RATIO = round(A_S x RREF / (2 A_R)) - (K - L0),  clamped to 0, and to 1,023 with OVF
+
+RREF is A_R at the production trim point, so RATIO equals the trimmed absolute code there and
+follows neither g nor its drift elsewhere. A_R outside RREF +-25 % (a broken bank or driver)
+gives CODE 1,023 with RERR set and OVF clear; the divider never divides by an unchecked count.
+The counts carry one bit more than RATIO, so a digital gain near 1 skips no code (design review 4,
+S1); both conversions count to 4,095 half-counts, so a sensor count past 1,023 (7.0 pF with IREF
+0.9 times) is still divided (S3).
+
+Half-count timing was chosen over a half-current sink: it gives the same bit at no cost in
+conversion time. The clock's duty cycle sets the weight of a half-count: keep it within 45 to
+55 %, which holds that error under 0.05 count.
+
+### Timing
+
+- MODE is taken with START, through START's synchroniser. Set it before START rises and hold it
+  until BUSY rises.
+- A ratiometric reading is the sensor conversion (RESET 8, CHARGE 32, gap 1, DISTRIBUTION 32,
+  DISCHARGE), one clock, the reference conversion (the same phases), the division (26 clocks),
+  one clock, then DONE with CODE, OVF, RCODE and RERR. At 6.0 pF that is about 1,220 clocks:
+  89.9 us from START rising to BUSY falling in the ratio_iref bench at tt (extracted, insel and
+  refarr schematic). A reading that ends with RERR skips the division.
+- PD aborts a reading in any phase of either conversion or the division, as in section 3: no
+  DONE, and CODE, OVF, RCODE and RERR keep the last complete reading (sequencer bench, model).
+
+### Production trim
+
+After OTRIM and GTRIM are solved on input 1 (section 4), the same chain of the second pass goes
+on with four ratiometric readings on input 2 at 1.2 V and 27 C. RREF is the mean of their RCODE
+in half-counts, carried from the second pass's GTRIM to the frozen one (a GTRIM step moves the
+count by 0.36 %), and is written to the trim store beside OTRIM and GTRIM (trim/codes.csv,
+`make trim`). Input 2 uses input 1's OTRIM and GTRIM. In production the four readings average the
+reading's noise; in the simulation they are equal (RCODE 1003 in each of the four at tt, 1.2 V,
+27 C: `signoff sim trim/calibration.toml trimcal --corner tt` at OTRIM/GTRIM 515/15, buf, cmp,
+sw and sink extracted, insel and refarr schematic).

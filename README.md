@@ -3,7 +3,9 @@
 Ditcap is a 10-bit capacitance-to-digital converter hard macro in IHP SG13G2 (sg13_lv devices,
 1.2 V) for the pressure channel of an implantable chip. It reads a two-plate absolute-pressure
 sensor of 5.0 to 7.0 pF at 2 fF a count, so the code is (Cs - 5.0 pF) / 2 fF, and it sleeps
-between readings. Its datasheet is doc/datasheet.md.
+between readings. A second sensor input can be read as an absolute code or ratiometrically
+against an on-chip reference capacitor, which cancels the drift of the bias current, the
+reference and the clock. Its datasheet is doc/datasheet.md.
 
 The sense node SNS is reset to VREFB (0.8 V, a unity-gain copy of the bench's reference), the
 sensor and a MIM reference array share charge so that SNS rises by 0.8 V (Cs - Cr) / Ctot, and a
@@ -15,11 +17,17 @@ latency of the comparator and the synchroniser never costs a code.
 ```
  VREF --[buf]-- VREFB ---------+--------------+--------------- cmp INN
                   |  S_ref (sw) |  S_dump (sw)  |
- CX_DRV --[ Cs ]-- CX_SNS = SNS +==[ refarr: Cr, OTRIM ]        cmp INP = SNS
-   |  drive plate (sw)          |                                  |
-   +-- VREFB or VSSA            +-- S_sink (sw) --[ sink, GTRIM ]  +--> CMP --> seq
-                                     IREF 1 uA --> sink --> bias of buf and cmp
+                                |               |               cmp INP = SNS
+ CX_DRV  --[ Cs ]-- CX_SNS  --[S_in1]--+ SNS +==[ refarr: Cr, OTRIM | CREF on BOTR ]
+ CX2_DRV --[ Cs2]-- CX2_SNS --[S_in2]--+     |                     |
+   |  a pad off SNS, and its drive plate,    +-- S_sink (sw) --[ sink, GTRIM ]
+   |  held at VREFB (insel)                      IREF 1 uA --> sink --> bias of buf and cmp
+   +-- drive bus from sw (VREFB or VSSA) --> drive mux (insel) --> the selected drive plate
+                                                                   CMP --> seq
  seq (SystemVerilog, VDDD): PD REF DRV BOT SINK --> level shifters in sw --> VDDA domain
+                            SEL HOLD BOTR       --> level shifters in insel
+ MODE[1:0] with START: MODE[0] the input, MODE[1] a ratiometric reading (sensor conversion,
+ reference conversion on CREF with both pads off SNS, then RATIO = A_S RREF / (2 A_R) - 24)
 ```
 
 ## Results

@@ -280,8 +280,9 @@ C {devices/lab_pin.sym} 2180 -860 0 1 {name=l121 sig_type=std_logic lab=G2}
 T {1/0.13 pmos, as S_sink, which also conducts through the discharge: the closed gate's pmos has
 its gate at VSSA under 0.8 to 1.05 V of SNS, and its gate tunnelling current leaves SNS in
 proportion to its area (insel bench, SNS at 1.05 V: 10.7 pA at tt, 40.9 pA at ff, 60 C;
-4/0.13 gave 44.5 and 170 pA). 4.7 kOhm at tt, 6.1 kOhm at ss, 0 C; with the pad's 8.5 pF in series
-with SNS a few tens of ns against the 2.36 us of DISTRIBUTION. The ramp's current through it
+4/0.13 gave 44.5 and 170 pA). 4.7 kOhm at tt, 6.1 kOhm at ss, 0 C: with the pad's 8.5 pF in series
+with SNS a time constant of about 20 ns; pad and SNS within 15 uV 0.21 to 0.38 us after the
+DISTRIBUTION edge (insel bench, 7.0 pF) against its 2.36 us. The ramp's current through it
 keeps the pad a little above SNS, a constant delay of about 0.3 clock (estimate) that the
 offset trim takes. The 0.5/0.13 nmos passes 0 V in power-down.
 Off: nmos gate at VSSA (Vgs -0.8 V), pmos gate at VDDA (Vsg -0.03 to -0.52 V); no dummies,

@@ -283,8 +283,19 @@ single-run wrapper; later ones with `signoff sim` unless an entry says otherwise
   for open switches; S_sink's 1/0.13 PMOS, closed through the discharge, has the same size and
   bias (not measured here). Fix, partial: 1/0.13 PMOS and 0.5/0.13 NMOS, a quarter of the area; 10.7 pA at tt and 40.9 pA at ff with an input selected,
   0.9 and 3.2 pA with both pads off, on-resistance 4.7 kOhm at tt. Both leakage rows stay
-  unmet and pending. The code moves on input 1 at the frozen trim were -0.06 to -0.28 count
-  with the 4/0.13 gates (trimmed bench at tt, four supply and temperature points).
+  unmet and pending.
+- Input 1 against the converter before insel (trimmed bench at tt, frozen trim, 1.08 and
+  1.32 V at 0 and 60 C, schematic): with the 4/0.13 gates the ramp read on pad 1 moved by -0.06
+  to -0.28 count; with the 1/0.13 gates by +0.11 to +0.17 count, and three of the eight codes
+  moved by one count (301 to 300 at 5.6 pF, 0 C, 1.32 V; 101 to 100 at 5.2 pF, 60 C, 1.08 V;
+  300 to 299 at 5.6 pF, 60 C, 1.32 V). The ramp is read on pad 1, which the closed gate's
+  on-resistance keeps a little above SNS while the comparator sees SNS, so the two move apart.
+- Power-down current from VDDA at ff, 1.32 V, 60 C rose from 104.4 nA to 184.3 nA with insel
+  and the bank's driver (powerdown bench, sw, buf, cmp and sink extracted, insel and refarr as
+  schematics), inside the 200 nA line with 16 nA to spare. insel's share was not measured
+  apart; its three level shifters and four break-before-make cells of sw (4/0.13 and 2/0.13
+  output inverters) hold most of its off devices. Not yet fixed: smaller gate drivers for the
+  static sense, hold and mux gates would cut it.
 
 ## sw
 

@@ -19,10 +19,11 @@ xlb2f sib2f sib2f vddaf vddaf sg13_lv_pmos w=2u l=2u ng=1 m=1
 vsoutf soutf vssa {vref}
 vtopf topf vssa {vref}
 vrefbf refbf vssa {vref}
-* the bottoms stepped once each, with 10 ns edges
+* the bottoms stepped once each, with 10 ns edges; the reference bank's bottoms with the base's,
+* as in a sensor conversion
 vdpbf dpbf vssa pwl(0 0 5.0u 0 5.01u {vdd})
 vdnf dnf vssa pwl(0 0 5.3u 0 5.31u {vdd})
-xarrf vddaf vssa topf refbf dnf dpbf otrim9 otrim8 otrim7 otrim6 otrim5 otrim4 otrim3 otrim2 otrim1
+xarrf vddaf vssa topf refbf dnf dpbf dnf dpbf otrim9 otrim8 otrim7 otrim6 otrim5 otrim4 otrim3 otrim2 otrim1
 + otrim0 refarr
 * the charge into the array's top, integrated by the run's own integration formula on the run's
 * own time points: a current-controlled source into 1 pF holds the charge that the circuit's

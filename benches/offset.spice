@@ -69,7 +69,7 @@ vo3 ao3 0 0
 vo2 ao2 0 0
 vo1 ao1 0 0
 vo0 ao0 0 0
-xarr vdda avss top arefb adn adpb ao9 ao8 ao7 ao6 ao5 ao4 ao3 ao2 ao1 ao0 refarr
+xarr vdda avss top arefb adn adpb adn adpb ao9 ao8 ao7 ao6 ao5 ao4 ao3 ao2 ao1 ao0 refarr
 
 .control
 * each analysis below starts from its own operating point, which Newton reaches only through

@@ -1,7 +1,7 @@
 # Design review table
 
 Findings of the design reviews (R1 to R10 on the plan, R11 to R21 on the first cut, R22 to R32 on
-the landed converter, and S4 of the review of sleep and the ratiometric input), the test or run
+the landed converter, and S1 to S5 of the review of sleep and the ratiometric input), the test or run
 that answers each, and its state. Figures are from runs with buf, cmp, sw and sink
 extracted from their layouts and refarr as its schematic, unless a line says otherwise; "model"
 marks a figure of the real-number model. "CI" is `signoff run signoff/ditcap.toml` in .ci/run on a
@@ -42,4 +42,9 @@ named make target.
 | R30 model sums the GTRIM legs independently | benches/model_sink.spice measures the sink at all 32 GTRIM codes, and the model takes the current at its code | built; gain_trim_step_min met, and the fault sink_leg_miswired_model is still caught (CI) |
 | R31 mismatched dice leave the window at ff, 1.08 V, 60 C | comparator load resistors 39 to 32 um, so the input pair keeps about 127 mV of drain-source voltage there (it was in triode at 72 mV); project row cmp_offset_drift (benches/cmp_drift.spice, 30 seeds at ff, the offset's change from 1.2 V, 27 C to 1.08 V, 60 C, mean +- 3 sigma within 0.45 mV); `make trim-dice` (tools/trim_dice.py, doc/dice.md) | built: cmp_offset_drift met (CI); trim-dice on eight dice a corner before the fix read 94 to 105 and 295 to 306 at worst (ff, 1.08 V, 60 C), with no die outside the windows; after the fix the same 24 dice read 98 to 101 and 298 to 303 at every extreme, 98 to 100 and 299 to 302 at ff, 1.08 V, 60 C (`make trim-dice` on commit 3f13d14, doc/dice.md) |
 | R32 trim taken at the corner's supply and temperature | tools/trim.py passes vdd 1.2, vddd 1.2 and temp 27 to every calibration run (TRIM_POINT, tested in tests/test_trim.py); the calibration decks' header lines read "run at ss, 1.2 V, 27 C" and "run at ff, 1.2 V, 27 C" | done: trim/codes.csv rebuilt there by `make trim` and compared by sign-off's [[rebuilt]] entry (CI) |
+| S1 a whole-count reading scaled by RREF / A_R skips codes | both counts of a ratiometric reading in half-counts, from CMP synchronised on both clock edges (rtl/seq.sv); the divider rounds half up; seq_tb's stand-alone sequencer checks every RATIO code 0 to 1,023 reached and exact and digital gains of 0.9 and 1.1 with no skipped code; the model rows ratio_dnl and ratio_inl (sweep at A_R = RREF - 1 and at IREF 0.9 and 1.1 times, model bench at tt); fault divider_truncates | built: see the ratio rows in the README (CI); seq_tb 3,031 checks, 0 failures (`make seq-tb`) |
+| S2 the reference count carries the comparator's offset on a node that holds the sensor | both pads off SNS in the reference conversion (insel, HOLD), so the node there does not depend on Cs; CREF 1.0 pF; the model row ratio_cmp_offset (comparator offset at +-3 sigma, RATIO against the absolute code at 5.2 and 7.0 pF); input_isolation (input 2's code as input 1's sensor steps 5.0 to 7.0 pF, transistors, ff) and insel's isolation row | built: input_isolation 0 counts at ff (`signoff sim ... isolation --corner ff`, extracted, insel and refarr schematic); ratio_cmp_offset in the README (CI) |
+| S3 the sensor count stops at 1,023 | both conversions count to 4,095 half-counts and OVF comes from the clamped quotient only (rtl/seq.sv); seq_tb's case with the comparator tripping past 1,023 in the sensor conversion; the model rows ratio_top and ratio_top_ovf (7.0 pF with IREF 0.9 times) | built: seq_tb (above); ratio_top in the README (CI) |
 | S4 asynchronous entry leaves DONE high and races the clock gate | the unclocked path drives only the outputs (DONE among them); the state machine's abort and the gate's enable take asleep through two flops without a set; seq_tb checks DONE low and CODE unchanged at PD in every phase, with CLK running and stopped, and counts the gated clock's edges at entry | built: seq_tb 666 checks, 0 failures (CI) |
+| S5 the ratiometric rows' cost | only RATIO at 5.6 pF (three corners, in the model bench's transistor chain beside the agreement conversions), the IREF case (tt), input 2's absolute code at 5.6 pF, the isolation case (ff) and the noise estimate run on transistors; VREF, fclk, DNL and INL, the 7.0 pF case and the offset case run on the model; make trim's readings share its second pass's chain; CPU taken out first: KLU in the harness, a short first conversion in the convert bench in place of a second one at 6.0 pF, the model bench without its noise run, the model sweep at 2 fF steps, the flow bench on make's routed design | CI's `ci: cpu time` lines, in the README |
+| (insel) a closed sense gate's gate current on SNS | sense gates 1/0.13 um PMOS and 0.5/0.13 um NMOS, a quarter of the first size; rows insel_on_leakage and insel_off_leakage (benches/insel.spice, ff) | unmet and pending: 40.9 pA with an input selected and 3.2 pA with both pads off at ff, 60 C (insel bench, schematic) |

@@ -118,14 +118,18 @@ Production trim, at each die, at 1.2 V and 27 C (`make trim`, tools/trim.py):
    sink's mid-code current.
 4. Convert 5.2 and 5.6 pF again at the solved codes, solve once more, and write OTRIM and GTRIM
    to the trim store.
+5. In the same chain, take four ratiometric readings on input 2 and write the mean of their
+   RCODE, carried to the frozen GTRIM, to the trim store as RREF (section 10).
 
-| process | preset codes (5.2 / 5.6 pF) | first solve | its codes | frozen OTRIM / GTRIM |
-|---|---|---|---|---|
-| tt | 327 / 526 | 516 / 15 | 99 / 299 | 515 / 15 |
-| ss | 122 / 320 | 339 / 13 | 100 / 300 | 339 / 13 |
-| ff | 538 / 739 | 729 / 17 | 99 / 300 | 728 / 18 |
+| process | preset codes (5.2 / 5.6 pF) | first solve | its codes | RCODE of the four readings | frozen OTRIM / GTRIM | RREF |
+|---|---|---|---|---|---|---|
+| tt | 327 / 526 | 516 / 15 | 99 / 299 | 1003, 1003, 1002, 1003 | 515 / 15 | 1003 |
+| ss | 121 / 319 | 339 / 13 | 100 / 300 | 1100 (each) | 339 / 13 | 1100 |
+| ff | 538 / 738 | 732 / 16 | 97 / 297 | 915 (each) | 729 / 16 | 915 |
 
-(extracted; `make trim` at 1.2 V, VDDD 1.2 V and 27 C at each process corner, on commit 83aca40.)
+(extracted, insel and refarr schematic; `make trim` at 1.2 V, VDDD 1.2 V and 27 C at each
+process corner, on the circuit of commit 9163ccf. RREF follows the bank's capacitance: the cap
+corners are x1.1 at ss and x0.9 at ff.)
 
 Each calibration point in production is the mean of 16 conversions. One conversion carries
 about 0.45 count rms of noise (the noise row's 0.9 fF against 2 fF a count), which would leave
@@ -359,6 +363,5 @@ on with four ratiometric readings on input 2 at 1.2 V and 27 C. RREF is the mean
 in half-counts, carried from the second pass's GTRIM to the frozen one (a GTRIM step moves the
 count by 0.36 %), and is written to the trim store beside OTRIM and GTRIM (trim/codes.csv,
 `make trim`). Input 2 uses input 1's OTRIM and GTRIM. In production the four readings average the
-reading's noise; in the simulation they are equal (RCODE 1003 in each of the four at tt, 1.2 V,
-27 C: `signoff sim trim/calibration.toml trimcal --corner tt` at OTRIM/GTRIM 515/15, buf, cmp,
-sw and sink extracted, insel and refarr schematic).
+reading's noise; in the simulation they differ by at most one half-count, from the state each
+reading starts in (1003, 1003, 1002 and 1003 at tt; section 4's table).

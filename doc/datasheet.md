@@ -311,6 +311,17 @@ allows (section 4's table), at the cost of about twice the conversion time and c
 absolute reading where they are held, or where the shortest reading matters. Both modes work on
 either input; input 1 keeps every row of the specification in the absolute mode.
 
+![RATIO and the absolute code at 6.0 pF against IREF, model, tt](ratio_iref_tt.png)
+
+RATIO and the absolute code of input 2 at 6.0 pF against IREF's scale (model, tt, block
+parameters from the model bench at tt on commit cb1fdbf; `make doc/ratio_iref_tt.png`,
+tools/plot_ratio.py). Over 0.85 to 1.15 times IREF the absolute code moves from 592 to 432 and
+RATIO stays within one count of 500. On transistors, the ratio_iref bench reads RATIO 500, 500
+and 499 at IREF 1.0, 0.9 and 1.1 times, while the sensor conversion's ramp moves by +57.1 and
+-46.9 counts (tt, extracted, insel and refarr schematic; `signoff sim signoff/ditcap.toml
+ratio_iref --corner tt` on the sources of commit 7f679d2, with the first insel, before its sense
+gates shrank, and RREF 1003).
+
 ### Circuit
 
 - insel (new leaf cell, schematic, not drawn yet): each sense pad reaches SNS through its own

@@ -117,9 +117,10 @@ set t_ramp = "$&t_ramp"
 set vrefb_ramp = "$&vrefb_ramp"
 
 * the larger sensors: the same phases, ramps as long as conversions at 6.0 and 7.0 pF; the
-* ramp is smooth, so the step is held to 200 ns
+* ramp is smooth, so the step is held to 1 us: against 200 ns the ramps moved by 0.3 and 0.6 ns
+* (0.004 and 0.008 count) and the deck took 43 % less time (doc/failures.md, model)
 alter @c.xsensor.cm[capacitance] = $&cs_large_v
-tran 2n $&tstop_large 0 200n
+tran 2n $&tstop_large 0 1u
 let t_back = 0
 meas tran t_edge when v(sink_l)=$&vhalf rise=1
 meas tran t_back when v(xdut.sns)=v(xdut.vrefb) fall=1 td=$&tsink_v
@@ -132,7 +133,7 @@ set t_large = "$&t_large"
 set vrefb_large = "$&vrefb_large"
 
 alter @c.xsensor.cm[capacitance] = $&cs_full_v
-tran 2n $&tstop_full 0 200n
+tran 2n $&tstop_full 0 1u
 let t_back = 0
 meas tran t_edge when v(sink_l)=$&vhalf rise=1
 meas tran t_back when v(xdut.sns)=v(xdut.vrefb) fall=1 td=$&tsink_v

@@ -606,3 +606,15 @@ single-run wrapper; later ones with `signoff sim` unless an entry says otherwise
   1.2 V, 27 C read 101 and 300 at OTRIM/GTRIM 515/15, as before the second input, and RCODE
   1003 in each of its four ratiometric readings (`signoff sim trim/calibration.toml trimcal
   --corner tt ... --at readings=4`).
+
+## CI processor time with the ratiometric reading
+
+- The first clean-clone run with the ratiometric reading spent 38.0 CPU-minutes in `make trim`
+  against 13.3 before: each of the twelve ratiometric readings of the second pass (four at each
+  corner) costs about 2 CPU-minutes, since the reference conversion alone is about 600 clocks
+  and the circuit with insel costs about 0.16 CPU-s a clock. Together with the new rows this
+  put CI far over its 200 CPU-minutes (figures in the README).
+- The model node deck (benches/model_node.spice) held its two long ramps to a 200 ns step. On
+  the deck of commit 5307665 run by hand at tt, a 1 us step moved the ramps by 0.3 and 0.6 ns of
+  36.9 and 73.7 us (0.004 and 0.008 count) and took 92 s against 163 s. The deck runs in the
+  model and model_gain benches and in three faults, fifteen times in CI. Fix: 1 us.

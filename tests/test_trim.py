@@ -158,7 +158,7 @@ def test_calibration_runs_at_the_trim_point(process):
     assert command[command.index("--corner") + 1] == process
     assert {"vdd=1.2", "vddd=1.2", "temp=27", "otrim=321", "gtrim=16", "readings=0"} == set(settings)
     second = trim.calibration_command(process, trim.Setting(330, 15), "out", trim.READINGS)
-    assert "readings=4" in [second[i + 1] for i, word in enumerate(second) if word == "--at"]
+    assert "readings=1" in [second[i + 1] for i, word in enumerate(second) if word == "--at"]
 
 
 def test_table_without_rref_fails(tmp_path):
@@ -172,25 +172,33 @@ def test_table_without_rref_fails(tmp_path):
 
 def test_rref_is_the_mean_reading():
     at = Setting(500, 16)
-    assert trim.rref_from_readings([1000, 1001, 1001, 1002], at, at) == 1001
+    assert trim.rref_from_readings([1000, 1001, 1001, 1002], at, at, 4) == 1001
     # a mean that is exactly half a count rounds up
-    assert trim.rref_from_readings([1000, 1001, 1000, 1001], at, at) == 1001
+    assert trim.rref_from_readings([1000, 1001, 1000, 1001], at, at, 4) == 1001
+    # make trim's one reading
+    assert trim.rref_from_readings([1003], at, at) == 1003
 
 
 def test_rref_follows_the_frozen_gain():
     measured = Setting(500, 16)
     # one GTRIM step up gives GAIN_STEP more current, so the count is that much shorter
-    up = trim.rref_from_readings([1000] * 4, measured, Setting(500, 17))
-    down = trim.rref_from_readings([1000] * 4, measured, Setting(500, 15))
+    up = trim.rref_from_readings([1000], measured, Setting(500, 17))
+    down = trim.rref_from_readings([1000] * 4, measured, Setting(500, 15), 4)
     assert up == round(1000 / (1 + trim.GAIN_STEP)) == 996
     assert down == round(1000 / (1 - trim.GAIN_STEP)) == 1004
     # from a reading at GTRIM 17 back to 16: the other way
-    assert trim.rref_from_readings([1000] * 4, Setting(500, 17), Setting(500, 16)) == 1004
+    assert trim.rref_from_readings([1000], Setting(500, 17), Setting(500, 16)) == 1004
 
 
 @pytest.mark.parametrize("rcodes", [[1000, 1000, 1000], [1000, 1000, 1000, 1000, 1000], [1000, 0, 1000, 1000],
                                     [1000, 1000, 4095, 1000], [1000, 1000, 1000, 1000.5], [1000, None, 1000, 1000]])
 def test_rref_refuses_bad_readings(rcodes):
+    with pytest.raises(TrimError):
+        trim.rref_from_readings(rcodes, Setting(500, 16), Setting(500, 16), 4)
+
+
+@pytest.mark.parametrize("rcodes", [[], [1000, 1000], [0], [4095], [True]])
+def test_rref_refuses_a_bad_single_reading(rcodes):
     with pytest.raises(TrimError):
         trim.rref_from_readings(rcodes, Setting(500, 16), Setting(500, 16))
 

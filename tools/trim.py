@@ -3,9 +3,10 @@
 
 Converts 5.2 and 5.6 pF at each process corner (1.2 V, 27 C) from the calibration preset, solves
 the offset and gain trims, converts again at the solved codes, solves once more and writes the
-table that the corner runs freeze. The second pass's chain goes on with four ratiometric
-readings on input 2; the mean of their reference counts (RCODE, half-counts), carried to the
-frozen GTRIM, is the table's RREF.
+table that the corner runs freeze. The second pass's chain goes on with ratiometric readings on
+input 2; the mean of their reference counts (RCODE, half-counts), carried to the frozen GTRIM,
+is the table's RREF. Production takes four readings to average their noise; a transient
+simulation is silent, so make trim takes one (see READINGS).
 
 The solve uses only ratios that the process does not move: the array is BASE_UNITS + OTRIM unit
 cells, and one GTRIM step changes the sink current by GAIN_STEP of its mid-code value.
@@ -47,8 +48,13 @@ COUNTS_PER_PF = 500.0
 
 PROCESSES = ("tt", "ss", "ff")
 
-# the ratiometric readings of the second pass, and the range of a reference count (12 bits)
-READINGS = 4
+# the ratiometric readings of the second pass, and the range of a reference count (12 bits).
+# Production averages four readings' noise; the simulation has none, and its four readings
+# differed by at most one half-count (1003, 1003, 1002, 1003 at tt, 1100 and 915 in each at ss and
+# ff: make trim on the circuit of commit 9163ccf), so one reading stands for their mean at a
+# quarter of the cost (each is about 2 CPU-minutes)
+PRODUCTION_READINGS = 4
+READINGS = 1
 RCODE_MAX = 4095
 RREF_MAX = 8191
 
@@ -103,11 +109,12 @@ def solve(setting, code_low, code_high):
     return Setting(otrim, gtrim)
 
 
-def rref_from_readings(rcodes, measured, frozen):
-    """RREF: the mean reference count of the readings taken at `measured`, carried to the frozen
-    GTRIM. The count goes as 1 / I, and one GTRIM step moves I by GAIN_STEP of its mid-code value."""
-    if len(rcodes) != READINGS:
-        raise TrimError(f"{len(rcodes)} ratiometric readings, not {READINGS}")
+def rref_from_readings(rcodes, measured, frozen, count=READINGS):
+    """RREF: the mean reference count of the `count` readings taken at `measured`, carried to the
+    frozen GTRIM. The count goes as 1 / I, and one GTRIM step moves I by GAIN_STEP of its mid-code
+    value."""
+    if len(rcodes) != count:
+        raise TrimError(f"{len(rcodes)} ratiometric readings, not {count}")
     for number, rcode in enumerate(rcodes, start=1):
         if not isinstance(rcode, int) or isinstance(rcode, bool):
             raise TrimError(f"reading {number}: RCODE {rcode!r} is not a count")

@@ -119,7 +119,8 @@ Production trim, at each die, at 1.2 V and 27 C (`make trim`, tools/trim.py):
 4. Convert 5.2 and 5.6 pF again at the solved codes, solve once more, and write OTRIM and GTRIM
    to the trim store.
 5. In the same chain, take four ratiometric readings on input 2 and write the mean of their
-   RCODE, carried to the frozen GTRIM, to the trim store as RREF (section 10).
+   RCODE, carried to the frozen GTRIM, to the trim store as RREF (section 10). `make trim`
+   takes one reading: see section 10.
 
 | process | preset codes (5.2 / 5.6 pF) | first solve | its codes | RCODE of the four readings | frozen OTRIM / GTRIM | RREF |
 |---|---|---|---|---|---|---|
@@ -374,5 +375,7 @@ on with four ratiometric readings on input 2 at 1.2 V and 27 C. RREF is the mean
 in half-counts, carried from the second pass's GTRIM to the frozen one (a GTRIM step moves the
 count by 0.36 %), and is written to the trim store beside OTRIM and GTRIM (trim/codes.csv,
 `make trim`). Input 2 uses input 1's OTRIM and GTRIM. In production the four readings average the
-reading's noise; in the simulation they differ by at most one half-count, from the state each
-reading starts in (1003, 1003, 1002 and 1003 at tt; section 4's table).
+reading's noise. A transient simulation is silent: with four readings, `make trim` read RCODE
+1003, 1003, 1002 and 1003 at tt and the same count four times at ss and ff (section 4's table),
+so it now takes one reading a corner, which saves about 19 of CI's processor minutes (each
+reading is about 2 CPU-minutes); `--at readings=4` on the trimcal bench still takes four.

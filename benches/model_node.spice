@@ -163,12 +163,15 @@ ac lin 1 10k 10k
 let ctot2 = mag(vprobe#branch) / (2 * pi * 10e3)
 set ctot2 = "$&ctot2"
 
-* both pads held off SNS, in the reference conversion's DISCHARGE: drive plates, BOT and BOTR
-* at VREFB
+* both pads held off SNS, as in the reference conversion: drive plates, BOT and BOTR at VREFB.
+* S_sink is open here: with it closed the operating point did not converge at ss (dynamic and
+* true gmin stepping and source stepping failed, doc/failures.md, model), so the sink's
+* output node (about 20 fF of wire and junctions) is left out of c_fixed_ref
 alter vsel dc = 0
 alter vhold dc = $&vddd_v
 alter @vbot[pwl] = [ 0 0 1 0 ]
 alter @vbotr[pwl] = [ 0 0 1 0 ]
+alter @vsink[pwl] = [ 0 0 1 0 ]
 ac lin 1 10k 10k
 let ctot_ref = mag(vprobe#branch) / (2 * pi * 10e3)
 let ctot = $ctot

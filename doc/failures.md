@@ -618,3 +618,10 @@ single-run wrapper; later ones with `signoff sim` unless an entry says otherwise
   the deck of commit 5307665 run by hand at tt, a 1 us step moved the ramps by 0.3 and 0.6 ns of
   36.9 and 73.7 us (0.004 and 0.008 count) and took 92 s against 163 s. The deck runs in the
   model and model_gain benches and in three faults, fifteen times in CI. Fix: 1 us.
+- The model node deck's third capacitance point (both pads held off SNS, the reference
+  conversion's node) failed its operating point at ss in the first clean-clone run with the
+  ratiometric reading: dynamic and true gmin stepping and source stepping failed, so the model
+  and model_gain benches failed at ss. With S_sink open in that point (SINK low) the deck ran at
+  ss (c_fixed 8.659, c_fixed2 8.659 and c_fixed_ref 7.273 pF, the ss deck of that run by hand
+  with the 1 us ramp step). The sink's output node, about 20 fF, is then left out of
+  c_fixed_ref, which enters the model only through the reference conversion's slope.

@@ -34,8 +34,10 @@ rqtop qtop 0 1e12
 .save i(vtopf) i(vsoutf) v(qtop)
 
 .control
-* a short conversion at 5.0 pF first, since the first conversion after wake-up reads its ramp
-* about 0.4 count longer at ff (the wake bench judges that); then the frozen trim at every corner,
+* a short conversion at 5.2 pF first, since the first conversion after wake-up reads its ramp
+* about 0.4 count longer at ff (the wake bench judges that); at 5.0 pF, where SNS starts a few
+* mV above VREFB at the frozen trim, the comparator sat near balance and the run at ff took
+* 29 CPU-minutes for that conversion (doc/failures.md); then the frozen trim at every corner,
 * with the charge audit, the supply current and the waveforms; then 5.05 and 6.95 pF at the frozen
 * trim, which with the 6.0 pF conversion give the transfer's linearity (tools/linearity.py); and
 * at the typical process mid-scale trims, which only function_typical judges
@@ -44,7 +46,7 @@ if process_typical_v = 0
   set runs = ( 1 2 3 4 )
 end
 set names = ( code_warmup code_6p0_trim code_5p05 code_6p95 code_6p0_mid )
-set caps = ( 5p 6p 5.05p 6.95p 6p )
+set caps = ( 5.2p 6p 5.05p 6.95p 6p )
 set otrims = ( $&otrim_f $&otrim_f $&otrim_f $&otrim_f 512 )
 set gtrims = ( $&gtrim_f $&gtrim_f $&gtrim_f $&gtrim_f 16 )
 set audit_run = 2

@@ -21,8 +21,13 @@ set gtrims = ( $&gtrim_f $&gtrim_f $&gtrim_f )
 
 .control
 let input_isolation_counts = abs($code2_cs1_7p0 - $code2_cs1_5p0)
-let isolation_ramp_counts = $ramp_code2_cs1_7p0 - $ramp_code2_cs1_5p0
 print input_isolation_counts
-print isolation_ramp_counts
+* the ramps' move where both conversions are on scale (a clipped code has no ramp)
+if $?ramp_code2_cs1_7p0 and $?ramp_code2_cs1_5p0
+  let isolation_ramp_counts = $ramp_code2_cs1_7p0 - $ramp_code2_cs1_5p0
+  print isolation_ramp_counts
+else
+  echo "input 2's conversion clipped: no ramp move"
+end
 .endc
 .end

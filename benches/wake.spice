@@ -22,6 +22,6 @@ let first_code_err = abs($first - $third)
 print ready_us
 print first_code_err
 * the wake-up and the first conversion for the datasheet (tools/plot_wake.py)
-wrdata wake_waves.txt v(pd) v(ready) v(xdut.vrefb) v(cx_sns)
+wrdata wake_waves.txt v(pd) v(ready) v(xdut.vrefb) v(xdut.sns)
 .endc
 .end

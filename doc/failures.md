@@ -625,3 +625,13 @@ single-run wrapper; later ones with `signoff sim` unless an entry says otherwise
   ss (c_fixed 8.659, c_fixed2 8.659 and c_fixed_ref 7.273 pF, the ss deck of that run by hand
   with the 1 us ramp step). The sink's output node, about 20 fF, is then left out of
   c_fixed_ref, which enters the model only through the reference conversion's slope.
+- The first clean-clone run with the ratiometric reading (commit c718729, CI) also failed on:
+  the convert bench at ff, whose new first conversion at 5.0 pF took 1,716 s of analysis,
+  with SNS a few mV above VREFB at the frozen trim so that the comparator sat near balance, and
+  the bench passed its 40-minute limit (fix: that conversion at 5.2 pF, as the trimmed bench's
+  first); the wake bench, which still wrote pad 1's node cx_sns in place of the sense node
+  xdut.sns (fix: xdut.sns); and the fault insel_sel_shifter_grounded, whose isolation run gave
+  no figure, since input 2's conversion read input 1 at 5.0 pF, clipped at 0 with no ramp, and
+  the ramp move failed the deck (fix: the ramp move only where both ramps exist; the code move
+  is the row's figure). That run took 268.5 CPU-minutes and 4,853 s: make trim 38.0, ditcap
+  209.6.

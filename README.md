@@ -163,6 +163,7 @@ CI's processor time is in its log (`ci: cpu time`, after each step):
 | commit 83aca40, with the linearity, model 6.9 pF, noise-margin, offset-margin, drift and sequencer power-down rows and three more faults; a 4-core trim-dice run beside it for its first 37 minutes; the trim bench failed (doc/failures.md, whole circuit) | 2,394 s | 179.3 min | 13.1 min | 153.7 min | 10.1 min |
 | commit 1e60dcd, the trim bench mended; one niced model run (the linearity plot) beside it for about 20 minutes | 2,466 s | 196.4 min | 13.3 min | 170.7 min | 9.8 min |
 | commit c718729, with the second input and the ratiometric rows; failed (convert at ff over its 40 minutes, the model benches at ss, wake's probe, the isolation fault: doc/failures.md), alone on the machine | 4,853 s | 268.5 min | 38.0 min | 209.6 min | 9.9 min |
+| commit 3721b19, the fixes of that run and one ratiometric reading a corner in make trim; exit 0, ditcap OPEN (only pending rows fail); over the 200-minute budget | 3,948 s | 256.6 min | 21.7 min | 217.1 min | 8.6 min |
 
 The first two runs printed only their totals, so where their extra 60 to 90 minutes went is not
 known; the runs since print each step. The last run is within the 200-minute budget by 3.6

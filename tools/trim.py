@@ -52,8 +52,8 @@ PROCESSES = ("tt", "ss", "ff")
 # Production averages four readings' noise; the simulation has none, and its four readings
 # differed by at most one half-count (1003, 1003, 1002, 1003 at tt, 1100 and 915 in each at ss and
 # ff: make trim on the circuit of commit 9163ccf), so one reading stands for their mean at a
-# quarter of the cost (each is about 2 CPU-minutes)
-PRODUCTION_READINGS = 4
+# quarter of the cost (each is about 2 CPU-minutes); the trimcal bench still takes four with
+# --at readings=4
 READINGS = 1
 RCODE_MAX = 4095
 RREF_MAX = 8191

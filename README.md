@@ -86,6 +86,31 @@ the flow rows come from the stock OpenROAD flow on the sequencer (flow/run).
 | seq_pd_current (routed gates, CLK running) |  |  | 3.10 | uA | <= 1 (project row): unmet, pending |
 | seq_pd_current_stopped (routed gates, CLK stopped) |  |  | 901 | nA | <= 100 (project row): unmet, pending |
 
+Rows of the second input and the ratiometric reading, from the clean-clone CI run of commit
+3721b19 (buf, cmp, sw and sink extracted; insel and refarr schematic; "model" marks the
+real-number model). In that run the rows above read within the same limits: function_corners 500
+to 503, trimmed_5p2 99 to 101, trimmed_5p6 299 to 302, wake_first_code 0 to 1, pd_current 184.3 nA
+at ff (104.4 before insel), inl 0.050 to 0.280 and dnl -0.057 at worst (model), logic_bench_checks
+3,031, flow setup 13.60 / 14.27 ns and hold 0.253 / 0.088 ns.
+
+| row | tt | ss | ff | unit | limit |
+|---|---|---|---|---|---|
+| ratio_5p6 (input 2, transistors) | 300 | 300 | 300 | count | 292 to 308 |
+| ratio_model_agreement (model against transistors) | 0 to 1 over the corners, 1 at ff | | | count | <= 3 |
+| input_match (input 2's code at 5.6 pF against input 1's) | 0 | 0 | 0 | count | <= 2 |
+| ratio_iref (RATIO at 6.0 pF, IREF 0.9 and 1.1 times; absolute ramp +57.2 and -46.9 counts) | 0 | | | count | <= 2 |
+| input_isolation | | | 0 | count | <= 1 |
+| ratio_noise (estimate) | 0.980 | 0.951 | 1.081 | fF rms | <= 1.2 |
+| ratio_inl, ratio_dnl (model) | 0.494, -0.500 | | | count | <= 1, >= -0.9 |
+| ratio_top (7.0 pF, IREF 0.9 times; OVF clear) (model) | 0 | | | count | <= 2 |
+| ratio_vref, ratio_fclk, ratio_cmp_offset (model) | 0, 0, 0 | | | count | <= 2, <= 2, <= 1 |
+| insel_ron_in, insel_ron_mux | | 6.06, 1.28 | | kOhm | <= 8, <= 1.5 |
+| insel_settle | | 384 | | ns | <= 590 |
+| insel_on_leakage, insel_off_leakage | | | 40.9, 3.23 | pA | <= 5, <= 2.5: unmet, pending |
+
+Faults caught in that run besides those below: divider_truncates (logic_bench_failures 8) and
+insel_sel_shifter_grounded (input_isolation 1,005 counts at ff).
+
 The flow rows sit at tt by the lock; the flow times the kit's slow (1.08 V, 125 C) and fast
 (1.32 V, -40 C) Liberty corners with a 5 % derate, routed with no DRC marker, antenna violation
 or unrouted net.

@@ -96,7 +96,7 @@ at ff (104.4 before insel), inl 0.050 to 0.280 and dnl -0.057 at worst (model), 
 | row | tt | ss | ff | unit | limit |
 |---|---|---|---|---|---|
 | ratio_5p6 (input 2, transistors) | 300 | 300 | 300 | count | 292 to 308 |
-| ratio_model_agreement (model against transistors) | 0 to 1 over the corners, 1 at ff | | | count | <= 3 |
+| ratio_model_agreement (model against transistors) | 0 | 0 | 1 | count | <= 3 |
 | input_match (input 2's code at 5.6 pF against input 1's) | 0 | 0 | 0 | count | <= 2 |
 | ratio_iref (RATIO at 6.0 pF, IREF 0.9 and 1.1 times; absolute ramp +57.2 and -46.9 counts) | 0 | | | count | <= 2 |
 | input_isolation | | | 0 | count | <= 1 |

@@ -379,3 +379,9 @@ reading's noise. A transient simulation is silent: with four readings, `make tri
 1003, 1003, 1002 and 1003 at tt and the same count four times at ss and ff (section 4's table),
 so it now takes one reading a corner, which saves about 19 of CI's processor minutes (each
 reading is about 2 CPU-minutes); `--at readings=4` on the trimcal bench still takes four.
+
+### Rows
+
+The ratiometric and input-2 rows, and their figures from the clean-clone CI run of commit
+3721b19, are in the README's results (transistor rows with buf, cmp, sw and sink extracted and
+insel and refarr schematic; the model rows on the real-number model at tt).

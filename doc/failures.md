@@ -635,3 +635,9 @@ single-run wrapper; later ones with `signoff sim` unless an entry says otherwise
   the ramp move failed the deck (fix: the ramp move only where both ramps exist; the code move
   is the row's figure). That run took 268.5 CPU-minutes and 4,853 s: make trim 38.0, ditcap
   209.6.
+- The input-isolation fault first planted (pad 1's gate logic ignoring SEL, so pad 1's sense
+  gate stays closed beside input 2's) could not be caught: pad 1's drive plate is held at VREFB,
+  so its sensor starts and ends at VREFB and adds no charge; input 2's code read 300 with and
+  without it (insel helper's scratch run at tt). It was replaced before it entered the
+  configuration by SEL's level shifter on VSSD, which the CI run of commit 3721b19 caught
+  (input_isolation 1,005 counts at ff).

@@ -23,7 +23,7 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
-# about 150 cells: a small core, loosely filled
+# about 1,370 cells after synthesis: a loosely filled core
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.60
 

@@ -33,9 +33,11 @@ latency of the comparator and the synchroniser never costs a code.
 ## Results
 
 Every figure is from `signoff run signoff/ditcap.toml` in a CI run on a clean clone (.ci/run,
-commit 1e60dcd). In every whole-circuit run buf, cmp, sw and sink are extracted from their
-layouts (signoff's extraction, parallel fingers merged) and refarr is its schematic with
-estimated wire loads; signoff labels such rows "schematic" because refarr and the kit cells have
+commit 1e60dcd, the circuit before the input select cell insel, the reference bank and the
+ratiometric divider), except in rows marked "CI of 3721b19", which are from the clean-clone CI
+run of commit 3721b19, the circuit as it is now. In every whole-circuit run buf, cmp, sw and
+sink are extracted from their layouts (signoff's extraction, parallel fingers merged) and refarr
+is its schematic with estimated wire loads; signoff labels such rows "schematic" because refarr and the kit cells have
 no layout. The block rows (offset, noise, buffer_ac, powerdown, sink_dc) run on the same
 netlists. The trimmed rows give the range over 1.08 and 1.32 V and 0 and 60 C at each process
 corner. The inl, dnl and model_agreement rows judge the real-number model (model/), whose
@@ -56,12 +58,12 @@ the flow rows come from the stock OpenROAD flow on the sequencer (flow/run).
 | noise_stretch | 0.824 | 0.815 | 0.896 | fF rms | <= 0.8, stretch: missed at every corner |
 | wake_ready | 14.98 | 14.97 | 14.98 | us | <= 20 |
 | wake_first_code | 0 | 0 | 0 | count | <= 2 |
-| pd_current |  |  | 104.4 | nA | <= 200 at ff |
+| pd_current (CI of 3721b19) |  |  | 184.3 | nA | <= 200 at ff |
 | active_current | 37.87 |  |  | uA | <= 50 at tt |
 | buffer_pm_light | 112.7 | 120.6 | 100.9 | deg | >= 45 |
 | buffer_pm_heavy | 82.6 | 90.3 | 73.7 | deg | >= 45 |
-| inl (model) | 0.051 | 0.032 | 0.177 | count | <= 1.0 (stretch 0.5) |
-| dnl (model) | -0.0004 | -0.0029 | -0.0035 | count | >= -0.9 |
+| inl (model; CI of 3721b19, which kept the range over the three corners, not each corner's figure) | 0.050 to 0.280 over tt, ss and ff |  |  | count | <= 1.0 (stretch 0.5) |
+| dnl (model; CI of 3721b19, the lowest over the three corners) | -0.057 at the worst corner |  |  | count | >= -0.9 |
 | model_agreement (model against transistors, 5.6 pF) | 1 | 0 | 1 | count | <= 3 |
 | logic_reset | 0 |  |  | count | 0 |
 | logic_bench_failures | 0 |  |  | count | 0 |
@@ -71,7 +73,7 @@ the flow rows come from the stock OpenROAD flow on the sequencer (flow/run).
 | flow_setup_fast | 51.03 |  |  | ns | >= 0 |
 | flow_hold_fast | 0.088 |  |  | ns | >= 0 |
 | flow_violations | 0 |  |  | count | 0 |
-| pd_current_vddd_low |  |  | 104.4 | nA | <= 200 at ff (project row) |
+| pd_current_vddd_low (CI of 3721b19, which did not keep the figure) |  |  | met | nA | <= 200 at ff (project row) |
 | carry_step_3sigma: mean - 3 sigma to mean + 3 sigma over 30 seeds | 0.88 to 1.48 | 0.96 to 1.61 |  | count | <= 2 (project row) |
 | sink_gain_step_max | 0.3799 | 0.3973 | 0.3843 | % | <= 0.4 (project row) |
 | sink_gain_step_min | 0.3508 | 0.3515 | 0.3464 | % | >= 0 (project row) |
@@ -80,18 +82,18 @@ the flow rows come from the stock OpenROAD flow on the sequencer (flow/run).
 | noise_margin | 0.824 | 0.815 | 0.896 | fF rms | <= 0.9 (project row) |
 | offset_margin (30 seeds) | 8.37 |  |  | count | <= 9.4 (project row) |
 | cmp_offset_drift: mean - 3 sigma to mean + 3 sigma over 30 seeds |  |  | -0.327 to 0.301 | mV | within 0.45 (project row) |
-| linearity_transistors | 0.045 | 0.019 | 0.155 | count | <= 0.5 (project row) |
+| linearity_transistors (the circuit before insel; met in CI of 3721b19, which did not keep the figures) | 0.045 | 0.019 | 0.155 | count | <= 0.5 (project row) |
 | model_agreement_6p9 (model against transistors) | 0 | 0 | 0 | count | <= 3 (project row) |
 | inl_short, dnl_short (model, the short model bench) | 0.051, -0.0004 | 0.032, -0.0029 | 0.177, -0.0035 | count | <= 1.0, >= -0.9 (project rows) |
-| seq_pd_current (routed gates, CLK running) |  |  | 3.10 | uA | <= 1 (project row): unmet, pending |
-| seq_pd_current_stopped (routed gates, CLK stopped) |  |  | 901 | nA | <= 100 (project row): unmet, pending |
+| seq_pd_current (routed gates, CLK running; CI of 3721b19) |  |  | 5.89 | uA | <= 1 (project row): unmet, pending |
+| seq_pd_current_stopped (routed gates, CLK stopped; CI of 3721b19) |  |  | 3,689 | nA | <= 100 (project row): unmet, pending |
 
 Rows of the second input and the ratiometric reading, from the clean-clone CI run of commit
 3721b19 (buf, cmp, sw and sink extracted; insel and refarr schematic; "model" marks the
 real-number model). In that run the rows above read within the same limits: function_corners 500
-to 503, trimmed_5p2 99 to 101, trimmed_5p6 299 to 302, wake_first_code 0 to 1, pd_current 184.3 nA
-at ff (104.4 before insel), inl 0.050 to 0.280 and dnl -0.057 at worst (model), logic_bench_checks
-3,031, flow setup 13.60 / 14.27 ns and hold 0.253 / 0.088 ns.
+to 503, trimmed_5p2 99 to 101, trimmed_5p6 299 to 302, wake_first_code 0 to 1, logic_bench_checks
+3,031, flow setup 13.60 / 14.27 ns and hold 0.253 / 0.088 ns; its pd_current, inl, dnl and
+seq_pd rows are in the table above.
 
 | row | tt | ss | ff | unit | limit |
 |---|---|---|---|---|---|
@@ -139,8 +141,8 @@ restarts a conversion while BUSY: logic_bench_failures 6), buf_zero_resistor_sho
 (sink_gain_step_min -101.5 % at ff, and through the model's sink run gain_trim_step_min -143
 counts at tt); cmp_layout_swapped_finger is caught by LVS in signoff/cmp.toml. Two are listed
 misses in signoff/pending: sink_cascode_wired_out_inl and _dnl, the sink's output cascode wired
-out, which raises its output conductance 40 times but moves the model's INL only to about 0.5
-count and its DNL not at all.
+out, which raises its output conductance 40 times but moves the model's INL at ff only from 0.28
+to 0.60 count and leaves its DNL at -0.062 (CI of 3721b19).
 
 Block figures behind the rows:
 
@@ -218,20 +220,22 @@ against its 0.5-count line, so ff stays open in signoff/pending.
 | buf | 32,374 um2 | not re-read | drawn, input and load pairs interdigitated with dummies, 21 pF Miller capacitance in three MIM squares; DRC clean, LVS match (signoff/buf.toml) |
 | refarr | | | not drawn; 2,615 unit cells of 1.44 um2 MIM are about 3,800 um2 of capacitor before spacing |
 
-The macro's area is estimated at about 0.15 mm2: 96,100 um2 of drawn blocks (buf's is mostly
+The macro's area is estimated at about 0.21 mm2: 96,100 um2 of drawn blocks (buf's is mostly
 the three MIM squares of its 21 pF Miller capacitor and its 2.5 pF filter capacitor), about
 10,500 um2 for refarr (2,615 unit cells at a 1.8 um pitch with their drivers and decoder), the
-sequencer's 19,270 um2 die from the flow, and 20 % for the wiring between blocks. Only the drawn
-blocks' areas are measured (signoff's CELL.area_um2, CI). Layout PNGs: doc/layout_buf.png,
-doc/layout_cmp.png, doc/layout_sw.png, doc/layout_sink.png; schematics: doc/sch_*.png (`make
-schematic-pngs`, which needs Debian's xvfb).
+sequencer's 64,820 um2 die from the flow (17,516 um2 of cells at 37 % core utilisation, `make
+flow` on the sources of commit 3721b19), and 20 % for the wiring between blocks; insel, not
+drawn, is not counted. Only the drawn blocks' areas are measured (signoff's CELL.area_um2, CI).
+Layout PNGs: doc/layout_buf.png, doc/layout_cmp.png, doc/layout_sw.png, doc/layout_sink.png;
+schematics: doc/sch_*.png (`make schematic-pngs`, which needs Debian's xvfb).
 
 What is not met stands in signoff/pending with its reason: the sense node's leakage at 1.05 V at
-ff; the charge audit at ff; the sequencer's VDDD current in power-down, 3.10 uA with CLK running
-and 901 nA with CLK stopped at ff against the project's 1 uA and 100 nA (bench seq_pd, routed
-gates at transistor level: the kit's low-voltage flops leak 11.6 nA each there); its charge per
-clock while converting, 1.66 pC (22.5 uA at 13.56 MHz), measured only on the netlist before the
-last logic change (`make seq-current`); the buffer's drive-plate settling at the ss, 1.08 V, 60 C
+ff; the charge audit at ff; the sequencer's VDDD current in power-down, 5.89 uA with CLK running
+and 3,689 nA with CLK stopped at ff against the project's 1 uA and 100 nA (bench seq_pd, routed
+gates at transistor level, CI of 3721b19: the leakage of the kit's low-voltage cells, 97 flops
+and about 1,360 logic cells, and about 2.2 uA more with CLK running); its charge per clock while
+converting, 1.66 pC (22.5 uA at 13.56 MHz), measured only on the 46-flop sequencer before the
+divider (`make seq-current`); the buffer's drive-plate settling at the ss, 1.08 V, 60 C
 crossing; and the two cascode faults that the model's INL and DNL rows do not catch.
 
 ## Interface

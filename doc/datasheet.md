@@ -3,11 +3,14 @@
 10-bit capacitance-to-digital converter hard macro, IHP SG13G2, sg13_lv devices, 1.2 V.
 
 Every figure below names where it comes from: **extracted** (whole circuit or block with buf,
-cmp, sw and sink extracted from their layouts, parallel fingers merged, and refarr as its
-schematic with estimated wire loads), **schematic**, **model** (the real-number SystemVerilog
-model with parameters from block runs at the corner), or **flow** (the stock OpenROAD flow on
-the sequencer). Unless a line says otherwise, figures are from the clean-clone CI run of
-`signoff run signoff/ditcap.toml` on commit 1e60dcd (.ci/run); "CI" below means that run.
+cmp, sw and sink extracted from their layouts, parallel fingers merged, and refarr, and insel
+where the circuit has it, as schematics with estimated wire loads), **schematic**, **model** (the
+real-number SystemVerilog model with parameters from block runs at the corner), or **flow** (the
+stock OpenROAD flow on the sequencer). Unless a line says otherwise, figures are from the
+clean-clone CI run of `signoff run signoff/ditcap.toml` on commit 1e60dcd (.ci/run), which is
+the circuit before the input select cell insel, the reference bank and the ratiometric divider
+(section 10); "CI" below means that run. "CI of 3721b19" marks a figure from the clean-clone CI
+run of commit 3721b19, the circuit as it is now.
 
 ## 1. What it is
 
@@ -175,13 +178,13 @@ adds.
 | trim_spare_low | 100 | 100 | 100 | count | >= 60 | extracted |
 | trim_spare_high | 606 | 437 | 777 | count | >= 60 | extracted |
 | noise (input-referred at 6.0 pF) | 0.824 | 0.815 | 0.896 | fF rms | <= 1.0 (stretch 0.8, missed) | estimate from .noise and kT/C |
-| inl | 0.051 | 0.032 | 0.177 | count | <= 1.0 (stretch 0.5) | model |
-| dnl (lowest) | -0.0004 | -0.0029 | -0.0035 | count | >= -0.9 | model |
+| inl (CI of 3721b19, which kept the range over the three corners, not each corner's figure) | 0.050 to 0.280 over tt, ss and ff | | | count | <= 1.0 (stretch 0.5) | model |
+| dnl (lowest over the three corners; CI of 3721b19) | -0.057 at the worst corner | | | count | >= -0.9 | model |
 | model_agreement (5.6 pF) | 1 | 0 | 1 | count | <= 3 | model against extracted |
 | wake_ready | 14.98 | 14.97 | 14.98 | us | <= 20 | extracted |
 | wake_first_code (first against third) | 0 | 0 | 0 | count | <= 2 | extracted |
-| pd_current (VDDA) | | | 104.4 | nA | <= 200 | extracted |
-| pd_current_vddd_low (VDDD 1.08 V) | | | 104.4 | nA | <= 200 (project row) | extracted |
+| pd_current (VDDA; CI of 3721b19) | | | 184.3 | nA | <= 200 | extracted |
+| pd_current_vddd_low (VDDD 1.08 V; CI of 3721b19, which did not keep the figure) | | | met | nA | <= 200 (project row) | extracted |
 | active_current (VDDA, converting) | 37.87 | | | uA | <= 50 | extracted |
 | buffer_pm_light | 112.7 | 120.6 | 100.9 | deg | >= 45 | extracted |
 | buffer_pm_heavy | 82.6 | 90.3 | 73.7 | deg | >= 45 | extracted |
@@ -193,10 +196,10 @@ adds.
 | noise_margin | 0.824 | 0.815 | 0.896 | fF rms | <= 0.9 (project row) | estimate |
 | offset_margin (sigma, 30 seeds) | 8.37 | | | count | <= 9.4 (project row) | extracted |
 | cmp_offset_drift (1.2 V, 27 C to 1.08 V, 60 C, mean +- 3 sigma, 30 seeds) | | | -0.33 to 0.30 | mV | within 0.45 (project row) | extracted |
-| linearity_transistors (5.05, 6.0, 6.95 pF) | 0.045 | 0.019 | 0.155 | count | <= 0.5 (project row) | extracted |
+| linearity_transistors (5.05, 6.0, 6.95 pF; the circuit before insel, CI; met in CI of 3721b19, which did not keep the figures) | 0.045 | 0.019 | 0.155 | count | <= 0.5 (project row) | extracted |
 | model_agreement_6p9 | 0 | 0 | 0 | count | <= 3 (project row) | model against extracted |
-| seq_pd_current (VDDD, CLK running) | | | 3.10 | uA | <= 1 (project row), unmet | routed gates, transistors |
-| seq_pd_current_stopped (VDDD, CLK stopped) | | | 901 | nA | <= 100 (project row), unmet | routed gates, transistors |
+| seq_pd_current (VDDD, CLK running; 97-flop sequencer, CI of 3721b19) | | | 5.89 | uA | <= 1 (project row), unmet | routed gates, transistors |
+| seq_pd_current_stopped (VDDD, CLK stopped; CI of 3721b19) | | | 3,689 | nA | <= 100 (project row), unmet | routed gates, transistors |
 | logic_reset | 0 | | | count | 0 | Icarus |
 | logic_bench_failures / checks | 0 / 666 | | | count | 0 / >= 1 | Icarus, model |
 | flow_setup_slow / flow_hold_slow | 50.25 / 0.252 | | | ns | >= 0 | flow |
@@ -209,9 +212,9 @@ both with a 5 % derate.
 Open (signoff/pending): the sense node takes 12.8 pA at 1.05 V at ff, 1.32 V, 60 C against its
 5 pA line (`make leakage`, comparator extracted); the convert bench's charge audit differs by
 -1.34 counts at ff against its 0.5-count line, a charge the model now carries as a term of its
-own (section 9); the sequencer draws 3.10 uA from VDDD in power-down with CLK running and 901 nA
+own (section 9); the sequencer draws 5.89 uA from VDDD in power-down with CLK running and 3,689 nA
 with CLK stopped against the project's 1 uA and 100 nA (section 7); its current while converting
-is measured only on the netlist before the last logic change; the buffer settles the drive-plate
+is measured only on the 46-flop sequencer before the divider; the buffer settles the drive-plate
 step in 2.45 us at the ss, 1.08 V, 60 C crossing, beyond the 2.36 us of DISTRIBUTION (about 0.1
 count left, outside the sign-off corners).
 
@@ -226,16 +229,19 @@ four supply and temperature extremes, read 98 to 101 at 5.2 pF and 298 to 303 at
 INL and DNL of the model at tt at the frozen trim, against the end-point line over 5.0 to
 7.0 pF (model, block parameters from buf, cmp, sw and sink extracted; `make
 doc/linearity_tt.png`, tools/plot_linearity.py, from the model bench at tt on the sources
-of commit 1e60dcd: inl 0.0507, lowest DNL -0.0004). Each code transition is found by bisection to
-1/128 fF, 0.004 count: the saw-tooth of that size is the search's resolution, and the bow of
-0.05 count is the node's charge term.
+of commit 1e60dcd, the circuit before insel: inl 0.0507, lowest DNL -0.0004). Each code
+transition is found by bisection to 1/128 fF, 0.004 count: the saw-tooth of that size is the
+search's resolution, and the bow of 0.05 count is the node's charge term.
 
-The model now carries the charge that the node loses or gains as the shared charge grows, as a
-quadratic taken from three ramps of the node's block run, so its INL is 0.051, 0.032 and 0.177
-count at tt, ss and ff (CI). The transistors agree: the fractional ramps at 5.05, 6.0 and
-6.95 pF deviate from the line through the ends by 0.045, 0.019 and 0.155 count
-(linearity_transistors, extracted, CI), and the model's code at 6.9 pF equals the transistors'
-at every corner (model_agreement_6p9).
+The model carries the charge that the node loses or gains as the shared charge grows, as a
+quadratic taken from three ramps of the node's block run. On the circuit as it is now, its INL
+is 0.050 to 0.280 count over tt, ss and ff and its lowest DNL -0.057 count (model, CI of
+3721b19, which kept the range and the worst corner's DNL, not each corner's figure). On the
+transistors of the circuit before insel, the fractional ramps at 5.05, 6.0 and 6.95 pF deviated
+from the line through the ends by 0.045, 0.019 and 0.155 count at tt, ss and ff
+(linearity_transistors, extracted, CI), and the model's code at 6.9 pF equalled the transistors'
+at every corner (model_agreement_6p9, CI). Both rows met their lines (0.5 and 3 counts) on the
+circuit as it is now in CI of 3721b19, which did not keep their figures.
 
 ## 7. Noise and current budgets
 
@@ -261,16 +267,17 @@ Supply current:
 | condition | figure | source |
 |---|---|---|
 | VDDA converting, tt | 37.9 uA (limit 50) | extracted, CI (buf 27.5 and cmp 8.9 uA of it, block runs at tt) |
-| VDDA power-down, ff 1.32 V 60 C | 104.4 nA (limit 200) | extracted, CI |
-| sequencer (routed gates) in power-down, CLK running, ff | 3.10 uA (project line 1 uA) | transistor level, bench seq_pd, CI: 0.90 uA of leakage of the 46 flops and their logic, and about 2.2 uA in the three flops and the clock gate that CLK still reaches |
-| sequencer in power-down, CLK stopped, ff | 901 nA (project line 100 nA) | the same bench, CI: leakage of the kit's low-voltage cells, 11.6 nA a flop |
-| sequencer converting, ff | 1.66 pC a clock, 22.5 uA at 13.56 MHz | transistor level, benches/seq_current.spice (`make seq-current`), on the netlist before the count held on the edge that stores CODE; not rerun on the final netlist (signoff/pending) |
+| VDDA power-down, ff 1.32 V 60 C | 184.3 nA (limit 200) | extracted, CI of 3721b19 |
+| sequencer (routed gates) in power-down, CLK running, ff | 5.89 uA (project line 1 uA) | transistor level, bench seq_pd, CI of 3721b19: the leakage of the stopped case below, and about 2.2 uA in the three flops and the clock gate that CLK still reaches |
+| sequencer in power-down, CLK stopped, ff | 3,689 nA (project line 100 nA) | the same bench, CI of 3721b19: leakage of the kit's low-voltage cells, the 97 flops and about 1,360 logic cells |
+| sequencer converting, ff | 1.66 pC a clock, 22.5 uA at 13.56 MHz | transistor level, benches/seq_current.spice (`make seq-current`), on the 46-flop sequencer before the divider, in its netlist before the count held on the edge that stores CODE; not rerun on the final netlist (signoff/pending) |
 
 Power-down needs no clock: CLK may stop while PD is high, and the sequencer then draws only its
-cells' leakage. With CLK running, only the PD synchroniser and the clock gate see it, which cut
-the sequencer's sleep current from 29.6 uA to 3.10 uA. Neither project line for the sequencer is
-met with the kit's low-voltage cells; meeting them needs the logic switched off in sleep with
-only CODE and OVF kept, which this macro does not have.
+cells' leakage. With CLK running, only the PD synchroniser and the clock gate see it, and they
+add about 2.2 uA to that leakage. Neither project line for the sequencer is met with the kit's
+low-voltage cells: the 24 result flops (CODE, OVF, RCODE and RERR) alone leak about 280 nA, so
+meeting the lines needs the logic switched off in sleep with only the results kept, which this
+macro does not have.
 
 ## 8. Area and layout
 
@@ -281,8 +288,8 @@ only CODE and OVF kept, which this macro does not have.
 | sw | 7,351 um2 | layout (signoff/sw.toml) |
 | sink | 49,394 um2 | layout (signoff/sink.toml) |
 | refarr | about 10,500 um2 | estimate: 2,615 unit cells at a 1.8 um pitch with drivers and decoder; not drawn |
-| sequencer | 19,270 um2 (138.8 x 138.8 um), 4,182 um2 of cells at 40 % utilisation | flow (`make flow`, with the clock gate) |
-| macro | about 0.15 mm2 | estimate: the drawn blocks (96,100 um2), refarr and the sequencer's die, plus 20 % for wiring (0.13 mm2 without the sequencer) |
+| sequencer | 64,820 um2 (254.6 x 254.6 um), 17,516 um2 of cells (97 flops, about 1,370 cells after synthesis) at 37 % core utilisation | flow (`make flow` on the sources of commit 3721b19: the floorplan's die and the routed design's cell area in its logs) |
+| macro | about 0.21 mm2 | estimate: the drawn blocks (96,100 um2), refarr and the sequencer's die, plus 20 % for wiring (0.13 mm2 without the sequencer); insel, not drawn, is not counted |
 
 Layouts: ![buf](layout_buf.png) ![cmp](layout_cmp.png) ![sw](layout_sw.png)
 ![sink](layout_sink.png)

@@ -12,13 +12,13 @@ named make target.
 |---|---|---|
 | R1 trim from mid-scale is off scale at ss | `make trim` (tools/trim.py) from the preset OTRIM_CAL 321, refusing a code of 0 or 1,023; its tests (tests/test_trim.py: known answers, swapped, clipped and garbled inputs); the trim and trimmed rows at ss | built: the preset codes are on scale at every corner (327/526 at tt, 121/321 at ss, 539/740 at ff, `make trim`); trim and trimmed rows met at every corner (CI) |
 | R2 lowest codes lost to the latency | counter pedestal K = 32 (rtl/seq.sv); comparator delay against initial overdrive (`make cmp-delay`, and the cmp configuration's delay_spread row, extracted); the model's inl and dnl rows | pedestal built; the delay spreads 0.06 ns at tt, 0.13 ns at ss and 0.04 ns at ff on the extracted comparator against 22 ns; the convert bench gives code - ramp = -22.8 counts at tt, so L is about 9 cycles with the extracted comparator; met on the model: inl 0.0098, 0.0105 and 0.0105 counts, lowest DNL -0.0037, -0.0017 and -0.0011 at tt, ss and ff (model bench, CI), and model and transistors both read 300 at 5.6 pF at every corner; the sequencer bench (tb/seq_tb.sv, model) checks that the discharge lasts code + 33 clocks |
-| R3 power-down kept the reference current | benches/powerdown.spice, whose IREF source is drawn from VDDA and sleeps with the macro | met: 103.8 nA at ff, 1.32 V, 60 C (CI) |
+| R3 power-down kept the reference current | benches/powerdown.spice, whose IREF source is drawn from VDDA and sleeps with the macro | met: 184.3 nA at ff, 1.32 V, 60 C (CI of 3721b19, with insel and the reference bank) |
 | R4 trim unit too large for the 2-count step | unit cell 2.352 fF; benches/offset.spice prints each seed's major-carry step; the carry_step_3sigma row; the trim_step row | met: trim_step 1, 1 and 1 counts at tt, ss and ff (CI); see R14 |
 | R5 trimmed-error budget once trim errors count | base, bits and elements from one unit cell (each simulated as one MIM with the area and perimeter of its units); trimmed rows at every supply and temperature; make trim prints the residual after its first solve | the codes after the first solve are within 2 counts of 100 and 300 at every corner (`make trim`); trimmed_5p2 98 to 100 and trimmed_5p6 298 to 301 over every corner, supply and temperature (CI) |
 | R6 node capacitance understated | offset and noise benches refer through the measured Ctot (14.2 pF at tt with the sensor's parasitics) | met: offset sigma 10.89 counts over 30 seeds at tt (CI); noise 0.89 fF at tt, 0.98 fF at ff (CI) |
 | R7 wake count | WAKE_CYCLES = 200 with a two-flop PD synchroniser; benches/wake.spice | met: READY 14.90 to 14.91 us after release at tt, ss and ff (CI); the sequencer bench sees READY 202 clocks after PD falls or reset ends, within 200 to 266 (model, Icarus) |
 | R8 comparator gate current on SNS | benches/cmp_leak.spice (`make leakage`), ff 1.32 V 60 C against tt 27 C | met at balance, open at large overdrive: sense node -0.33 pA at 0.8 V and 12.8 pA at 1.05 V at ff (comparator 12.0, ESD 0.8) against the 5 pA line; 0.8 and 6.8 pA at tt (cmp_leak) |
-| R9 driver and switch leakage in power-down | every branch cut on its PMOS side; level shifters on every sequencer line; the array's decoder in long-channel PMOS | met: 103.8 nA at ff with VDDD at 1.32 V and at 1.08 V (CI) |
+| R9 driver and switch leakage in power-down | every branch cut on its PMOS side; level shifters on every sequencer line; the array's decoder in long-channel PMOS | met at ff with VDDD at 1.32 V (184.3 nA) and at 1.08 V (pd_current_vddd_low, whose figure that run did not keep) (CI of 3721b19) |
 | R10 sink shot-noise floor | output device in strong inversion, gm/Id 7.0 at tt (sink_dc); noise bench | sink term 0.27 fF at tt, 0.20 at ss and 0.32 fF at ff (noise, CI) |
 | R11 whole-circuit code not converged | the convergence table (doc/convergence.md, `make convergence`): tt and ff, 5.2 and 6.0 pF, reltol 1e-3 to 1e-5 and a 1 ns trapezoid clock; the convert bench's charge audit | met: no code moves at tt or ff, 5.2 or 6.0 pF (doc/convergence.md); the audit, with the array fixture's charge now read exactly (a current-controlled source into 1 pF integrated by the run's own formula), differs by -0.27, -0.04 and -1.16 counts at tt, ss and ff (CI) against 0.5: met at tt and ss, open at ff (signoff/pending, doc/failures.md); the ff step from 5.6 to 6.0 pF is 201 counts against 202 from the transfer, so the first cut's 231 to 255 was numerical |
 | R12 a conversion costs 16 CPU-minutes | clock from a 50 Ohm line into its bridge, flags read at the bridges, the array as one MIM a bit or element; a sine clock and reltol 1e-3, both shown converged (R11); drawn blocks simulated with parallel fingers merged (tools/merge_parallel.py); conversions at one corner and supply back to back from one wake-up (benches/chain.spice); the convert bench prints its timepoints | met: convert at 6.0 pF takes 3,984 accepted timepoints (wake-up and first conversion) at tt in CI (79,186 in the first cut); CI on a clean clone took 146.5 CPU-minutes and 1,801 s on 8 cores with the model, sequencer-bench and flow benches (commit 7b82864), and 122.2 CPU-minutes without them (commit a49ab65), within the 200-minute budget; two earlier runs of the same benches printed 188.2 and 210.0 CPU-minutes as totals only (README) |
@@ -31,9 +31,9 @@ named make target.
 | R19 ESD diodes left out of the SNS leakage | the sense pad's ESD diodes in benches/cmp_leak.spice | done; see R8 |
 | R20 buffer_ac loads that never occur | light load as in DISCHARGE at 5.0 pF (0.5 pF and 3 pF behind the DRV gate), heavy as in CHARGE (15 pF behind the S_ref devices) | met: 101.7 and 73.1 deg at tt, 108.2 and 80.3 at ss, 92.5 and 65.9 at ff (CI) |
 | R21 S_sink dummy half size | full-size dummies (PMOS 1u, NMOS 0.5u) in sw | built; its injection is inside the charge audit of R11; S_ref opening and S_sink closing together leave -0.008, -0.026 and -0.053 count at tt, ss and ff (benches/model_node.spice, model bench) |
-| R22 power-down needs a clock edge; the clock tree is the sleep current | PD sets the flop asleep through pd_set_n and asleep forces PDA, REF, DRV, BOT, SINK, READY, BUSY and DONE with no edge; the kit's clock gate sg13g2_lgcp_1 on every register but the three PD and asleep flops (rtl/seq.sv); seq_tb cases with CLK stopped (low and high) before PD in every phase, while DONE is high, and a PD pulse that ends before CLK restarts; the fault pd_entry_clocked; rows seq_pd_current and seq_pd_current_stopped (bench seq_pd, routed gates at transistor level, ff, 1.32 V, 60 C) | built: seq_tb 666 checks, 0 failures, and the fault is caught by its stopped-clock cases (CI); VDDD in power-down 3.10 uA with CLK running (29.6 uA before the gate) and 901 nA with CLK stopped, against 1 uA and 100 nA: both unmet after three recorded attempts, since one kit flop leaks 11.6 nA there and the eleven result bits alone 128 nA (signoff/pending, doc/failures.md, seq) |
+| R22 power-down needs a clock edge; the clock tree is the sleep current | PD sets the flop asleep through pd_set_n and asleep forces PDA, REF, DRV, BOT, SINK, READY, BUSY and DONE with no edge; the kit's clock gate sg13g2_lgcp_1 on every register but the three PD and asleep flops (rtl/seq.sv); seq_tb cases with CLK stopped (low and high) before PD in every phase, while DONE is high, and a PD pulse that ends before CLK restarts; the fault pd_entry_clocked; rows seq_pd_current and seq_pd_current_stopped (bench seq_pd, routed gates at transistor level, ff, 1.32 V, 60 C) | built: seq_tb 3,031 checks, 0 failures, and the fault is caught (CI of 3721b19); VDDD in power-down 5.89 uA with CLK running and 3,689 nA with CLK stopped on the 97-flop sequencer (CI of 3721b19), against 1 uA and 100 nA: both unmet after three recorded attempts, since one kit flop leaks 11.6 nA there and the 24 result flops alone about 280 nA (signoff/pending, doc/failures.md, seq) |
 | R23 noise row reads the sink at the floor of its spectrum | noise bench as a command bench (tools/noise_bench.py) at the frozen trim: the sink's spectrum from 1 Hz weighted by the discharge window; buffer with 21 pF Miller capacitance and a 13 uA tail, comparator with a 5 uA tail; project row noise_margin (0.9 fF) | met: see the noise and noise_margin rows (CI); the reset switch's own noise is taken out of the buffer's sampled term, since kT/C at S_ref opening counts it (doc/failures.md, buf); the 0.8 fF stretch row is still missed |
-| R24 INL and DNL rows cannot fail; model gain high at ff | project rows linearity_transistors (fractional ramps at 5.05, 6.0 and 6.95 pF against the line through the ends, tools/linearity.py) and model_agreement_6p9; the model's missing charge as a quadratic in the shared charge from three node ramps (benches/model_node.spice); the faults sink_cascode_wired_out_inl and _dnl on rows inl_short and dnl_short | rows met (CI); both faults are listed misses: the cascode wired out raises the sink's output conductance 40 times but moves the model's INL only to 0.53 count and its DNL not at all at ff (signoff/pending, doc/failures.md, model) |
+| R24 INL and DNL rows cannot fail; model gain high at ff | project rows linearity_transistors (fractional ramps at 5.05, 6.0 and 6.95 pF against the line through the ends, tools/linearity.py) and model_agreement_6p9; the model's missing charge as a quadratic in the shared charge from three node ramps (benches/model_node.spice); the faults sink_cascode_wired_out_inl and _dnl on rows inl_short and dnl_short | rows met (CI of 3721b19); both faults are listed misses: the cascode wired out raises the sink's output conductance 40 times but moves the model's INL at ff only from 0.28 to 0.60 count and leaves its DNL at -0.062 (CI of 3721b19; signoff/pending, doc/failures.md, model) |
 | R25 START unsynchronised | two-flop synchroniser on START (rtl/seq.sv); seq_tb's START cases; datasheet section 3 gives START's minimum high and low times | built: BUSY rises at the third CLK edge after START (seq_tb, Icarus) |
 | R26 no accuracy stated for IREF | datasheet section 4, "Bias, reference and clock" | done: IREF within 2 % at the trim point, and its drift within 0.3 % (one count at 5.6 pF) or 0.1 % (one count at 7.0 pF) |
 | R27 sink step-down and output mirror not in common centroid | layout/sink.tcl: the 9:1 step-down between the two series levels of its partner, every row of the 7:1 mirror centred on one axis | done: signoff/sink.toml DRC clean and LVS match (CI) |

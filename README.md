@@ -73,7 +73,7 @@ the flow rows come from the stock OpenROAD flow on the sequencer (flow/run).
 | flow_setup_fast | 51.03 |  |  | ns | >= 0 |
 | flow_hold_fast | 0.088 |  |  | ns | >= 0 |
 | flow_violations | 0 |  |  | count | 0 |
-| pd_current_vddd_low (CI of 3721b19, which did not keep the figure) |  |  | met | nA | <= 200 at ff (project row) |
+| pd_current_vddd_low (the clean-clone CI run of commit 29354a2, the same circuit as 3721b19) |  |  | 184.3 | nA | <= 200 at ff (project row) |
 | carry_step_3sigma: mean - 3 sigma to mean + 3 sigma over 30 seeds | 0.88 to 1.48 | 0.96 to 1.61 |  | count | <= 2 (project row) |
 | sink_gain_step_max | 0.3799 | 0.3973 | 0.3843 | % | <= 0.4 (project row) |
 | sink_gain_step_min | 0.3508 | 0.3515 | 0.3464 | % | >= 0 (project row) |

@@ -184,7 +184,7 @@ adds.
 | wake_ready | 14.98 | 14.97 | 14.98 | us | <= 20 | extracted |
 | wake_first_code (first against third) | 0 | 0 | 0 | count | <= 2 | extracted |
 | pd_current (VDDA; CI of 3721b19) | | | 184.3 | nA | <= 200 | extracted |
-| pd_current_vddd_low (VDDD 1.08 V; CI of 3721b19, which did not keep the figure) | | | met | nA | <= 200 (project row) | extracted |
+| pd_current_vddd_low (VDDD 1.08 V; the clean-clone CI run of commit 29354a2, the same circuit as 3721b19) | | | 184.3 | nA | <= 200 (project row) | extracted |
 | active_current (VDDA, converting) | 37.87 | | | uA | <= 50 | extracted |
 | buffer_pm_light | 112.7 | 120.6 | 100.9 | deg | >= 45 | extracted |
 | buffer_pm_heavy | 82.6 | 90.3 | 73.7 | deg | >= 45 | extracted |

@@ -62,7 +62,7 @@ the flow rows come from the stock OpenROAD flow on the sequencer (flow/run).
 | active_current | 37.87 |  |  | uA | <= 50 at tt |
 | buffer_pm_light | 112.7 | 120.6 | 100.9 | deg | >= 45 |
 | buffer_pm_heavy | 82.6 | 90.3 | 73.7 | deg | >= 45 |
-| inl (model; CI of 3721b19, which kept the range over the three corners, not each corner's figure) | 0.050 to 0.280 over tt, ss and ff |  |  | count | <= 1.0 (stretch 0.5) |
+| inl (model; CI of 3721b19, which kept only the range) | 0.050 to 0.280 over tt, ss and ff |  |  | count | <= 1.0 (stretch 0.5) |
 | dnl (model; CI of 3721b19, the lowest over the three corners) | -0.057 at the worst corner |  |  | count | >= -0.9 |
 | model_agreement (model against transistors, 5.6 pF) | 1 | 0 | 1 | count | <= 3 |
 | logic_reset | 0 |  |  | count | 0 |
@@ -191,12 +191,13 @@ CI's processor time is in its log (`ci: cpu time`, after each step):
 | commit 1e60dcd, the trim bench mended; one niced model run (the linearity plot) beside it for about 20 minutes | 2,466 s | 196.4 min | 13.3 min | 170.7 min | 9.8 min |
 | commit c718729, with the second input and the ratiometric rows; failed (convert at ff over its 40 minutes, the model benches at ss, wake's probe, the isolation fault: doc/failures.md), alone on the machine | 4,853 s | 268.5 min | 38.0 min | 209.6 min | 9.9 min |
 | commit 3721b19, the fixes of that run and one ratiometric reading a corner in make trim; exit 0, ditcap OPEN (only pending rows fail); over the 200-minute budget | 3,948 s | 256.6 min | 21.7 min | 217.1 min | 8.6 min |
+| commit 29354a2, the same circuit and benches, on a machine whose cores are slower (the flow 609 CPU-s against about 330); failed: the model bench at tt and ss past its 20 minutes and convert at ff past its 40 (doc/failures.md) | 6,408 s | 431.3 min | 35.4 min | 361.6 min | 16.5 min |
 
 The first two runs printed only their totals, so where their extra 60 to 90 minutes went is not
-known; the runs since print each step. The last run is within the 200-minute budget by 3.6
-minutes, which is less than the spread seen between runs of the same benches, so the next change
-must take time out before it adds any. Where it goes in the ditcap step, summed from the
-ngspice runs' own rusage lines in that run's folders over three corners (the scripts around them
+known; the runs since print each step. The run of commit 1e60dcd was within the 200-minute
+budget by 3.6 minutes; the runs with the ratiometric reading are over it (signoff/pending,
+ci_cpu_budget). Where the time went in the ditcap step of the run of 1e60dcd, summed from the
+ngspice runs' own rusage lines in its folders over three corners (the scripts around them
 are not counted): convert 29 CPU-minutes (five conversions at tt and four at ss and ff, with the
 audit's fixtures), trimmed 20, model 19, trim 13, wake 9, and the short model bench 9 for the row
 and about 9 again for each of the three faults aimed at it, two of them listed misses.
@@ -230,10 +231,9 @@ Layout PNGs: doc/layout_buf.png, doc/layout_cmp.png, doc/layout_sw.png, doc/layo
 schematics: doc/sch_*.png (`make schematic-pngs`, which needs Debian's xvfb).
 
 What is not met stands in signoff/pending with its reason: the sense node's leakage at 1.05 V at
-ff; the charge audit at ff; the sequencer's VDDD current in power-down, 5.89 uA with CLK running
-and 3,689 nA with CLK stopped at ff against the project's 1 uA and 100 nA (bench seq_pd, routed
-gates at transistor level, CI of 3721b19: the leakage of the kit's low-voltage cells, 97 flops
-and about 1,360 logic cells, and about 2.2 uA more with CLK running); its charge per clock while
+ff; the charge audit at ff; the sequencer's VDDD current in power-down (rows seq_pd_current
+and seq_pd_current_stopped above: leakage of the kit's low-voltage cells, 97 flops and about
+1,360 logic cells, and about 2.2 uA more with CLK running); its charge per clock while
 converting, 1.66 pC (22.5 uA at 13.56 MHz), measured only on the 46-flop sequencer before the
 divider (`make seq-current`); the buffer's drive-plate settling at the ss, 1.08 V, 60 C
 crossing; and the two cascode faults that the model's INL and DNL rows do not catch.

@@ -178,7 +178,7 @@ adds.
 | trim_spare_low | 100 | 100 | 100 | count | >= 60 | extracted |
 | trim_spare_high | 606 | 437 | 777 | count | >= 60 | extracted |
 | noise (input-referred at 6.0 pF) | 0.824 | 0.815 | 0.896 | fF rms | <= 1.0 (stretch 0.8, missed) | estimate from .noise and kT/C |
-| inl (CI of 3721b19, which kept the range over the three corners, not each corner's figure) | 0.050 to 0.280 over tt, ss and ff | | | count | <= 1.0 (stretch 0.5) | model |
+| inl (CI of 3721b19, which kept only the range) | 0.050 to 0.280 over tt, ss and ff | | | count | <= 1.0 (stretch 0.5) | model |
 | dnl (lowest over the three corners; CI of 3721b19) | -0.057 at the worst corner | | | count | >= -0.9 | model |
 | model_agreement (5.6 pF) | 1 | 0 | 1 | count | <= 3 | model against extracted |
 | wake_ready | 14.98 | 14.97 | 14.98 | us | <= 20 | extracted |
@@ -212,9 +212,8 @@ both with a 5 % derate.
 Open (signoff/pending): the sense node takes 12.8 pA at 1.05 V at ff, 1.32 V, 60 C against its
 5 pA line (`make leakage`, comparator extracted); the convert bench's charge audit differs by
 -1.34 counts at ff against its 0.5-count line, a charge the model now carries as a term of its
-own (section 9); the sequencer draws 5.89 uA from VDDD in power-down with CLK running and 3,689 nA
-with CLK stopped against the project's 1 uA and 100 nA (section 7); its current while converting
-is measured only on the 46-flop sequencer before the divider; the buffer settles the drive-plate
+own (section 9); the sequencer's power-down current, both rows unmet, and its current while
+converting, measured only on the 46-flop sequencer before the divider (section 7); the buffer settles the drive-plate
 step in 2.45 us at the ss, 1.08 V, 60 C crossing, beyond the 2.36 us of DISTRIBUTION (about 0.1
 count left, outside the sign-off corners).
 
@@ -288,7 +287,7 @@ macro does not have.
 | sw | 7,351 um2 | layout (signoff/sw.toml) |
 | sink | 49,394 um2 | layout (signoff/sink.toml) |
 | refarr | about 10,500 um2 | estimate: 2,615 unit cells at a 1.8 um pitch with drivers and decoder; not drawn |
-| sequencer | 64,820 um2 (254.6 x 254.6 um), 17,516 um2 of cells (97 flops, about 1,370 cells after synthesis) at 37 % core utilisation | flow (`make flow` on the sources of commit 3721b19: the floorplan's die and the routed design's cell area in its logs) |
+| sequencer | 64,820 um2 (254.6 x 254.6 um), 17,516 um2 of cells at 37 % core utilisation | flow (`make flow` on the sources of commit 3721b19: the floorplan's die and the routed design's cell area in its logs) |
 | macro | about 0.21 mm2 | estimate: the drawn blocks (96,100 um2), refarr and the sequencer's die, plus 20 % for wiring (0.13 mm2 without the sequencer); insel, not drawn, is not counted |
 
 Layouts: ![buf](layout_buf.png) ![cmp](layout_cmp.png) ![sw](layout_sw.png)

@@ -641,3 +641,13 @@ single-run wrapper; later ones with `signoff sim` unless an entry says otherwise
   without it (insel helper's scratch run at tt). It was replaced before it entered the
   configuration by SEL's level shifter on VSSD, which the CI run of commit 3721b19 caught
   (input_isolation 1,005 counts at ff).
+- The clean-clone CI run of commit 29354a2 (the circuit and benches of 3721b19) failed on a
+  machine whose cores are slower: the model bench at tt and ss passed its 20 minutes and the
+  convert bench at ff its 40, so inl, dnl, model_agreement, model_agreement_6p9, the ratio model
+  rows, function_corners and linearity_transistors had no figure at those corners; every other
+  row read as in 3721b19. Each step took 1.6 to 2.4 times the processor time of that run (make
+  trim 35.4 against 21.7 CPU-minutes, the flow 609 against about 330 CPU-s), 431.3 CPU-minutes
+  and 6,408 s in all. Cause: the benches' cost, already over the budget (ci_cpu_budget), with
+  no margin under the time-outs or CI's 2 hours on a slower machine. Not fixed: longer
+  time-outs would not bring the run within CI's 2 hours; the costliest benches have to be cut or
+  moved to make targets.

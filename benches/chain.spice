@@ -12,7 +12,7 @@
 * of that name. A ratiometric reading also prints rcode_NAME (RCODE). Each discharge's
 * ramp, from the SINK edge to SNS back at VREFB, is printed in clock periods as ramp_NAME (the
 * sensor conversion) and rramp_NAME (a ratiometric reading's reference conversion). With
-* $audit_run = i, reading i gives the charge audit from the deck's block fixtures; with
+* $audit_run = i, reading i gives the charge audit's ramp and its window (tools/linearity.py); with
 * $current_run = i, reading i gives the supply current converting (default: reading 1); with
 * $waves, the run's waveforms are written for the datasheet. A reading ends when BUSY falls,
 * the edge on which DONE rises (DONE is not bridged out of the sequencer: benches/seqio.spice).
@@ -205,23 +205,24 @@ foreach i $runs
     print t_conv_us
   end
 
-  * charge audit: ramp length from the SINK edge to SNS back at VREFB, against the transfer
+  * charge audit: the ramp from the SINK edge to SNS back at VREFB, its window and VREFB over
+  * it; tools/linearity.py runs the block fixtures over that window (benches/audit.spice) and
+  * compares the ramp with the transfer f VREFB (Cs - Cr) / I
   if $i = audit_at
     meas tran t_sink when v(sink)=$&vhalf rise=$&sink_first
     meas tran t_cross when v(xdut.sns)=v(xdut.vrefb) fall=1 td=$&t_sink
     meas tran vrefb_ramp avg v(xdut.vrefb) from=$&t_sink to=$&t_cross
-    meas tran i_fixture avg i(vsoutf) from=$&t_sink to=$&t_cross
-    meas tran q_before find v(qtop) at=4.9u
-    meas tran q_after find v(qtop) at=7u
-    let c_array = abs(q_after - q_before) * 1e-12 / vref_fixture
     let ramp_counts = (t_cross - t_sink) * fclk_v
-    let transfer_counts = fclk_v * vrefb_ramp * ($caps[$i] - c_array) / abs(i_fixture)
-    let audit_err_counts = ramp_counts - transfer_counts
     let code_less_ramp = code - ramp_counts
+    let audit_from_us = t_sink * 1e6
+    let audit_to_us = t_cross * 1e6
+    let audit_cs_pf = $caps[$i] * 1e12
     print ramp_counts
-    print transfer_counts
-    print audit_err_counts
     print code_less_ramp
+    print vrefb_ramp
+    print audit_from_us
+    print audit_to_us
+    print audit_cs_pf
   end
 end
 if $?waves

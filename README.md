@@ -206,10 +206,12 @@ and about 9 again for each of the three faults aimed at it, two of them listed m
 
 The codes do not move across reltol 1e-3, 1e-4 and 1e-5 or with a 1 ns trapezoid clock in place
 of the sine (doc/convergence.md, `make convergence`). The convert bench's charge audit compares
-the ramp from the SINK edge to the trip with f Vref (Cs - Cr) / I from block fixtures, the
-array's charge read exactly by a current-controlled source into 1 pF that the run integrates with
-its own formula: it differs by -0.26, +0.03 and -1.34 counts at tt, ss and ff (CI),
-against its 0.5-count line, so ff stays open in signoff/pending.
+the ramp from the SINK edge to the trip with f Vref (Cs - Cr) / I from block fixtures that run
+on their own over the ramp's window (benches/audit.spice), the array's charge read exactly by a
+current-controlled source into 1 pF that the run integrates with its own formula: it differs by
+-0.81, -0.33 and -2.14 counts at tt, ss and ff (CI of 3721b19, the fixtures then in the
+conversion's own run) against its 0.5-count line, met at ss only, so it stays open in
+signoff/pending.
 
 ### Layout
 

@@ -32,17 +32,17 @@ latency of the comparator and the synchroniser never costs a code.
 
 ## Results
 
-Every figure is from `signoff run signoff/ditcap.toml` in a CI run on a clean clone (.ci/run,
-commit 1e60dcd, the circuit before the input select cell insel, the reference bank and the
-ratiometric divider), except in rows marked "CI of 3721b19", which are from the clean-clone CI
-run of commit 3721b19, the circuit as it is now. In every whole-circuit run buf, cmp, sw and
-sink are extracted from their layouts (signoff's extraction, parallel fingers merged) and refarr
-is its schematic with estimated wire loads; signoff labels such rows "schematic" because refarr and the kit cells have
-no layout. The block rows (offset, noise, buffer_ac, powerdown, sink_dc) run on the same
-netlists. The trimmed rows give the range over 1.08 and 1.32 V and 0 and 60 C at each process
-corner. The inl, dnl and model_agreement rows judge the real-number model (model/), whose
-parameters the model bench takes from block runs at each corner; the logic rows are Icarus runs;
-the flow rows come from the stock OpenROAD flow on the sequencer (flow/run).
+Every figure is from `signoff run signoff/ditcap.toml` in a CI run on a clean clone (.ci/run, commit
+1e60dcd, the circuit before the input select cell insel, the reference bank and the ratiometric
+divider), except in rows marked "CI of 3721b19" or "CI of a4a98dd", which are from the clean-clone
+CI runs of those commits, both of the circuit as it is now. In every whole-circuit run buf, cmp, sw
+and sink are extracted from their layouts (signoff's extraction, parallel fingers merged) and refarr
+is its schematic with estimated wire loads; signoff labels such rows "schematic" because refarr and
+the kit cells have no layout. The block rows (offset, noise, buffer_ac, powerdown, sink_dc) run on
+the same netlists. The trimmed rows give the range over 1.08 and 1.32 V and 0 and 60 C at each
+process corner. The inl, dnl and model_agreement rows judge the real-number model (model/), whose
+parameters the model bench takes from block runs at each corner; the logic rows are Icarus runs; the
+flow rows come from the stock OpenROAD flow on the sequencer (flow/run).
 
 | row | tt 1.2 V 27 C | ss 1.08 V 0 C | ff 1.32 V 60 C | unit | limit |
 |---|---|---|---|---|---|
@@ -62,8 +62,8 @@ the flow rows come from the stock OpenROAD flow on the sequencer (flow/run).
 | active_current | 37.87 |  |  | uA | <= 50 at tt |
 | buffer_pm_light | 112.7 | 120.6 | 100.9 | deg | >= 45 |
 | buffer_pm_heavy | 82.6 | 90.3 | 73.7 | deg | >= 45 |
-| inl (model; CI of 3721b19, which kept only the range) | 0.050 to 0.280 over tt, ss and ff |  |  | count | <= 1.0 (stretch 0.5) |
-| dnl (model; CI of 3721b19, the lowest over the three corners) | -0.057 at the worst corner |  |  | count | >= -0.9 |
+| inl (model; CI of a4a98dd) | 0.095 | 0.050 | 0.280 | count | <= 1.0 (stretch 0.5) |
+| dnl (model; CI of a4a98dd) | -0.0007 | -0.054 | -0.057 | count | >= -0.9 |
 | model_agreement (model against transistors, 5.6 pF) | 1 | 0 | 1 | count | <= 3 |
 | logic_reset | 0 |  |  | count | 0 |
 | logic_bench_failures | 0 |  |  | count | 0 |
@@ -82,9 +82,9 @@ the flow rows come from the stock OpenROAD flow on the sequencer (flow/run).
 | noise_margin | 0.824 | 0.815 | 0.896 | fF rms | <= 0.9 (project row) |
 | offset_margin (30 seeds) | 8.37 |  |  | count | <= 9.4 (project row) |
 | cmp_offset_drift: mean - 3 sigma to mean + 3 sigma over 30 seeds |  |  | -0.327 to 0.301 | mV | within 0.45 (project row) |
-| linearity_transistors (the circuit before insel; met in CI of 3721b19, which did not keep the figures) | 0.045 | 0.019 | 0.155 | count | <= 0.5 (project row) |
-| model_agreement_6p9 (model against transistors) | 0 | 0 | 0 | count | <= 3 (project row) |
-| inl_short, dnl_short (model, the short model bench) | 0.051, -0.0004 | 0.032, -0.0029 | 0.177, -0.0035 | count | <= 1.0, >= -0.9 (project rows) |
+| linearity_transistors (CI of a4a98dd) | 0.058 | 0.018 | 0.202 | count | <= 0.5 (project row) |
+| model_agreement_6p9 (model against transistors; CI of a4a98dd) | 0 | 0 | 0 | count | <= 3 (project row) |
+| inl_short, dnl_short (model, the short model bench; CI of a4a98dd) | 0.095, -0.0007 | 0.050, -0.054 | 0.280, -0.057 | count | <= 1.0, >= -0.9 (project rows) |
 | seq_pd_current (routed gates, CLK running; CI of 3721b19) |  |  | 5.89 | uA | <= 1 (project row): unmet, pending |
 | seq_pd_current_stopped (routed gates, CLK stopped; CI of 3721b19) |  |  | 3,689 | nA | <= 100 (project row): unmet, pending |
 
@@ -192,6 +192,7 @@ CI's processor time is in its log (`ci: cpu time`, after each step):
 | commit c718729, with the second input and the ratiometric rows; failed (convert at ff over its 40 minutes, the model benches at ss, wake's probe, the isolation fault: doc/failures.md), alone on the machine | 4,853 s | 268.5 min | 38.0 min | 209.6 min | 9.9 min |
 | commit 3721b19, the fixes of that run and one ratiometric reading a corner in make trim; exit 0, ditcap OPEN (only pending rows fail); over the 200-minute budget | 3,948 s | 256.6 min | 21.7 min | 217.1 min | 8.6 min |
 | commit 29354a2, the same circuit and benches, on a machine whose cores are slower (the flow 609 CPU-s against about 330); failed: the model bench at tt and ss past its 20 minutes and convert at ff past its 40 (doc/failures.md) | 6,408 s | 431.3 min | 35.4 min | 361.6 min | 16.5 min |
+| commit a4a98dd, the same circuit on the slower machine: the audit's fixtures and the insel transients in decks of their own, longer time-outs for the model benches, make trim beside the tests and the blocks' sign-off; exit 0, ditcap OPEN (only pending rows fail); over the 200-minute budget | 5,100 s | 440.6 min | 38.9 min | 364.1 min | 20.6 min |
 
 The first two runs printed only their totals, so where their extra 60 to 90 minutes went is not
 known; the runs since print each step. The run of commit 1e60dcd was within the 200-minute
@@ -200,7 +201,13 @@ ci_cpu_budget). Where the time went in the ditcap step of the run of 1e60dcd, su
 ngspice runs' own rusage lines in its folders over three corners (the scripts around them
 are not counted): convert 29 CPU-minutes (five conversions at tt and four at ss and ff, with the
 audit's fixtures), trimmed 20, model 19, trim 13, wake 9, and the short model bench 9 for the row
-and about 9 again for each of the three faults aimed at it, two of them listed misses.
+and about 9 again for each of the three faults aimed at it, two of them listed misses. In the
+run of a4a98dd, summed the same way: trimmed 52, model 49, convert 33, trim 28, wake 18, the short
+model bench 14 and about 13 again for each of the three faults aimed at it, ratio_iref 13, seq_pd
+7 and insel 3; the rest of its 364 CPU-minutes went to runs that print no analysis time (operating
+points, the model's Icarus runs, the sequencer bench) and to the scripts. In that run `make trim`
+ran beside the tests and the blocks' sign-off; CI's processor time counts a step once it has
+waited for it, so its 38.9 minutes are printed after the blocks'.
 
 ### Convergence
 
@@ -233,7 +240,7 @@ Layout PNGs: doc/layout_buf.png, doc/layout_cmp.png, doc/layout_sw.png, doc/layo
 schematics: doc/sch_*.png (`make schematic-pngs`, which needs Debian's xvfb).
 
 What is not met stands in signoff/pending with its reason: the sense node's leakage at 1.05 V at
-ff; the charge audit at ff; the sequencer's VDDD current in power-down (rows seq_pd_current
+ff; the charge audit at tt and ff; the sequencer's VDDD current in power-down (rows seq_pd_current
 and seq_pd_current_stopped above: leakage of the kit's low-voltage cells, 97 flops and about
 1,360 logic cells, and about 2.2 uA more with CLK running); its charge per clock while
 converting, 1.66 pC (22.5 uA at 13.56 MHz), measured only on the 46-flop sequencer before the

@@ -9,8 +9,9 @@ real-number SystemVerilog model with parameters from block runs at the corner), 
 stock OpenROAD flow on the sequencer). Unless a line says otherwise, figures are from the
 clean-clone CI run of `signoff run signoff/ditcap.toml` on commit 1e60dcd (.ci/run), which is
 the circuit before the input select cell insel, the reference bank and the ratiometric divider
-(section 10); "CI" below means that run. "CI of 3721b19" marks a figure from the clean-clone CI
-run of commit 3721b19, the circuit as it is now.
+(section 10); "CI" below means that run. "CI of 3721b19" and "CI of a4a98dd" mark figures from
+the clean-clone CI runs of commits 3721b19 and a4a98dd, both of the circuit as it is now (a4a98dd
+runs the charge audit's fixtures and the insel transients in decks of their own).
 
 ## 1. What it is
 
@@ -178,8 +179,8 @@ adds.
 | trim_spare_low | 100 | 100 | 100 | count | >= 60 | extracted |
 | trim_spare_high | 606 | 437 | 777 | count | >= 60 | extracted |
 | noise (input-referred at 6.0 pF) | 0.824 | 0.815 | 0.896 | fF rms | <= 1.0 (stretch 0.8, missed) | estimate from .noise and kT/C |
-| inl (CI of 3721b19, which kept only the range) | 0.050 to 0.280 over tt, ss and ff | | | count | <= 1.0 (stretch 0.5) | model |
-| dnl (lowest over the three corners; CI of 3721b19) | -0.057 at the worst corner | | | count | >= -0.9 | model |
+| inl (CI of a4a98dd) | 0.095 | 0.050 | 0.280 | count | <= 1.0 (stretch 0.5) | model |
+| dnl (CI of a4a98dd) | -0.0007 | -0.054 | -0.057 | count | >= -0.9 | model |
 | model_agreement (5.6 pF) | 1 | 0 | 1 | count | <= 3 | model against extracted |
 | wake_ready | 14.98 | 14.97 | 14.98 | us | <= 20 | extracted |
 | wake_first_code (first against third) | 0 | 0 | 0 | count | <= 2 | extracted |
@@ -196,8 +197,8 @@ adds.
 | noise_margin | 0.824 | 0.815 | 0.896 | fF rms | <= 0.9 (project row) | estimate |
 | offset_margin (sigma, 30 seeds) | 8.37 | | | count | <= 9.4 (project row) | extracted |
 | cmp_offset_drift (1.2 V, 27 C to 1.08 V, 60 C, mean +- 3 sigma, 30 seeds) | | | -0.33 to 0.30 | mV | within 0.45 (project row) | extracted |
-| linearity_transistors (5.05, 6.0, 6.95 pF; the circuit before insel, CI; met in CI of 3721b19, which did not keep the figures) | 0.045 | 0.019 | 0.155 | count | <= 0.5 (project row) | extracted |
-| model_agreement_6p9 | 0 | 0 | 0 | count | <= 3 (project row) | model against extracted |
+| linearity_transistors (5.05, 6.0, 6.95 pF; CI of a4a98dd) | 0.058 | 0.018 | 0.202 | count | <= 0.5 (project row) | extracted |
+| model_agreement_6p9 (CI of a4a98dd) | 0 | 0 | 0 | count | <= 3 (project row) | model against extracted |
 | seq_pd_current (VDDD, CLK running; 97-flop sequencer, CI of 3721b19) | | | 5.89 | uA | <= 1 (project row), unmet | routed gates, transistors |
 | seq_pd_current_stopped (VDDD, CLK stopped; CI of 3721b19) | | | 3,689 | nA | <= 100 (project row), unmet | routed gates, transistors |
 | logic_reset | 0 | | | count | 0 | Icarus |
@@ -211,11 +212,12 @@ both with a 5 % derate.
 
 Open (signoff/pending): the sense node takes 12.8 pA at 1.05 V at ff, 1.32 V, 60 C against its
 5 pA line (`make leakage`, comparator extracted); the convert bench's charge audit differs by
--1.34 counts at ff against its 0.5-count line, a charge the model now carries as a term of its
-own (section 9); the sequencer's power-down current, both rows unmet, and its current while
-converting, measured only on the 46-flop sequencer before the divider (section 7); the buffer settles the drive-plate
-step in 2.45 us at the ss, 1.08 V, 60 C crossing, beyond the 2.36 us of DISTRIBUTION (about 0.1
-count left, outside the sign-off corners).
+-0.81 and -2.14 counts at tt and ff against its 0.5-count line (CI of a4a98dd), a charge the
+model now carries as a term of its own (section 9); the sequencer's power-down current, both
+rows unmet, and its current while converting, measured only on the 46-flop sequencer before the
+divider (section 7); the buffer settles the drive-plate step in 2.45 us at the ss, 1.08 V, 60 C
+crossing, beyond the 2.36 us of DISTRIBUTION (about 0.1 count left, outside the sign-off
+corners).
 
 Mismatched dice: eight dice a process corner, each trimmed as in section 4 and converted at the
 four supply and temperature extremes, read 98 to 101 at 5.2 pF and 298 to 303 at 5.6 pF
@@ -234,13 +236,11 @@ search's resolution, and the bow of 0.05 count is the node's charge term.
 
 The model carries the charge that the node loses or gains as the shared charge grows, as a
 quadratic taken from three ramps of the node's block run. On the circuit as it is now, its INL
-is 0.050 to 0.280 count over tt, ss and ff and its lowest DNL -0.057 count (model, CI of
-3721b19, which kept the range and the worst corner's DNL, not each corner's figure). On the
-transistors of the circuit before insel, the fractional ramps at 5.05, 6.0 and 6.95 pF deviated
-from the line through the ends by 0.045, 0.019 and 0.155 count at tt, ss and ff
-(linearity_transistors, extracted, CI), and the model's code at 6.9 pF equalled the transistors'
-at every corner (model_agreement_6p9, CI). Both rows met their lines (0.5 and 3 counts) on the
-circuit as it is now in CI of 3721b19, which did not keep their figures.
+is 0.095, 0.050 and 0.280 count at tt, ss and ff and its lowest DNL -0.0007, -0.054 and -0.057
+count (model, CI of a4a98dd). On the transistors, the fractional ramps at 5.05, 6.0 and 6.95 pF
+deviate from the line through the ends by 0.058, 0.018 and 0.202 count at tt, ss and ff
+(linearity_transistors, extracted, CI of a4a98dd), and the model's code at 6.9 pF equals the
+transistors' at every corner (model_agreement_6p9, CI of a4a98dd).
 
 ## 7. Noise and current budgets
 

@@ -685,3 +685,8 @@ single-run wrapper; later ones with `signoff sim` unless an entry says otherwise
   CI run of 4cfff49 the chain alone took 12.5 minutes at ff. Fix: 40 minutes for the model
   bench, and 20 for the short model bench, which took 8.4 minutes at ss in that run against its
   10.
+- With these fixes the clean-clone CI run of commit a4a98dd on the slower machine exited 0 in
+  5,100 s (ditcap OPEN, only pending rows failing) with the same codes, trim table and audit as
+  before (-0.81, -0.33 and -2.14 counts at tt, ss and ff), but took 440.6 CPU-minutes: the model
+  benches now run to their end, and 364.1 minutes went to ditcap. The 200-minute budget stays
+  open (signoff/pending, ci_cpu_budget).

@@ -656,24 +656,24 @@ single-run wrapper; later ones with `signoff sim` unless an entry says otherwise
   audit's block fixtures taken out (a sink at the frozen GTRIM into VREF and an array at the
   frozen OTRIM, 426 transistors beside the whole circuit) converted in 114 s of analysis, code
   100 (ngspice by hand, alone on the machine). Cause: the fixtures in the whole circuit's
-  transient; at ff their operating point warns of a singular matrix at a node of the fixture
-  sink, and the run's step stays small. The earlier entry's cause for the slow conversion at
+  transient (the slow run's only warning, at its operating point, is a singular matrix at a
+  node of the fixture sink). The earlier entry's cause for the slow conversion at
   5.0 pF at ff (the comparator near balance) is not borne out: at 5.2 pF it was as slow with
   the fixtures in. Fix: the fixtures run on their own (benches/audit.spice), over the window of
   the audited ramp that tools/linearity.py reads from the convert run. At tt, over the window
   of the CI run of 4cfff49, they give 21.69948 nA, as the fixture in the chain did, and an audit
-  of -0.808 count against -0.808; the convert bench at ff then took 10.3 minutes alone
-  (`signoff sim ... convert --corner ff`), with function_corners 502, linearity_transistors
+  of -0.808 count against -0.808; the convert bench at ff then took 10.3 minutes with up to
+  three other runs beside it (`signoff sim ... convert --corner ff`), with function_corners 502, linearity_transistors
   0.2025 and the audit -2.14 count (-2.14 in CI of 3721b19).
 - The insel bench's transient carried its nine operating-point copies of insel and ran at ff as
   well, where it judges no transient row: 514 s of analysis at ss and 6.4 minutes at ff in the
   CI run of 4cfff49. Fix: the transients in a deck of their own (benches/insel_tran.spice, at
-  ss): 218 s alone, with the same figures (settling 384.0 ns, isolation 0 counts, the checks
+  ss): 218 s of analysis, with the same figures (settling 384.0 ns, isolation 0 counts, the checks
   87.85 ns, -8.00 and +8.00 fC).
 - A 30 ns largest step in place of 20 ns (benches/chain.spice) took 15 to 21 % off the analysis
   time of the convert bench's conversions, with the same codes at ff (100, 502, 24, 980) and
   the ramps within 0.006 count; at tt the first conversion read 100 against 101, its ramp within
-  0.001 count. Cause: a bridge sees an edge only at the next time point, so the step bounds the
+  0.002 count. Cause: a bridge sees an edge only at the next time point, so the step bounds the
   timing of every digital edge, and a larger step widens the window in which a trip near a
   clock edge moves the code. Not taken: the step stays 20 ns.
 - tools/netlist wrote every cell's netlist anew on each make, so `make test` and `make trim`
@@ -681,10 +681,11 @@ single-run wrapper; later ones with `signoff sim` unless an entry says otherwise
   only where its text changed.
 - The model bench at tt ran past its 20 minutes in `signoff sim` with at most three other runs
   beside it: the block runs took 5.5 minutes, the model's runs 7.8 (the ratiometric cases at tt
-  6.5 of them), and the transistor chain had run 6.4 minutes when the bench was stopped; in the
+  6.6 of them), and the transistor chain had run 6.6 minutes when the bench was stopped; in the
   CI run of 4cfff49 the chain alone took 12.5 minutes at ff. Fix: 40 minutes for the model
   bench, and 20 for the short model bench, which took 8.4 minutes at ss in that run against its
-  10.
+  10. In the CI run of a4a98dd the model bench took 22.4, 18.2 and 17.3 minutes at tt, ss and
+  ff.
 - With these fixes the clean-clone CI run of commit a4a98dd on the slower machine exited 0 in
   5,100 s (ditcap OPEN, only pending rows failing) with the same codes, trim table and audit as
   before (-0.81, -0.33 and -2.14 counts at tt, ss and ff), but took 440.6 CPU-minutes: the model

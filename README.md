@@ -316,9 +316,10 @@ Yosys and the IHP SG13G2 kit under PDK_ROOT. `signoff run signoff/ditcap.toml`
 runs every bench at the corners of the locked limits (signoff/ditcap.limits.toml, an unchanged
 copy of the specification's lock) and prints a verdict as its last line. Only SIGNOFF PASS is
 signed off; SIGNOFF OPEN means every failure is on the pending list. `.ci/run` builds everything
-from source, runs `make test` and `make trim`, and then `signoff run` on each configuration in signoff/:
-ditcap.toml (every row of the specification) and the drawn blocks' buf.toml, cmp.toml, sw.toml
-and sink.toml, each of kind analog with DRC, LVS and one row on the block extracted.
+from source and runs `make test`, and then `signoff run` on each configuration in signoff/: the
+drawn blocks' buf.toml, cmp.toml, sw.toml and sink.toml, each of kind analog with DRC, LVS and one
+row on the block extracted, and then ditcap.toml (every row of the specification), which compares
+the trim table with the committed one; `make trim` runs beside the tests and the blocks.
 
 ## Layout of the repository
 

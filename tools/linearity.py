@@ -95,12 +95,10 @@ def fixture_figures(window, table):
     process = os.environ["SIGNOFF_PROCESS"]
     folder = Path(os.environ["SIGNOFF_DIR"]) / "audit"
     folder.mkdir(parents=True, exist_ok=True)
-    text = trim.frozen_deck(AUDIT_DECK, trim.lookup(table, process), os.environ["SIGNOFF_HEADER"],
-                            os.environ["SIGNOFF_NETLIST"], process)
-    title, body = text.split("\n", 1)
     params = f".param audit_from={window[0]:.9g}u audit_to={window[1]:.9g}u"
-    log = trim.run_ngspice(folder, f"{title}\n{params}\n{body}", Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2",
-                           f"{AUDIT_DECK.name} at {process}")
+    text = trim.frozen_deck(AUDIT_DECK, trim.lookup(table, process), os.environ["SIGNOFF_HEADER"],
+                            os.environ["SIGNOFF_NETLIST"], process, params)
+    log = trim.run_ngspice(folder, text, Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2", f"{AUDIT_DECK.name} at {process}")
     return trim.figures("\n".join(line for line in log.splitlines() if line.split(" = ")[0] in AUDIT_FIXTURES))
 
 

@@ -91,9 +91,8 @@ def run_deck(deck, name, setting, corner, params=""):
     """The deck at the frozen codes through signoff's header and cells, in its own folder; its log."""
     folder = corner["dir"] / name
     folder.mkdir(parents=True, exist_ok=True)
-    text = trim.frozen_deck(ROOT / deck, setting, corner["header"], corner["netlist"], corner["process"])
-    title, body = text.split("\n", 1)
-    return trim.run_ngspice(folder, f"{title}\n{params}\n{body}", corner["kit"], deck)
+    text = trim.frozen_deck(ROOT / deck, setting, corner["header"], corner["netlist"], corner["process"], params)
+    return trim.run_ngspice(folder, text, corner["kit"], deck)
 
 
 def left_out(t_ramp, vrefb, shared, c_node, current, sink_lambda, sink_v=0.8):

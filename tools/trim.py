@@ -272,15 +272,15 @@ def inline(text, depth=0):
     return "\n".join(out)
 
 
-def frozen_deck(deck, setting, header, netlist, process="tt"):
+def frozen_deck(deck, setting, header, netlist, process="tt", params=None):
     """The deck with signoff's header and cells, the frozen codes and whether the corner's process
-    is typical (where the specification judges the untrimmed code) ahead of its body."""
+    is typical (where the specification judges the untrimmed code) ahead of its body; a caller's
+    params line, where given, comes right after the title."""
     lines = Path(deck).read_text().splitlines()
     if not lines or lines[0].startswith((".", "*")):
         raise TrimError(f"{deck} has no title line")
     body = inline("\n".join(lines[1:]))
-    return "\n".join([
-        lines[0],
+    return "\n".join([lines[0]] + ([] if params is None else [params]) + [
         f".include {header}",
         f".include {netlist}",
         f".param otrim_frozen={setting.otrim} gtrim_frozen={setting.gtrim} rref_frozen={setting.rref}",

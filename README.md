@@ -193,6 +193,7 @@ CI's processor time is in its log (`ci: cpu time`, after each step):
 | commit 3721b19, the fixes of that run and one ratiometric reading a corner in make trim; exit 0, ditcap OPEN (only pending rows fail); over the 200-minute budget | 3,948 s | 256.6 min | 21.7 min | 217.1 min | 8.6 min |
 | commit 29354a2, the same circuit and benches, on a machine whose cores are slower (the flow 609 CPU-s against about 330); failed: the model bench at tt and ss past its 20 minutes and convert at ff past its 40 (doc/failures.md) | 6,408 s | 431.3 min | 35.4 min | 361.6 min | 16.5 min |
 | commit a4a98dd, the same circuit on the slower machine: the audit's fixtures and the insel transients in decks of their own, longer time-outs for the model benches, make trim beside the tests and the blocks' sign-off; exit 0, ditcap OPEN (only pending rows fail); over the 200-minute budget | 5,100 s | 440.6 min | 38.9 min | 364.1 min | 20.6 min |
+| commit e63d4a1, the same benches and figures | 4,628 s | 409.0 min | 33.5 min | 343.6 min | 17.4 min |
 
 The first two runs printed only their totals, so where their extra 60 to 90 minutes went is not
 known; the runs since print each step. The run of commit 1e60dcd was within the 200-minute

@@ -690,4 +690,5 @@ single-run wrapper; later ones with `signoff sim` unless an entry says otherwise
   5,100 s (ditcap OPEN, only pending rows failing) with the same codes, trim table and audit as
   before (-0.81, -0.33 and -2.14 counts at tt, ss and ff), but took 440.6 CPU-minutes: the model
   benches now run to their end, and 364.1 minutes went to ditcap. The 200-minute budget stays
-  open (signoff/pending, ci_cpu_budget).
+  open (signoff/pending, ci_cpu_budget). The run of e63d4a1, the same benches, took 4,628 s and
+  409.0 CPU-minutes with the same figures.

@@ -21,7 +21,7 @@ named make target.
 | R9 driver and switch leakage in power-down | every branch cut on its PMOS side; level shifters on every sequencer line; the array's decoder in long-channel PMOS | met: 184.3 nA at ff with VDDD at 1.32 V (CI of 3721b19) and at 1.08 V (pd_current_vddd_low, clean-clone CI run of commit 29354a2, the same circuit) |
 | R10 sink shot-noise floor | output device in strong inversion, gm/Id 7.0 at tt (sink_dc); noise bench | sink term 0.27 fF at tt, 0.20 at ss and 0.32 fF at ff (noise, CI) |
 | R11 whole-circuit code not converged | the convergence table (doc/convergence.md, `make convergence`): tt and ff, 5.2 and 6.0 pF, reltol 1e-3 to 1e-5 and a 1 ns trapezoid clock; the convert bench's charge audit | met: no code moves at tt or ff, 5.2 or 6.0 pF (doc/convergence.md); the audit, with the array fixture's charge read exactly (a current-controlled source into 1 pF integrated by the run's own formula) and the fixtures run on their own over the ramp's window (benches/audit.spice), differs by -0.81, -0.33 and -2.14 counts at tt, ss and ff (CI of a4a98dd) against 0.5: met at ss, open at tt and ff (signoff/pending, doc/failures.md); the ff step from 5.6 to 6.0 pF is 201 counts against 202 from the transfer, so the first cut's 231 to 255 was numerical |
-| R12 a conversion costs 16 CPU-minutes | clock from a 50 Ohm line into its bridge, flags read at the bridges, the array as one MIM a bit or element; a sine clock and reltol 1e-3, both shown converged (R11); drawn blocks simulated with parallel fingers merged (tools/merge_parallel.py); conversions at one corner and supply back to back from one wake-up (benches/chain.spice); the convert bench prints its timepoints | a conversion's cost met: the wake-up and first conversion take 2,479 accepted timepoints at tt in the convert bench (CI of a4a98dd; 79,186 in the first cut); CI's processor time open (signoff/pending, ci_cpu_budget): 440.6 CPU-minutes and 5,100 s in the clean-clone run of a4a98dd on slower cores, 256.6 in that of 3721b19, against the 200-minute budget that the runs before the ratiometric reading met (146.5 in that of 7b82864; README) |
+| R12 a conversion costs 16 CPU-minutes | clock from a 50 Ohm line into its bridge, flags read at the bridges, the array as one MIM a bit or element; a sine clock and reltol 1e-3, both shown converged (R11); drawn blocks simulated with parallel fingers merged (tools/merge_parallel.py); conversions at one corner and supply back to back from one wake-up (benches/chain.spice); the convert bench prints its timepoints | a conversion's cost met: the wake-up and first conversion take 2,479 accepted timepoints at tt in the convert bench (CI of a4a98dd; 79,186 in the first cut); CI's processor time open (signoff/pending, ci_cpu_budget): 409.0 CPU-minutes and 4,628 s in the clean-clone run of e63d4a1 on slower cores (440.6 in that of a4a98dd), 256.6 in that of 3721b19, against the 200-minute budget that the runs before the ratiometric reading met (146.5 in that of 7b82864; README) |
 | R13 neither compared conversion shown settled | the wake bench compares the first code with the third | met: first and third code within 0 counts at tt and ss and 1 at ff (CI) |
 | R14 binary major carry exceeds 2 counts on some dice | OTRIM[9:6] as 15 thermometer elements of 64 units behind a static decoder on VDDA; benches/refarr_ac.spice; the carry_step_3sigma row (offset bench, 30 seeds, tt and ss) | met: mean + 3 sigma of the carry step 1.55 counts at tt and 1.70 at ss (carry_step_3sigma, CI); 1.49 and 1.63 from the array alone (refarr_ac, 30 seeds) |
 | R15 sink legs not unit devices | one unit device (1.2/10 um) for diode, base, bias legs and an M-2M GTRIM ladder; sink_dc prints all 31 steps; rows sink_gain_step_max and sink_gain_step_min; the sink's common-centroid layout | steps 0.351 to 0.380 % at tt, up to 0.397 % at ss and 0.384 % at ff on the extracted sink (CI); sigma(I)/I 1.02 % over 30 seeds at tt against the 1 % budget line; the sink drawn with its units in common centroid, DRC clean and LVS matched (signoff/sink.toml) |
